@@ -28,7 +28,10 @@ class Corner:
                  f".lib cornerCAP.lib {self.cap}",
                  f".lib cornerRES.lib {self.res}",
                  f".temp {self.temp:g}",
-                 f".param vdd={self.vdd:g}"]
+                 f".param vdd={self.vdd:g}",
+                 # kit symbols put the substrate (rppd body, inductor B) on sub!: the bench ties it to ground
+                 ".global sub!",
+                 "Vsub_tie sub! 0 0"]
         return "\n".join(lines) + "\n"
 
 

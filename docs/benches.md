@@ -6,6 +6,11 @@ xschem schematics with CACE{...} substitutions), optional `cace/scripts/*.py`, a
 from the datasheet.
 
 ## Template rules
+- In .sch files xschem needs braces inside properties escaped: write `CACE\{corner\}` (as CACE's own
+  templates do); in .spice templates `CACE{corner}`. The runner accepts both.
+- Inside the code block's value="..." do not use double quotes: `echo $&a $&b > file` works unquoted.
+- The corner include also ties the substrate: `.global sub!` + `Vsub_tie sub! 0 0` (kit symbols put the rppd
+  body and the inductor's B pin on `sub!`).
 - The bench instantiates the block by its symbol (`<block>.sym`); the runner puts the block's folder
   (the reference `xschem/`, or a team's folder) first on xschem's library path.
 - Sources, ideal loads and probes live only in the bench.
