@@ -53,12 +53,18 @@ def substitute(text: str, values: dict) -> str:
     return _EXPR.sub(lambda m: f"{_arith(ast.parse(m.group(1), mode='eval')):.6g}", text)
 
 
-def xschem(sch: Path, out_dir: Path, lib_dirs: list[Path], lvs: bool = False, timeout: float = 60) -> Path:
-    """Netlist `sch` into out_dir/<stem>.spice; lib_dirs go first on the symbol path (a team's block wins)."""
+def xschem(sch: Path, out_dir: Path, lib_dirs: list[Path], lvs: bool = False, subckt: bool = False,
+           timeout: float = 60) -> Path:
+    """Netlist `sch` into out_dir/<stem>.spice; lib_dirs go first on the symbol path (a team's block wins).
+
+    subckt: wrap the top cell in .subckt/.ends (a block netlisted on its own, as CACE does).
+    """
     paths = ":".join(str(Path(d).resolve()) for d in lib_dirs)
     tcl = f'set XSCHEM_LIBRARY_PATH "{paths}:$XSCHEM_LIBRARY_PATH"'
     if lvs:
         tcl += "; set lvs_netlist 1"
+    if subckt:
+        tcl += "; set top_is_subckt 1"
     cmd = [env.tool("xschem"), "-n", "-s", "-q", "-x", "--rcfile", str(env.xschemrc()), "--tcl", tcl,
            "-o", str(out_dir), str(sch)]
     try:
@@ -75,3 +81,22 @@ def xschem(sch: Path, out_dir: Path, lib_dirs: list[Path], lvs: bool = False, ti
         names = ", ".join(f"{inst} ({sym})" for inst, sym in missing)
         raise NetlistError(f"{sch.name}: symbols not found: {names}")
     return out
+
+
+def dut(block_dir: Path, name: str, out_dir: Path) -> tuple[Path, Path]:
+    """Netlist the block on its own and make its primitive symbol (CACE's scheme).
+
+    Benches then call the block by its symbol and bring its netlist in with `.include CACE{DUT_path}`,
+    so the same bench runs a schematic, a team's block or an extracted layout netlist.
+    Returns (netlist, folder holding the primitive symbol).
+    """
+    sch, sym = Path(block_dir) / f"{name}.sch", Path(block_dir) / f"{name}.sym"
+    for path in (sch, sym):
+        if not path.is_file():
+            raise NetlistError(f"block file {path.name} not found in {block_dir}")
+    net_dir, sym_dir = out_dir / "dut", out_dir / "dut_symbol"
+    net_dir.mkdir(parents=True, exist_ok=True)
+    sym_dir.mkdir(parents=True, exist_ok=True)
+    netlist = xschem(sch, net_dir, [block_dir], subckt=True)
+    (sym_dir / sym.name).write_text(sym.read_text(errors="replace").replace("type=subcircuit", "type=primitive"))
+    return netlist, sym_dir

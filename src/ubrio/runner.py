@@ -7,7 +7,7 @@ import shutil
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import corners, datasheet, env, simulate
+from . import corners, datasheet, env, netlist, simulate
 
 DEFAULT_TIMEOUT_S = 300.0
 
@@ -30,9 +30,11 @@ def _script_values(ds: datasheet.Datasheet, param: datasheet.Parameter, run: sim
 
 def run_datasheet(path: Path, block_dir: Path | None = None, out_dir: Path | None = None,
                   overrides: dict[str, list] | None = None, only: list[str] | None = None,
-                  jobs: int | None = None, timeout: float = DEFAULT_TIMEOUT_S) -> dict[str, list[simulate.Run]]:
+                  jobs: int | None = None, timeout: float = DEFAULT_TIMEOUT_S,
+                  dut_netlist: Path | None = None) -> dict[str, list[simulate.Run]]:
     """Simulate every ngspice parameter of the datasheet; block_dir replaces the reference xschem/ folder.
 
+    dut_netlist: simulate this netlist of the block instead of the schematic's (e.g. the extracted layout).
     Returns {parameter name: [Run, ...]}; failures are inside the runs, never raised.
     """
     ds = datasheet.load(path)
@@ -42,7 +44,13 @@ def run_datasheet(path: Path, block_dir: Path | None = None, out_dir: Path | Non
         shutil.rmtree(out_dir)  # rerunning reuses nothing stale
     out_dir.mkdir(parents=True)
     corners.write_includes(out_dir)
-    lib_dirs = [block_dir, ds.root.parent / "xschem", ds.templates_dir()]
+    try:
+        block_netlist, symbol_dir = netlist.dut(block_dir, ds.name, out_dir)
+        dut_error = None
+    except netlist.NetlistError as exc:
+        block_netlist, symbol_dir, dut_error = out_dir / "missing.spice", block_dir, f"block: {exc}"
+    dut_path = Path(dut_netlist) if dut_netlist else block_netlist
+    lib_dirs = [symbol_dir, ds.templates_dir()]
 
     tasks = []
     for param in ds.parameters:
@@ -55,13 +63,13 @@ def run_datasheet(path: Path, block_dir: Path | None = None, out_dir: Path | Non
             folder = out_dir / param.name / str(index)
             reserved = dict(simpath=str(folder), filename=template.stem, N=index, ubrio_build=str(out_dir),
                             ubrio_models=str(env.REPO / "models"), PDK_ROOT=str(env.pdk_root()), PDK=env.KIT,
-                            DUT_name=ds.name, DUT_path=str(block_dir / f"{ds.name}.sch"))
+                            DUT_name=ds.name, DUT_path=str(dut_path.resolve()))
             tasks.append((param, template, simulate.Run(index=index, conditions={**cond, **reserved}), folder))
 
     def one(task):
         param, template, run, folder = task
-        if not template.is_file():
-            run.error = f"template {template.name} not found"
+        if dut_error or not template.is_file():
+            run.error = dut_error or f"template {template.name} not found"
             return param.name, run
         simulate.run_bench(template, run, folder, lib_dirs, param.variables, timeout)
         if run.error is None and param.script:

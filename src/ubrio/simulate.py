@@ -44,7 +44,8 @@ def read_data(path: Path, variables: list[str | None]) -> dict[str, float]:
     """The bench's one line of figures, named by the datasheet's `variables` (null columns skipped)."""
     fields = path.read_text(errors="replace").split()
     if len(fields) < len(variables):
-        raise ValueError(f"{path.name}: {len(fields)} values for {len(variables)} variables")
+        raise ValueError(f"bench wrote {len(fields)} of {len(variables)} figures (a measure failed: no oscillation, "
+                         f"no convergence or out of range)")
     values = {}
     for name, text in zip(variables, fields):
         if name is not None:
@@ -68,9 +69,12 @@ def run_bench(template: Path, run: Run, folder: Path, lib_dirs: list[Path], vari
             return run
         data = folder / f"{run.conditions['filename']}_{run.index}.data"
         if not data.is_file():
-            run.error = f"bench wrote no figures (no oscillation, no convergence or a failed measure); log: {tail.strip()[-300:]}"
+            run.error = f"bench wrote no figures (a measure failed: no oscillation, no convergence or out of range); log: {tail.strip()[-300:]}"
             return run
-        run.values = read_data(data, variables)
+        try:
+            run.values = read_data(data, variables)
+        except ValueError as exc:
+            run.error = f"{exc}; log: {tail.strip()[-300:]}"
     except (netlist.NetlistError, ValueError, OSError) as exc:
         run.error = str(exc)
     return run

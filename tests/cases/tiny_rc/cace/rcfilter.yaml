@@ -11,6 +11,8 @@ authorship:
 paths:
   root: ..
   schematic: xschem
+  netlist: netlist
+  runs: runs
 pins:
   IN: {description: input, type: signal, direction: input}
   OUT: {description: output, type: signal, direction: output}

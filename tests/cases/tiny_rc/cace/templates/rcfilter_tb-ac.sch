@@ -13,6 +13,7 @@ C {devices/lab_pin.sym} -300 -30 0 0 {name=l4 lab=in}
 C {devices/lab_pin.sym} -300 30 0 0 {name=l5 lab=GND}
 C {devices/code_shown.sym} -300 100 0 0 {name=BENCH only_toplevel=true value="
 .include CACE\{ubrio_build\}/corners/CACE\{corner\}.spice
+.include CACE\{DUT_path\}
 .control
 ac dec 200 1e6 1e10
 let mag = abs(v(out))
