@@ -11,11 +11,14 @@ from the datasheet.
 - Inside the code block's value="..." do not use double quotes: `echo $&a $&b > file` works unquoted.
 - The corner include also ties the substrate: `.global sub!` + `Vsub_tie sub! 0 0` (kit symbols put the rppd
   body and the inductor's B pin on `sub!`).
-- The bench instantiates the block by its symbol (`<block>.sym`); the runner puts the block's folder
-  (the reference `xschem/`, or a team's folder) first on xschem's library path.
+- The bench instantiates the block by its symbol (`<block>.sym`). As CACE does, the runner netlists the block on
+  its own (`top_is_subckt`) and gives the bench a primitive copy of the symbol, so the bench must bring the block in
+  with `.include CACE{DUT_path}` — which is what lets the same bench run the schematic, a team's block or the
+  extracted layout netlist.
 - Sources, ideal loads and probes live only in the bench.
 - The bench's code block (devices/code_shown.sym or netlist_commands) starts with
       .include CACE{ubrio_build}/corners/CACE{corner}.spice    (kit .lib sections, .temp, .param vdd)
+      .include CACE{DUT_path}                                  (the block's netlist: schematic, team or extracted)
       .include CACE{ubrio_models}/ubrio_inductor.lib           (our inductor pi model, when used)
   Corners (typ, ff, ss, mc) are defined once in spec/corners.yaml; supplies use {vdd}.
 - It ends its .control block by writing ONE line of figures, in the order of the datasheet's
