@@ -1,0 +1,136 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {tank_tb-ac: differential impedance of the tank at one Vtune, and the Q of each element at f_res.
+I1 drives 1 A (AC) differentially P -> N, so V(P)-V(N) reads Z in ohm. VB, VTUNE and VSS are ideal
+sources (AC ground). Element isolation: the same bench is rerun with the varactors (M1, M2) and then
+also the MIM (C1) switched off (alter to a vanishing size), leaving the inductor between the same
+ideal sources; each element's admittance is the difference of two runs.} -420 -330 0 0 0.25 0.25 {}
+C {tank.sym} 0 0 0 0 {name=x1}
+C {devices/lab_pin.sym} -80 -20 0 0 {name=l1 lab=p}
+C {devices/lab_pin.sym} -80 20 0 0 {name=l2 lab=n}
+C {devices/lab_pin.sym} 0 -80 0 0 {name=l3 lab=vb}
+C {devices/lab_pin.sym} 80 0 0 0 {name=l4 lab=vt}
+C {devices/lab_pin.sym} 0 80 0 0 {name=l5 lab=0}
+C {devices/isource.sym} -300 0 0 0 {name=I1 value="dc 0 ac 1"}
+C {devices/lab_pin.sym} -300 -30 0 0 {name=l6 lab=n}
+C {devices/lab_pin.sym} -300 30 0 0 {name=l7 lab=p}
+C {devices/vsource.sym} -200 0 0 0 {name=VB value="dc \{vdd\}"}
+C {devices/lab_pin.sym} -200 -30 0 0 {name=l8 lab=vb}
+C {devices/lab_pin.sym} -200 30 0 0 {name=l9 lab=0}
+C {devices/vsource.sym} -100 150 0 0 {name=VT value="dc CACE\{vtune\}"}
+C {devices/lab_pin.sym} -100 120 0 0 {name=l10 lab=vt}
+C {devices/lab_pin.sym} -100 180 0 0 {name=l11 lab=0}
+C {devices/code_shown.sym} -420 250 0 0 {name=BENCH only_toplevel=true value="
+.include CACE\{ubrio_build\}/corners/CACE\{corner\}.spice
+.include CACE\{ubrio_models\}/ubrio_inductor.lib
+.control
+set width=250
+set noaskquit
+* 1) coarse sweep: locate the resonance (phase of Z crosses zero, falling)
+ac lin 801 1e9 12e9
+let zd = v(p) - v(n)
+let phz = ph(zd)
+meas ac fc when phz=0 fall=1
+* 2) fine sweep +-30 % around it: the tank as built
+let flo = 0.7*fc
+let fhi = 1.3*fc
+set fstart = $&flo
+set fstop = $&fhi
+ac lin 1201 $fstart $fstop
+let zd = v(p) - v(n)
+let zm = abs(zd)
+let phz = ph(zd)
+let dph = deriv(phz)
+let yfr = real(1/zd)
+let yfi = imag(1/zd)
+meas ac f_res_hz when phz=0 fall=1
+let rp_ohm = vecmax(zm)
+let z3 = rp_ohm/sqrt(2)
+meas ac f_lo when zm=z3 rise=1
+meas ac f_hi when zm=z3 fall=1
+meas ac dphdf find dph at=f_res_hz
+let q_bw = f_res_hz/(f_hi - f_lo)
+let q_phase = 0.5*f_res_hz*abs(dphdf)
+let q_agree_pct = 200*abs(q_bw - q_phase)/(q_bw + q_phase)
+wrdata CACE\{simpath\}/CACE\{filename\}_CACE\{N\}_z.txt zm phz
+meas ac gfull find yfr at=f_res_hz
+meas ac bfull find yfi at=f_res_hz
+* 3) varactors off (contract: instances M1..M4 of the tank), inductor + MIM remain
+alter @n.x1.xm1.nsg13_lv_nmos[mult]=1e-9
+alter @n.x1.xm2.nsg13_lv_nmos[mult]=1e-9
+alter @n.x1.xm3.nsg13_lv_nmos[mult]=1e-9
+alter @n.x1.xm4.nsg13_lv_nmos[mult]=1e-9
+ac lin 1201 $fstart $fstop
+let yr = real(1/(v(p) - v(n)))
+let yi = imag(1/(v(p) - v(n)))
+meas ac glm find yr at=ac2.f_res_hz
+meas ac blm find yi at=ac2.f_res_hz
+* 4) MIMs off too (C1..C4): the inductor alone between the ideal sources
+alter @c.x1.xc1.c1[w]=1e-9
+alter @c.x1.xc1.c1[l]=1e-9
+alter @c.x1.xc2.c1[w]=1e-9
+alter @c.x1.xc2.c1[l]=1e-9
+alter @c.x1.xc3.c1[w]=1e-9
+alter @c.x1.xc3.c1[l]=1e-9
+alter @c.x1.xc4.c1[w]=1e-9
+alter @c.x1.xc4.c1[l]=1e-9
+ac lin 1201 $fstart $fstop
+let yr = real(1/(v(p) - v(n)))
+let yi = imag(1/(v(p) - v(n)))
+meas ac gl find yr at=ac2.f_res_hz
+meas ac bl find yi at=ac2.f_res_hz
+setplot const
+let f_res_hz = ac2.f_res_hz
+let q_bw = ac2.q_bw
+let q_phase = ac2.q_phase
+let q_agree_pct = ac2.q_agree_pct
+let rp_ohm = ac2.rp_ohm
+let gfull = ac2.gfull
+let bfull = ac2.bfull
+let glm = ac3.glm
+let blm = ac3.blm
+let gl = ac4.gl
+let bl = ac4.bl
+let gvar = gfull - glm
+let bvar = bfull - blm
+let gmim = glm - gl
+let bmim = blm - bl
+let gcap = gfull - gl
+let bcap = bfull - bl
+let ql = -bl/gl
+let qvar = bvar/gvar
+let qcap = bcap/gcap
+* the MIM's own Q (large: its loss is a 55 mohm series R); 0 when the tank has no MIM
+let qmim = 0
+if bmim > 1e-6*bcap
+  let qmim = bmim/gmim
+end
+* prediction 1/Q = 1/QL + 1/QC: the element losses add in parallel at f_res
+let q_pred = 1/(1/ql + 1/qcap)
+let q_pred_err_pct = 100*abs(q_pred - q_bw)/q_bw
+* loss shares (conductance over total) name the element that limits the tank Q
+let gsum = gl + gvar + gmim
+let share_l_pct = 100*gl/gsum
+let share_var_pct = 100*gvar/gsum
+let share_mim_pct = 100*gmim/gsum
+let limiter = 1
+if share_var_pct > share_l_pct
+  let limiter = 2
+end
+if share_mim_pct > share_l_pct
+  if share_mim_pct > share_var_pct
+    let limiter = 3
+  end
+end
+let ctank_ff = 1e15*bcap/(2*pi*f_res_hz)
+let ltank_nh = 1e9/(2*pi*f_res_hz*bcap)
+echo RESULT vtune=CACE\{vtune\} f_res=$&f_res_hz Rp=$&rp_ohm Qbw=$&q_bw Qphase=$&q_phase agree%=$&q_agree_pct
+echo RESULT QL=$&ql Qvar=$&qvar Qmim=$&qmim Qcap=$&qcap Qpred=$&q_pred err%=$&q_pred_err_pct
+echo RESULT loss shares L=$&share_l_pct var=$&share_var_pct mim=$&share_mim_pct limiter(1=L,2=var,3=mim)=$&limiter
+echo $&f_res_hz $&rp_ohm $&q_bw $&q_phase $&q_agree_pct $&ql $&qvar $&qmim $&qcap $&q_pred $&q_pred_err_pct $&share_l_pct $&share_var_pct $&share_mim_pct $&limiter $&ctank_ff $&ltank_nh > CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
+.endc
+"}

@@ -1,0 +1,69 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {tank: differential LC tank of the lab-3 VCO (lab 1 reference).
+L1  kit inductor3 (centre-tapped spiral); LA = P, LB = N, centre tap LC = VB sets the tank DC level.
+M1, M2  inversion-mode varactors from sg13_lv_nmos (rfmode=1): gate on the tank node, S = D on VTUNE,
+        bulk on VSS. Fingers drawn as ng=1 m=N: rfmode's fixed gate resistance would otherwise be shared
+        by all fingers and read a far too low Q (toolchain notes). Raising VTUNE lowers C.
+C1  cap_cmim across P-N: fixed capacitance that sets the centre frequency and dilutes Kvco.
+Instance names L1, M1, M2, C1 are the lab's contract: the bench switches the capacitors off by name
+to measure the inductor's own Q.} -420 160 0 0 0.25 0.25 {}
+C {devices/iopin.sym} -400 -200 2 0 {name=p1 lab=P}
+C {devices/iopin.sym} -400 -160 2 0 {name=p2 lab=N}
+C {devices/iopin.sym} -400 -120 2 0 {name=p3 lab=VB}
+C {devices/iopin.sym} -400 -80 2 0 {name=p4 lab=VTUNE}
+C {devices/iopin.sym} -400 -40 2 0 {name=p5 lab=VSS}
+C {sg13g2_pr/inductor3.sym} -100 0 0 0 {name=L1
+m=1
+value=1n
+footprint=1206
+device=inductor3
+spiceprefix=X
+w=8e-6
+s=3e-6
+d=150e-6
+nr_r=2}
+C {devices/lab_pin.sym} -100 -30 0 0 {name=l1 lab=P}
+C {devices/lab_pin.sym} -140 0 0 0 {name=l2 lab=VB}
+C {devices/lab_pin.sym} -100 30 0 0 {name=l3 lab=N}
+C {devices/lab_pin.sym} -70 30 0 0 {name=l4 lab=VSS}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 100 -100 0 0 {name=M1
+l=0.18u
+w=5u
+ng=1
+m=6
+rfmode=1
+model=sg13_lv_nmos
+lvs_model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 80 -100 0 0 {name=l5 lab=P}
+C {devices/lab_pin.sym} 120 -130 0 0 {name=l6 lab=VTUNE}
+C {devices/lab_pin.sym} 120 -70 0 0 {name=l7 lab=VTUNE}
+C {devices/lab_pin.sym} 120 -100 0 0 {name=l8 lab=VSS}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 100 100 0 0 {name=M2
+l=0.18u
+w=5u
+ng=1
+m=6
+rfmode=1
+model=sg13_lv_nmos
+lvs_model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 80 100 0 0 {name=l9 lab=N}
+C {devices/lab_pin.sym} 120 70 0 0 {name=l10 lab=VTUNE}
+C {devices/lab_pin.sym} 120 130 0 0 {name=l11 lab=VTUNE}
+C {devices/lab_pin.sym} 120 100 0 0 {name=l12 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 300 0 0 0 {name=C1
+model=cap_cmim
+w=10e-6
+l=10e-6
+m=1
+spiceprefix=X}
+C {devices/lab_pin.sym} 300 -30 0 0 {name=l13 lab=P}
+C {devices/lab_pin.sym} 300 30 0 0 {name=l14 lab=N}
