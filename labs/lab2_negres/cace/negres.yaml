@@ -1,0 +1,137 @@
+# Lab 2 datasheet: negative resistance of the common-gate Colpitts half circuit (block `negres`).
+# Reference figures and the reasoning behind every limit: labs/lab2_negres/README.md.
+name: negres
+description: Common-gate Colpitts half circuit, Re{Zin} at the tank port vs -gm/(w^2 C1 C2) and start-up margin vs tail current
+PDK: ihp-sg13g2
+cace_format: 5.2
+authorship:
+  designer: ubrio
+  creation_date: 2026-12-16
+  license: Apache 2.0
+paths:
+  root: ..
+  schematic: xschem
+  netlist: netlist
+  runs: runs
+pins:
+  G:     {description: tank port (gate); DC bias from the tank centre tap, bench = vdd, type: signal, direction: inout}
+  VDD:   {description: supply (drain load), type: power, direction: inout, Vmin: 1.14, Vmax: 1.26}
+  IBIAS: {description: degeneration end where the tail current is sunk, type: signal, direction: inout, Imax: 3.0e-3}
+  VSS:   {description: ground and bulk, type: ground, direction: inout}
+  OUT:   {description: drain (buffered output), type: signal, direction: output}
+default_conditions:
+  corner:
+    display: Corner
+    description: spec/corners.yaml (kit sections, temperature, supply)
+    enumerate: [typ, ff, ss]
+  ibias:
+    display: Tail current
+    unit: A
+    typical: 1.5e-3
+  # tank inductor = lab 1 reference tank's inductor3 (labs/lab1_tank/xschem/tank.sch: w 8u s 3u d 150u nr_r 2)
+  ind_w: {display: inductor width, unit: m, typical: 8e-6}
+  ind_s: {display: inductor spacing, unit: m, typical: 3e-6}
+  ind_d: {display: inductor inner diameter, unit: m, typical: 150e-6}
+  ind_nr: {display: inductor turns, typical: 2}
+parameters:
+  zin_5ghz:
+    display: Re{Zin} at 5 GHz against -gm/(w^2 C1 C2), nominal tail current
+    description: .ac current into G; gm from a +-1 % tail step; C1eff/C2eff by .ac admittance (include Cgs, Csb)
+    points: 4
+    spec:
+      re_zin:
+        display: Re{Zin} at 5 GHz
+        unit: ohm
+        maximum: {value: -20}
+      theory_ratio:
+        display: Re{Zin} / (-gm/(w^2 C1eff C2eff))
+        unit: ratio
+        minimum: {value: 0.45}
+        maximum: {value: 1.0}
+      margin:
+        display: start-up margin -Re{Zin}/R_tank at 1.5 mA
+        unit: ratio
+        minimum: {value: 3.0}
+      gm:
+        display: gm (tail step)
+        unit: S
+        typical: {value: any}
+      c1_eff:
+        display: C1 + Cgs at 5 GHz
+        unit: F
+        typical: {value: any}
+      c2_eff:
+        display: C2 + Csb at 5 GHz
+        unit: F
+        typical: {value: any}
+      re_theory:
+        display: -gm/(w^2 C1eff C2eff)
+        unit: ohm
+        typical: {value: any}
+      r_tank:
+        display: tank series loss (half circuit) at 5 GHz
+        unit: ohm
+        typical: {value: any}
+    tool:
+      ngspice:
+        template: negres_tb-ac.sch
+        format: ascii
+        suffix: .data
+        variables: [re_zin, im_zin, gm, c1_eff, c2_eff, r_tank, l_tank]
+        script: negres_post.py
+        script_variables: [re_theory, theory_ratio, margin]
+  margin_vs_ibias:
+    display: Re{Zin} and start-up margin vs tail current
+    description: the ac bench at each tail current (>= 7 points); reported, judged through startup_current
+    points: 1
+    spec:
+      re_zin:
+        display: Re{Zin} at 5 GHz
+        unit: ohm
+        typical: {value: any}
+      margin:
+        display: start-up margin -Re{Zin}/R_tank
+        unit: ratio
+        typical: {value: any}
+      gm:
+        display: gm (tail step)
+        unit: S
+        typical: {value: any}
+    conditions:
+      ibias:
+        display: Tail current
+        unit: A
+        enumerate: [2.0e-5, 5.0e-5, 1.0e-4, 2.0e-4, 3.0e-4, 5.0e-4, 1.0e-3, 1.5e-3, 2.0e-3, 3.0e-3]
+    tool:
+      ngspice:
+        template: negres_tb-ac.sch
+        format: ascii
+        suffix: .data
+        variables: [re_zin, im_zin, gm, c1_eff, c2_eff, r_tank, l_tank]
+        script: negres_post.py
+        script_variables: [re_theory, theory_ratio, margin]
+  startup_current:
+    display: Tail current where start-up is lost (margin = 1)
+    description: one deck per corner sweeps the tail over ibias_sweep; crossing by linear interpolation
+    points: 4
+    spec:
+      i_startup:
+        display: current at margin = 1
+        unit: A
+        maximum: {value: 0.5e-3}
+      margin_max:
+        display: largest margin in the sweep
+        unit: ratio
+        typical: {value: any}
+    conditions:
+      ibias_sweep:
+        display: Tail currents swept inside the deck (A)
+        typical: "2e-5 5e-5 1e-4 2e-4 3e-4 5e-4 1e-3 1.5e-3 2e-3 3e-3"
+    tool:
+      ngspice:
+        template: negres_tb-sweep.sch
+        format: ascii
+        suffix: .data
+        variables: [r_tank, l_tank]
+        script: negres_startup.py
+        script_variables: [i_startup, margin_max]
