@@ -82,8 +82,8 @@ parameters:
         script_variables: [re_theory, theory_ratio, margin]
   margin_vs_ibias:
     display: Re{Zin} and start-up margin vs tail current
-    description: the ac bench at each tail current (>= 7 points); reported, judged through startup_current
-    points: 1
+    description: the ac bench at each tail current (>= 7 points); reported here, judged through startup_current
+    points: 0
     spec:
       re_zin:
         display: Re{Zin} at 5 GHz
@@ -113,7 +113,7 @@ parameters:
   startup_current:
     display: Tail current where start-up is lost (margin = 1)
     description: one deck per corner sweeps the tail over ibias_sweep; crossing by linear interpolation
-    points: 4
+    points: 5
     spec:
       i_startup:
         display: current at margin = 1
