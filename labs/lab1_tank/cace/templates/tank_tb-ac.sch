@@ -26,6 +26,7 @@ C {devices/lab_pin.sym} -100 120 0 0 {name=l10 lab=vt}
 C {devices/lab_pin.sym} -100 180 0 0 {name=l11 lab=0}
 C {devices/code_shown.sym} -420 250 0 0 {name=BENCH only_toplevel=true value="
 .include CACE\{ubrio_build\}/corners/CACE\{corner\}.spice
+.include CACE\{DUT_path\}
 .include CACE\{ubrio_models\}/ubrio_inductor.lib
 .control
 set width=250
