@@ -53,3 +53,38 @@ def test_crossing_interpolates_and_sorts():
 def test_crossing_outside_sweep_is_nan():
     assert math.isnan(mn.crossing_current_a([1e-3, 2e-3], [3.0, 5.0]))
     assert math.isnan(mn.crossing_current_a([1e-3, 2e-3], [0.1, 0.5]))
+
+
+# --- the lab-2 datasheet on the good and bad team cases (simulates: ~3 s each) ---
+from pathlib import Path  # noqa: E402
+
+from ubrio import datasheet, env, judge, runner  # noqa: E402
+
+REPO = Path(__file__).resolve().parents[1]
+SHEET = REPO / "labs" / "lab2_negres" / "cace" / "negres.yaml"
+
+
+def _run(case, tmp_path):
+    model = env.REPO / "models" / "ubrio_inductor.lib"
+    assert model.is_file(), f"lab 2 needs the inductor model {model} (tank series loss): not there yet"
+    results = runner.run_datasheet(SHEET, block_dir=REPO / "tests" / "cases" / case, out_dir=tmp_path / case)
+    ds = datasheet.load(SHEET)
+    return {(v.parameter, v.limit.name): v for v in judge.judge(ds, results)}
+
+
+def test_lab2_good_case_meets_every_limit(tmp_path):
+    v = _run("lab2_good", tmp_path)
+    bad = [f"{p}/{n}: {x.worst_min}..{x.worst_max} {x.errors}" for (p, n), x in v.items() if not x.passed]
+    assert not bad, bad
+    assert v[("zin_5ghz", "re_zin")].worst_max <= -20.0
+    assert 0.45 <= v[("zin_5ghz", "theory_ratio")].worst_min <= v[("zin_5ghz", "theory_ratio")].worst_max <= 1.0
+    assert v[("startup_current", "i_startup")].worst_max <= 0.5e-3
+    assert set(v[("zin_5ghz", "re_zin")].per_corner) == {"typ", "ff", "ss"}
+
+
+def test_lab2_bad_case_without_c2_fails_clearly(tmp_path):
+    v = _run("lab2_bad", tmp_path)
+    assert v[("zin_5ghz", "re_zin")].worst_min > 0  # no capacitive divider: the port is not negative
+    assert not v[("zin_5ghz", "re_zin")].passed
+    assert not v[("startup_current", "i_startup")].passed
+    assert any("does not start" in e for e in v[("startup_current", "i_startup")].errors)
