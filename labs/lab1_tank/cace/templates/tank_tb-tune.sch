@@ -33,6 +33,7 @@ set noaskquit
 let nstep = 25
 let fvec = vector(nstep)
 let vvec = vector(nstep)
+echo vtune_v f_res_hz > CACE\{simpath\}/CACE\{filename\}_CACE\{N\}_fres.txt
 let k = 0
 while k < nstep
   let vtv = 0.05*k
@@ -42,6 +43,7 @@ while k < nstep
   let phz = ph(v(p) - v(n))
   meas ac fr when phz=0 fall=1
   set frs = $&fr
+  echo $vts $frs >> CACE\{simpath\}/CACE\{filename\}_CACE\{N\}_fres.txt
   setplot const
   let fvec[k] = $frs
   let vvec[k] = vtv
@@ -55,7 +57,6 @@ let dfv = abs(fvec[1,nstep-1] - fvec[0,nstep-2])/0.05
 let ktank_hz_per_v = vecmax(dfv)
 let f_mid_hz = fvec[12]
 echo RESULT f_low=$&f_low_hz f_high=$&f_high_hz tuning%=$&tuning_pct peak_df/dV=$&ktank_hz_per_v f(0.6V)=$&f_mid_hz
-wrdata CACE\{simpath\}/CACE\{filename\}_CACE\{N\}_fres.txt vvec fvec
 echo $&f_low_hz $&f_high_hz $&tuning_pct $&ktank_hz_per_v $&f_mid_hz > CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
 .endc
 "}
