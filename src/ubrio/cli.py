@@ -8,7 +8,7 @@ import sys
 import tempfile
 from pathlib import Path
 
-from . import datasheet, env, judge, labs, runner
+from . import datasheet, env, faults, grade, judge, labs, runner, screen
 
 
 def _overrides(pairs: list[str]) -> dict[str, list]:
@@ -97,11 +97,17 @@ def cmd_ref(args) -> int:
 
 def cmd_check(args) -> int:
     env.require("xschem", "ngspice")
-    lab = labs.find(args.lab)
-    team = Path(args.dir)
+    lab = grade.resolve_lab(args.lab)
+    team = grade.team_block_dir(Path(args.dir), lab)
     if not team.is_dir():
         print(f"no such folder: {team}")
         return 2
+    findings = screen.screen(lab.folder, team)  # before anything of the team's is netlisted or run
+    if findings:
+        print(screen.report(findings))
+    if screen.fatal(findings):
+        print(f"\n{team}: 0/{lab.points():g} points (rejected by the screen, nothing simulated)")
+        return 1
     with tempfile.TemporaryDirectory(prefix="ubrio-check-") as scratch:
         copy = Path(scratch) / "block"
         shutil.copytree(team, copy, symlinks=False)  # team files are never touched: runs use a scratch copy
@@ -134,6 +140,8 @@ def parser() -> argparse.ArgumentParser:
     c.add_argument("dir", help="the team's folder holding the lab's block (.sch/.sym)")
     _run_options(c)
     c.set_defaults(func=cmd_check)
+    grade.add_parser(sub)
+    faults.add_parser(sub)
     return p
 
 
