@@ -142,24 +142,35 @@ def _limit_output() -> None:
     resource.setrlimit(resource.RLIMIT_FSIZE, (MAX_OUTPUT_BYTES, MAX_OUTPUT_BYTES))
 
 
-def _kill_leftovers(scratch: Path) -> None:
-    """SIGKILL every process still working inside this team's scratch folder.
-
-    ngspice runs in its own session (runner), so killing the child's group does not reach it; its working
-    folder, under our fresh scratch, names it as ours."""
-    root = str(scratch.resolve())
+def _ours(scratch: Path) -> list[int]:
+    """Live processes whose working folder lies in this team's scratch folder."""
+    root, pids = str(scratch.resolve()), []
     for entry in Path("/proc").iterdir():
         if not entry.name.isdigit() or int(entry.name) == os.getpid():
             continue
         try:
             cwd = os.readlink(entry / "cwd")
-        except OSError:
+            state = (entry / "stat").read_text().rsplit(")", 1)[1].split()[0]
+        except (OSError, IndexError):
             continue
-        if cwd == root or cwd.startswith(root + os.sep):
+        if state != "Z" and (cwd == root or cwd.startswith(root + os.sep)):
+            pids.append(int(entry.name))
+    return pids
+
+
+def _kill_leftovers(scratch: Path, wait_s: float = 5.0) -> None:
+    """SIGKILL every process still working inside this team's scratch folder, and wait until they are gone.
+
+    ngspice runs in its own session (runner), so killing the child's group does not reach it; its working
+    folder, under our fresh scratch, names it as ours."""
+    deadline = time.monotonic() + wait_s
+    while (pids := _ours(scratch)) and time.monotonic() < deadline:
+        for pid in pids:
             try:
-                os.kill(int(entry.name), signal.SIGKILL)
+                os.kill(pid, signal.SIGKILL)
             except OSError:
                 pass
+        time.sleep(0.05)
 
 
 def run_team(lab: labs.Lab, team: str, block_dir: Path, scratch_root: Path, timeout: float,
