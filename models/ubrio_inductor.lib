@@ -21,9 +21,13 @@
 *         entering both broad faces of the strip: t_eff = 2*delta*(1-exp(-t/(2*delta))).
 *         Lx is taken out of the series L so that L(f->0) = L_cs and L(freq) = L_cs - Lx/2 (internal inductance loss).
 *   Cs  : TopMetal1-under-TopMetal2 overlaps (crossings and leads), plate formula.
-*   Cox : conductor area x stacked-oxide plate capacitance to the substrate surface, split half/half to the ends
-*         (Yue & Wong pi model, IEEE JSSC 33(5), 1998).
-*   Rsi : spreading resistance of a disk with the same area (half the conductor area) on a half-space of rho_sub:
+*   Cox : the rings seen as one strip of width W = nr_r*w + (nr_r-1)*s along the mean ring perimeter lsp/nr_r,
+*         at height h (bottom of TopMetal2 to silicon) over the silicon, Sakurai-Tamaru single-line formula
+*         C/len = eps*(1.15*W/h + 2.80*(t/h)^0.222) (T. Sakurai, K. Tamaru, IEEE TED 30(2), 1983, eq. 1),
+*         eps = eps0*h/sum(t_i/er_i) of the stack; split half/half to the ends (Yue & Wong pi model,
+*         IEEE JSSC 33(5), 1998).
+*   Rsi : with A = Cox*sum(t_i/er_i)/eps0 (the plate area that gives Cox), half per end:
+*         spreading resistance of a disk of that area on a half-space of rho_sub:
 *         Rsi = rho_sub/(4a), a = sqrt(A/pi);  Csi = rho_sub*eps_si/Rsi (dielectric relaxation: R*C = rho*eps
 *         holds for any one electrode geometry in a homogeneous medium).
 *   No proximity effect, no substrate eddy currents, no lead inductance: see docs/inductor.md "Limits".
@@ -39,6 +43,7 @@
 * Oxide stack below TopMetal2, sum of t/er in metres (ITF l.26 4.8/4.1, l.28 1.34/4.1, l.30,32,34 3x1.03/4.1,
 * l.36 0.92/4.1, l.38 0.64/4.1, l.39 0.04/6.5, l.41 0.4/3.95, l.43 0.4/8.85); no Activ under the spiral (PCell
 * places Activ/GatPoly nofill, inductors_code.py l.357-371), so the field stack down to the silicon is used.
+.param ubi_h_ox = '(4.8 + 1.34 + 3*1.03 + 0.92 + 0.64 + 0.04 + 0.4 + 0.4)*1e-6'
 .param ubi_h_over_er = '(4.8/4.1 + 1.34/4.1 + 3*1.03/4.1 + 0.92/4.1 + 0.64/4.1 + 0.04/6.5 + 0.4/3.95 + 0.4/8.85)*1e-6'
 * Substrate resistivity: libs.doc/doc/SG13G2_os_process_spec.pdf, section 2.13 (page 14), RSBLK target 50 ohm.cm.
 .param ubi_rho_sub = 0.5       $ ohm.m
@@ -56,12 +61,15 @@
 * ---------------------------------------------------------------------------------------------------------
 .subckt inductor LA LB B w=10u s=2.1u d=150u nr_r=2 freq=5e9
 .param tan8 = 0.41421356
-.param dout = 'd + 2*nr_r*w + 2*(nr_r-1)*s'
-.param davg = '(d + dout)/2'
-.param fill = '(dout - d)/(dout + d)'
+* the PCell raises d to its minimum (inductors_code.py l.139-141, utility_functions.py l.400-412), so does the model
+.param dmin = '1e-6*(nr_r == 1 ? (s*1e6 + 2*w*1e6)*2.41421356 + 0.02 : (nr_r == 2 ? (w*1e6/sqrt(2) + 0.9143*s*1e6 + 0.02 + w*1e6)*2*2.41421356 + 0.01 : ((w*1e6/sqrt(2) + 0.9143*s*1e6)*2 + 2*s*1e6 + 4*w*1e6)*2.41421356))'
+.param dd   = 'max(d, dmin)'
+.param dout = 'dd + 2*nr_r*w + 2*(nr_r-1)*s'
+.param davg = '(dd + dout)/2'
+.param fill = '(dout - dd)/(dout + dd)'
 .param lcs  = 'ubi_mu0*nr_r*nr_r*davg*ubi_c1/2*(ln(ubi_c2/fill) + ubi_c3*fill + ubi_c4*fill*fill)'
 * drawn lengths
-.param lsp  = '8*tan8*(nr_r*(d + w) + (w + s)*nr_r*(nr_r - 1))'
+.param lsp  = '8*tan8*(nr_r*(dd + w) + (w + s)*nr_r*(nr_r - 1))'
 .param lld  = '31e-6 + nr_r*w + (nr_r - 1)*s'
 .param nv   = 'max(1, floor((w*1e6 + 0.06)/1.96 - 0.5 + 0.5))'
 .param nx   = 'nr_r - 1'
@@ -81,9 +89,11 @@
 .param rx   = '2*(rac - rdc)'
 .param lx   = 'rx/(2*ubi_pi*freq)'
 * capacitances
-.param cox  = 'lsp*w*ubi_eps0/ubi_h_over_er'
+.param wann = 'nr_r*w + (nr_r - 1)*s'
+.param cox  = 'lsp/nr_r*ubi_eps0*ubi_h_ox/ubi_h_over_er*(1.15*wann/ubi_h_ox + 2.80*pwr(ubi_t_tm2/ubi_h_ox, 0.222))'
+.param aeff = 'cox*ubi_h_over_er/ubi_eps0'
 .param cs   = '(nx + (nr_r == 1 ? 0 : 2*(nr_r - 1)))*w*w*ubi_eps0*ubi_er_ox/(ubi_t_oxtm1 - ubi_t_tm1)'
-.param rsi  = 'ubi_rho_sub/(4*sqrt(lsp*w/2/ubi_pi))'
+.param rsi  = 'ubi_rho_sub/(4*sqrt(aeff/2/ubi_pi))'
 .param csi  = 'ubi_rho_sub*ubi_er_si*ubi_eps0/rsi'
 Rdc  LA n1 'rdc'
 Rx   n1 n2 'rx'
@@ -104,12 +114,15 @@ Csib sb B  'csi'
 * (at DC; the skin ladder Lx of each half is outside the coupling, so each coupled L is lh - lx/(1+k)).
 .subckt inductor3 LA LC LB B w=10u s=2.1u d=150u nr_r=2 freq=5e9 k=ubi_k3
 .param tan8 = 0.41421356
-.param dout = 'd + 2*nr_r*w + 2*(nr_r-1)*s'
-.param davg = '(d + dout)/2'
-.param fill = '(dout - d)/(dout + d)'
+* the PCell raises d to its minimum (inductors_code.py l.139-141, utility_functions.py l.400-412), so does the model
+.param dmin = '1e-6*(nr_r == 1 ? (s*1e6 + 2*w*1e6)*2.41421356 + 0.02 : (nr_r == 2 ? (w*1e6/sqrt(2) + 0.9143*s*1e6 + 0.02 + w*1e6)*2*2.41421356 + 0.01 : ((w*1e6/sqrt(2) + 0.9143*s*1e6)*2 + 2*s*1e6 + 4*w*1e6)*2.41421356))'
+.param dd   = 'max(d, dmin)'
+.param dout = 'dd + 2*nr_r*w + 2*(nr_r-1)*s'
+.param davg = '(dd + dout)/2'
+.param fill = '(dout - dd)/(dout + dd)'
 .param lcs  = 'ubi_mu0*nr_r*nr_r*davg*ubi_c1/2*(ln(ubi_c2/fill) + ubi_c3*fill + ubi_c4*fill*fill)'
 .param lh   = 'lcs/(2*(1 + k))'
-.param lsp  = '8*tan8*(nr_r*(d + w) + (w + s)*nr_r*(nr_r - 1))'
+.param lsp  = '8*tan8*(nr_r*(dd + w) + (w + s)*nr_r*(nr_r - 1))'
 .param lld  = '31e-6 + nr_r*w + (nr_r - 1)*s'
 .param nv   = 'max(1, floor((w*1e6 + 0.06)/1.96 - 0.5 + 0.5))'
 * crossings of the centre-tapped PCell: nr_r-1 for even nr_r, nr_r for odd (inductors_code.py l.256-300)
@@ -130,11 +143,13 @@ Csib sb B  'csi'
 .param lx   = 'rx/(2*ubi_pi*freq)'
 * tap lead (TM2, 31 um): carries only common-mode current
 .param rcdc = 'ubi_rsq_tm2*31e-6/w'
-.param cox  = 'lsp*w*ubi_eps0/ubi_h_over_er'
+.param wann = 'nr_r*w + (nr_r - 1)*s'
+.param cox  = 'lsp/nr_r*ubi_eps0*ubi_h_ox/ubi_h_over_er*(1.15*wann/ubi_h_ox + 2.80*pwr(ubi_t_tm2/ubi_h_ox, 0.222))'
+.param aeff = 'cox*ubi_h_over_er/ubi_eps0'
 .param cs   = '(nx + 2*(nr_r - 1))*w*w*ubi_eps0*ubi_er_ox/(ubi_t_oxtm1 - ubi_t_tm1)'
-* substrate branches: ends carry a quarter, the tap half of the conductor area
-.param rsie = 'ubi_rho_sub/(4*sqrt(lsp*w/4/ubi_pi))'
-.param rsic = 'ubi_rho_sub/(4*sqrt(lsp*w/2/ubi_pi))'
+* substrate branches: ends carry a quarter, the tap half of the electrical area
+.param rsie = 'ubi_rho_sub/(4*sqrt(aeff/4/ubi_pi))'
+.param rsic = 'ubi_rho_sub/(4*sqrt(aeff/2/ubi_pi))'
 Rdca LA a1 'rdc'
 Rxa  a1 a2 'rx'
 Lxa  a1 a2 'lx'

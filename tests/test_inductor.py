@@ -190,3 +190,28 @@ print onoise_spectrum
     assert float(m.group(3)) == pytest.approx(1e-3 * ind.r_series_ohm(w, s, d, nr, 0.0, True), rel=0.005)
     assert re.search(r"vmax\s*=", out), "tran meas missing"
     assert "onoise_spectrum" in out
+
+
+def test_d_min_matches_kit_pcell():
+    # The kit's own inductor_minD (read where it lies, at test time) vs our copy of it.
+    import sys
+    kit_py = env.klayout_path() / "python"
+    sys.path[:0] = [str(kit_py), str(kit_py / "pycell4klayout-api" / "source" / "python")]
+    try:
+        from sg13g2_pycell_lib.ihp.utility_functions import inductor_minD
+    finally:
+        del sys.path[:2]
+    for w in (2, 5, 8, 10):
+        for nr in (1, 2, 3, 4):
+            assert ind.d_min_m(w * UM, 2.1 * UM, nr) * 1e6 == pytest.approx(inductor_minD(w, 2.1, nr, 0.01), abs=0.03)
+
+
+def test_k3_default_is_within_filament_estimates():
+    # The filament sum reproduces the current-sheet L (so the half-winding picture is sound) and
+    # gives the coupling that ubi_k3 stands for.
+    ks = []
+    for w, d, nr in ((10 * UM, 150 * UM, 2), (5 * UM, 100 * UM, 2), (8 * UM, 200 * UM, 3)):
+        k, l_tot = ind.k3_filament(w, 2.1 * UM, d, nr)
+        assert l_tot == pytest.approx(ind.l_henry(w, 2.1 * UM, d, nr), rel=0.05)
+        ks.append(k)
+    assert min(ks) - 0.05 <= ind.K3_DEFAULT <= max(ks) + 0.05, ks

@@ -47,24 +47,48 @@ def h_over_er_m() -> float:
     return sum(t / er for t, er, _ in STACK)
 
 
+def h_ox_m() -> float:
+    """Height of the TopMetal2 bottom above the silicon (sum of the stack thicknesses)."""
+    return sum(t for t, _, _ in STACK)
+
+
 def lib_constants() -> dict[str, float]:
     """Every global .param of the .lib, as this module computes it (for the agreement test)."""
     out = {name: v for name, (v, _) in KIT.items()}
     out.update(PHYS)
     out.update(MOHAN_OCT)
     out["ubi_h_over_er"] = h_over_er_m()
+    out["ubi_h_ox"] = h_ox_m()
     out["ubi_k3"] = K3_DEFAULT
     return out
 
 
 # ---------------------------------------------------------------------------------------------- geometry
+def d_min_m(w: float, s: float, nr: int) -> float:
+    """Smallest inner width the PCell draws (utility_functions.py l.400-412, grid rounding left out)."""
+    wu, su, r2 = w * 1e6, s * 1e6, 1 + math.sqrt(2)
+    if nr == 1:
+        dmin = (su + 2 * wu) * r2 + 0.02
+    elif nr == 2:
+        dmin = (wu / math.sqrt(2) + su / 2 + 0.4143 * su + 0.02 + wu) * 2 * r2 + 0.01
+    else:
+        dmin = ((wu / math.sqrt(2) + su / 2 + 0.4143 * su) * 2 + 2 * su + 4 * wu) * r2
+    return dmin * 1e-6
+
+
+def d_drawn_m(w: float, s: float, d: float, nr: int) -> float:
+    """The PCell silently raises d to d_min (inductors_code.py l.139-141): the model does the same."""
+    return max(d, d_min_m(w, s, nr))
+
+
 def d_out_m(w: float, s: float, d: float, nr: int) -> float:
     """Outer flat-to-flat width of the octagon (PCell: ring k inner width d + 2k(w+s))."""
-    return d + 2 * nr * w + 2 * (nr - 1) * s
+    return d_drawn_m(w, s, d, nr) + 2 * nr * w + 2 * (nr - 1) * s
 
 
 def spiral_length_m(w: float, s: float, d: float, nr: int) -> float:
     """Centre-line length of nr octagonal rings (perimeter of a regular octagon = 8 tan(pi/8) x width)."""
+    d = d_drawn_m(w, s, d, nr)
     return 8 * TAN8 * (nr * (d + w) + (w + s) * nr * (nr - 1))
 
 
@@ -92,6 +116,7 @@ def crossing_squares(w: float, s: float) -> float:
 def l_henry(w: float, s: float, d: float, nr: int) -> float:
     """Current-sheet inductance of the whole octagonal spiral (Mohan et al. 1999, eq. 3, octagon)."""
     dout = d_out_m(w, s, d, nr)
+    d = d_drawn_m(w, s, d, nr)
     davg = (d + dout) / 2
     fill = (dout - d) / (dout + d)
     c = MOHAN_OCT
@@ -132,8 +157,18 @@ def r_series_ohm(w: float, s: float, d: float, nr: int, f_hz: float, tapped: boo
 
 
 def c_ox_farad(w: float, s: float, d: float, nr: int) -> float:
-    """Total conductor-to-silicon oxide capacitance (conductor area, plate formula)."""
-    return spiral_length_m(w, s, d, nr) * w * EPS0 / h_over_er_m()
+    """Spiral-to-silicon capacitance: the rings as one strip (width nr*w+(nr-1)*s, length = mean ring
+    perimeter) over the silicon, Sakurai-Tamaru 1983 eq. 1, eps from the stack's series permittivity."""
+    h = h_ox_m()
+    w_ann = nr * w + (nr - 1) * s
+    eps = EPS0 * h / h_over_er_m()
+    t = _k("ubi_t_tm2")
+    return spiral_length_m(w, s, d, nr) / nr * eps * (1.15 * w_ann / h + 2.80 * (t / h) ** 0.222)
+
+
+def ox_area_m2(w: float, s: float, d: float, nr: int) -> float:
+    """Plate area that gives c_ox through the stack: the electrode area the substrate sees."""
+    return c_ox_farad(w, s, d, nr) * h_over_er_m() / EPS0
 
 
 def c_s_farad(w: float, s: float, d: float, nr: int, tapped: bool = False) -> float:
@@ -176,7 +211,7 @@ def network(w: float, s: float, d: float, nr: int, tapped: bool = False, f_desig
     lcs = l_henry(w, s, d, nr)
     cox = c_ox_farad(w, s, d, nr)
     cs = c_s_farad(w, s, d, nr, tapped)
-    area = spiral_length_m(w, s, d, nr) * w
+    area = ox_area_m2(w, s, d, nr)
     eps_rho = _k("ubi_rho_sub") * PHYS["ubi_er_si"] * EPS0
     if not tapped:
         rsi = r_si_ohm(area / 2)
@@ -265,3 +300,126 @@ def f_sr_hz(w: float, s: float, d: float, nr: int, tapped: bool = False, f_desig
         if im(lo) > 0 >= im(hi):
             return brentq(im, lo, hi, xtol=1e3)
     raise ValueError("no self-resonance below 1 THz")
+
+
+# ---------------------------------------------------------------------------------------------- inductor3 k
+def _half_winding_segments(w: float, s: float, d: float, nr: int, half: str) -> list[tuple[np.ndarray, np.ndarray]]:
+    """Centre-line straight segments of one half-winding: the halves swap sides at every crossing."""
+    d = d_drawn_m(w, s, d, nr)
+    segs = []
+    for k in range(nr):
+        a = (d + w + 2 * k * (w + s)) / 2
+        b = a * TAN8
+        pts = [(0, -a), (b, -a), (a, -b), (a, b), (b, a), (0, a)]
+        left = (k % 2 == 0) == (half == "A")
+        if left:
+            pts = [(-x, y) for x, y in pts]
+        segs += [(np.array(p), np.array(q)) for p, q in zip(pts[:-1], pts[1:])]
+    return segs
+
+
+def _neumann_sum(sa, sb, w: float, t: float, same: bool) -> float:
+    """Sum of Neumann mutual inductances of straight filaments (Gauss-Legendre), Grover self term on the diagonal."""
+    x, wt = np.polynomial.legendre.leggauss(24)
+    u, wu = (x + 1) / 2, wt / 2
+    total = 0.0
+    for i, (p0, p1) in enumerate(sa):
+        for j, (q0, q1) in enumerate(sb):
+            if same and i == j:
+                ln = float(np.linalg.norm(p1 - p0))
+                total += 2e-7 * ln * (math.log(2 * ln / (w + t)) + 0.5 + (w + t) / (3 * ln))
+                continue
+            pp = p0 + u[:, None] * (p1 - p0)
+            qq = q0 + u[:, None] * (q1 - q0)
+            r = np.sqrt(((pp[:, None, :] - qq[None, :, :]) ** 2).sum(-1))
+            total += 1e-7 * float(np.dot(p1 - p0, q1 - q0)) * float((wu[:, None] * wu[None, :] / r).sum())
+    return total
+
+
+def k3_filament(w: float, s: float, d: float, nr: int) -> tuple[float, float]:
+    """(k, L_total) of the two half-windings from a filament Neumann sum (Grover's method).
+
+    Used only to choose and document ubi_k3 (docs/inductor.md); the model itself uses the closed forms.
+    """
+    a = _half_winding_segments(w, s, d, nr, "A")
+    b = _half_winding_segments(w, s, d, nr, "B")
+    t = KIT["ubi_t_tm2"][0]
+    la, lb = _neumann_sum(a, a, w, t, True), _neumann_sum(b, b, w, t, True)
+    m = _neumann_sum(a, b, w, t, False)
+    return m / math.sqrt(la * lb), la + lb + 2 * m
+
+
+# ---------------------------------------------------------------------------------------------- docs table
+def ngspice_table(cases, folder) -> list[dict]:
+    """Measure L(1 MHz), L, Re Z, Q at 5 GHz and f_sr of the .lib in ngspice (differential, B grounded)."""
+    import subprocess
+    from pathlib import Path
+
+    from ubrio import env
+
+    folder = Path(folder)
+    env.write_spiceinit(folder)
+    lib = env.REPO / "models" / "ubrio_inductor.lib"
+    lines = ["* inductor table", f".include {lib}"]
+    for i, (w, s, d, nr, tapped) in enumerate(cases):
+        g = f"w={w:.4g} s={s:.4g} d={d:.4g} nr_r={nr} m=1"
+        lines.append(f"X{i} a{i} t{i} b{i} 0 inductor3 {g}" if tapped else f"X{i} a{i} b{i} 0 inductor {g}")
+        lines += [f"R{i} a{i} 0 1e9", f"I{i} b{i} a{i} dc 0 ac 1"]
+    zs = " ".join(f"v(a{i})-v(b{i})" for i in range(len(cases)))
+    lines += [".control", "set wr_singlescale",
+              "ac lin 1 1e6 1e6", f"wrdata {folder}/t_1m.txt {zs}",
+              "ac lin 1 5e9 5e9", f"wrdata {folder}/t_5g.txt {zs}",
+              "ac dec 400 1e9 1e12", f"wrdata {folder}/t_sw.txt {zs}", ".endc", ".end"]
+    (folder / "table.cir").write_text("\n".join(lines) + "\n")
+    res = subprocess.run([env.tool("ngspice"), "-b", "table.cir"], cwd=folder, capture_output=True,
+                         text=True, timeout=600, env=env.tool_env())
+    if res.returncode != 0:
+        raise RuntimeError(res.stdout[-2000:] + res.stderr[-2000:])
+
+    def z(name):  # singlescale: f, then re/im pairs per vector
+        a = np.atleast_2d(np.loadtxt(folder / name))
+        return a[:, 0], a[:, 1::2] + 1j * a[:, 2::2]
+
+    _, z1 = z("t_1m.txt")
+    _, z5 = z("t_5g.txt")
+    fs, zw = z("t_sw.txt")
+    rows = []
+    for i, (w, s, d, nr, tapped) in enumerate(cases):
+        im = zw[:, i].imag
+        cross = np.nonzero((im[:-1] > 0) & (im[1:] <= 0))[0]
+        fsr = float("nan")
+        if cross.size:
+            j = cross[0]
+            fsr = fs[j] + (fs[j + 1] - fs[j]) * im[j] / (im[j] - im[j + 1])
+        rows.append(dict(cell="inductor3" if tapped else "inductor", w=w, s=s, d=d, nr=nr,
+                         d_drawn=d_drawn_m(w, s, d, nr), d_out=d_out_m(w, s, d, nr),
+                         l_1m=z1[0, i].imag / (2 * math.pi * 1e6), r_dc=z1[0, i].real,
+                         l_5g=z5[0, i].imag / (2 * math.pi * 5e9), r_5g=z5[0, i].real,
+                         q_5g=z5[0, i].imag / z5[0, i].real, f_sr=fsr,
+                         q_py=q_at(5e9, w, s, d, nr, tapped)))
+    return rows
+
+
+def main() -> None:
+    """Print the docs/inductor.md table: `python -m ubrio.inductor <run folder>`."""
+    import sys
+
+    um = 1e-6
+    cases = [(w * um, 2.1 * um, d * um, nr, tapped)
+             for tapped in (False, True) for d in (100, 150, 200) for w in (5, 8, 10)
+             for nr in ((1, 2, 3) if not tapped else (2, 3))]
+    rows = ngspice_table(cases, sys.argv[1] if len(sys.argv) > 1 else "build/inductor_table")
+    print("| cell | w um | d um (drawn) | nr_r | D_out um | L(1 MHz) nH | L(5 GHz) nH | R_dc ohm "
+          "| Re Z(5 GHz) ohm | Q(5 GHz) | f_sr GHz |")
+    print("|---|---|---|---|---|---|---|---|---|---|---|")
+    for r in rows:
+        dd = f"{r['d'] / um:.0f}" + ("" if r["d_drawn"] <= r["d"] else f" ({r['d_drawn'] / um:.1f})")
+        print(f"| {r['cell']} | {r['w'] / um:.0f} | {dd} | {r['nr']} | {r['d_out'] / um:.0f} "
+              f"| {r['l_1m'] * 1e9:.3f} | {r['l_5g'] * 1e9:.3f} | {r['r_dc']:.2f} | {r['r_5g']:.2f} "
+              f"| {r['q_5g']:.1f} | {r['f_sr'] / 1e9:.1f} |")
+    dev = max(abs(r["q_5g"] / r["q_py"] - 1) for r in rows)
+    print(f"\nmax |Q_ngspice/Q_python - 1| = {dev:.2e}")
+
+
+if __name__ == "__main__":
+    main()
