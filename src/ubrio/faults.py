@@ -44,6 +44,19 @@ FAULTS: dict[str, list[Fault]] = {
         Fault("C1 quarter area", "cmim C1 w and l halved: C/4, f3dB x4 above its maximum", scale("C1", 0.5, "w", "l")),
         Fault("R1 removed", "rppd R1 cut out: OUT floats, no -3 dB point", (Edit("R1", "remove"),)),
     ],
+    "lab1": [
+        Fault("L1 d halved", "inductor inner diameter halved: L drops, the band moves above 5 GHz",
+              scale("L1", 0.5, "d")),
+        Fault("varactor width halved", "M1/M2 w halved: varactor swing halved, tuning range under 10 %",
+              scale("M1", 0.5, "w") + scale("M2", 0.5, "w")),
+        Fault("C1 removed", "fixed cmim C1 cut out: band moves up, f_low above 5 GHz", (Edit("C1", "remove"),)),
+    ],
+    "lab2": [
+        Fault("C2 removed", "source capacitor C2 cut out: no capacitive divider, no negative resistance",
+              (Edit("C2", "remove"),)),
+        Fault("M1 m quartered", "M1 m 8 -> 2: gm quartered, start-up current over its limit",
+              (Edit("M1", "scale", "m", 0.25),)),
+    ],
 }
 
 
