@@ -53,6 +53,21 @@ def source_netlist(explicit: Path | None, out: Path) -> tuple[Path, str]:
     return STUB, "stub"
 
 
+def lvs_reference(netlist: Path, out: Path) -> Path:
+    """The netlist LVS compares against. The layout ties the substrate to VSS through the guard
+    ring, so a schematic that leaves bulks/bodies on the kit global `sub!` is compared with
+    `sub!` named VSS (a statement about the design, printed, not a relaxation of the check)."""
+    text = netlist.read_text()
+    if "sub!" not in text:
+        return netlist
+    ref = out / "netlist" / (netlist.stem + "_lvs_ref.cir")
+    ref.parent.mkdir(parents=True, exist_ok=True)
+    ref.write_text("* generated: sub! = VSS (substrate tied to VSS by the guard ring)\n"
+                   + text.replace("sub!", "VSS"))
+    print(f"note: {netlist.name} uses sub!; LVS compares against {ref} (sub! tied to VSS by the ring)")
+    return ref
+
+
 def ring_check(gds: Path, top: str) -> tuple[bool, dict, list[str]]:
     spec = importlib.util.spec_from_file_location("guard_ring", RING_RULE)
     mod = importlib.util.module_from_spec(spec)
@@ -87,7 +102,7 @@ def run_checks(netlist: Path, out: Path, source: str, gds_name: str = "vco.gds",
     stem = Path(gds_name).stem
     drc = checks.run_drc(gds, "vco", out / f"{stem}_drc")
     times["drc"] = drc.seconds
-    lvs = checks.run_lvs(gds, netlist, "vco", out / f"{stem}_lvs")
+    lvs = checks.run_lvs(gds, lvs_reference(netlist, out), "vco", out / f"{stem}_lvs")
     times["lvs"] = lvs.seconds
     t = time.monotonic()
     ring_ok, facts, problems = ring_check(gds, "vco")

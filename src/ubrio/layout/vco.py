@@ -17,6 +17,7 @@ from ubrio.layout.kit import rule, snap
 from ubrio.layout.netlist import Block, Device, read_block
 
 UM = 1e6
+SUBSTRATE = ("VSS", "sub!")   # the guard ring ties the p-substrate (kit global sub!) to VSS
 
 
 @dataclass
@@ -81,7 +82,7 @@ def build(block: Block, opt: Options = Options()) -> VcoLayout:
     pair = core_pair(block)
     mos_devs = block.of_kind("nmos")
     for d in mos_devs:
-        if d.nets["B"] != sub:
+        if d.nets["B"] not in SUBSTRATE:
             raise ValueError(f"{d.name}: bulk on {d.nets['B']}; the layout ties the substrate to {sub}")
     core_names = []
     if pair:
@@ -109,7 +110,7 @@ def build(block: Block, opt: Options = Options()) -> VcoLayout:
     # ---- resistors left of the ring
     x = ring_box.left - gap
     for d in reversed(block.of_kind("rppd")):
-        if d.nets["B"] != sub:
+        if d.nets["B"] not in SUBSTRATE:
             raise ValueError(f"{d.name}: body on {d.nets['B']}; the layout ties the substrate to {sub}")
         probe = g.Canvas("probe")
         width = g.rppd(probe, d.name, 0, 0, d.params["w"] * UM, d.params["l"] * UM, d.nets).bbox.width()
