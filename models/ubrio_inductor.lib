@@ -15,7 +15,7 @@
 * Model (all formulas also in src/ubrio/inductor.py; docs/inductor.md; tests/test_inductor.py checks they agree):
 *   L   : current-sheet formula, octagon coefficients c1=1.07 c2=2.29 c3=0 c4=0.19
 *         (S. S. Mohan, M. Hershenson, S. Boyd, T. Lee, "Simple accurate expressions for planar spiral
-*          inductances", IEEE JSSC 34(10), 1999, eq. (3) and Table II).
+*          inductances", IEEE JSSC 34(10), 1999, current-sheet expression, Table II).
 *   R   : DC sheet resistance of the drawn conductor length (spiral + crossings + leads + vias), and a skin-effect
 *         ladder R_dc + (Rx || Lx): exact R_ac at `freq`, R_dc at DC; R_ac uses an exponential current profile
 *         entering both broad faces of the strip: t_eff = 2*delta*(1-exp(-t/(2*delta))).
@@ -23,9 +23,9 @@
 *   Cs  : TopMetal1-under-TopMetal2 overlaps (crossings and leads), plate formula.
 *   Cox : the rings seen as one strip of width W = nr_r*w + (nr_r-1)*s along the mean ring perimeter lsp/nr_r,
 *         at height h (bottom of TopMetal2 to silicon) over the silicon, Sakurai-Tamaru single-line formula
-*         C/len = eps*(1.15*W/h + 2.80*(t/h)^0.222) (T. Sakurai, K. Tamaru, IEEE TED 30(2), 1983, eq. 1),
-*         eps = eps0*h/sum(t_i/er_i) of the stack; split half/half to the ends (Yue & Wong pi model,
-*         IEEE JSSC 33(5), 1998).
+*         C/len = eps*(1.15*W/h + 2.80*(t/h)^0.222) (T. Sakurai, K. Tamaru, IEEE TED 30(2), 1983),
+*         eps = eps0*h/sum(t_i/er_i) of the stack; split half/half to the ends (the pi model of
+*         C. P. Yue, S. S. Wong, "Physical modeling of spiral inductors on silicon", IEEE TED 47(3), 2000).
 *   Rsi : with A = Cox*sum(t_i/er_i)/eps0 (the plate area that gives Cox), half per end:
 *         spreading resistance of a disk of that area on a half-space of rho_sub:
 *         Rsi = rho_sub/(4a), a = sqrt(A/pi);  Csi = rho_sub*eps_si/Rsi (dielectric relaxation: R*C = rho*eps
@@ -41,7 +41,7 @@
 .param ubi_er_ox   = 4.1       $ ITF l.26,28-36,38 oxide ER
 .param ubi_rpv_tv2 = 1.1       $ ITF l.45  TopVia2 RPV (ohm per via)
 * Oxide stack below TopMetal2, sum of t/er in metres (ITF l.26 4.8/4.1, l.28 1.34/4.1, l.30,32,34 3x1.03/4.1,
-* l.36 0.92/4.1, l.38 0.64/4.1, l.39 0.04/6.5, l.41 0.4/3.95, l.43 0.4/8.85); no Activ under the spiral (PCell
+* l.36 0.92/4.1, l.38 0.64/4.1, l.39 0.04/6.5, l.41 fox 0.4/3.95, l.43 Trench 0.4/8.85); no Activ under the spiral (PCell
 * places Activ/GatPoly nofill, inductors_code.py l.357-371), so the field stack down to the silicon is used.
 .param ubi_h_ox = '(4.8 + 1.34 + 3*1.03 + 0.92 + 0.64 + 0.04 + 0.4 + 0.4)*1e-6'
 .param ubi_h_over_er = '(4.8/4.1 + 1.34/4.1 + 3*1.03/4.1 + 0.92/4.1 + 0.64/4.1 + 0.04/6.5 + 0.4/3.95 + 0.4/8.85)*1e-6'
@@ -109,7 +109,7 @@ Csib sb B  'csi'
 .ends inductor
 
 * ---------------------------------------------------------------------------------------------------------
-* Full symmetric spiral with its tap: two half-windings (LA-LC, LC-LB), each a Yue pi section, coupled by ubi_k3.
+* Full symmetric spiral with its tap: two half-windings (LA-LC, LC-LB), each a Yue-Wong pi section, coupled by ubi_k3.
 * L_half = L_cs/(2(1+k)) so that the differential inductance L1+L2+2M equals the current-sheet L of the whole spiral
 * (at DC; the skin ladder Lx of each half is outside the coupling, so each coupled L is lh - lx/(1+k)).
 .subckt inductor3 LA LC LB B w=10u s=2.1u d=150u nr_r=2 freq=5e9 k=ubi_k3

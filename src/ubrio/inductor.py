@@ -114,7 +114,7 @@ def crossing_squares(w: float, s: float) -> float:
 
 # ---------------------------------------------------------------------------------------------- elements
 def l_henry(w: float, s: float, d: float, nr: int) -> float:
-    """Current-sheet inductance of the whole octagonal spiral (Mohan et al. 1999, eq. 3, octagon)."""
+    """Current-sheet inductance of the whole octagonal spiral (Mohan et al. 1999, Table II octagon)."""
     dout = d_out_m(w, s, d, nr)
     d = d_drawn_m(w, s, d, nr)
     davg = (d + dout) / 2
@@ -158,7 +158,7 @@ def r_series_ohm(w: float, s: float, d: float, nr: int, f_hz: float, tapped: boo
 
 def c_ox_farad(w: float, s: float, d: float, nr: int) -> float:
     """Spiral-to-silicon capacitance: the rings as one strip (width nr*w+(nr-1)*s, length = mean ring
-    perimeter) over the silicon, Sakurai-Tamaru 1983 eq. 1, eps from the stack's series permittivity."""
+    perimeter) over the silicon, Sakurai-Tamaru 1983, eps from the stack's series permittivity."""
     h = h_ox_m()
     w_ann = nr * w + (nr - 1) * s
     eps = EPS0 * h / h_over_er_m()
