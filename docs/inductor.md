@@ -64,7 +64,8 @@ Symbol defaults are `w=10u s=10u d=222u nr_r=2`: always set the geometry explici
   L_half = L_cs / (2(1+k)), so the differential inductance L1+L2+2M is the current-sheet L of the whole spiral
   for any k; k sets only the common-mode (tap) inductance L_cm = L_half (1-k)/2. Why two coupled halves: it is
   the smallest network that gives both modes, and the tap really is the electrical middle of the symmetric
-  spiral. Filament Neumann sums over the two half-windings (`k3_filament`) give
+  spiral. Filament Neumann sums over the two half-windings (`k3_filament`) give:
+
   | w um | d um | nr_r | k (filament) | L_total filament nH | L_cs nH |
   |---|---|---|---|---|---|
   | 5 | 100 | 2 | 0.615 | 0.895 | 0.922 |
