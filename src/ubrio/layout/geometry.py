@@ -295,11 +295,11 @@ def cmim(cv: Canvas, name: str, x: float, y: float, w: float, l: float,
     return Placed(name, "cmim", box, [Pin(nets["M"], pad_m), Pin(nets["P"], pad_p)])
 
 
-def rppd(cv: Canvas, name: str, x: float, y: float, w: float, l: float,
+def rppd(cv: Canvas, name: str, x: float, y: float, w: float, l: float, b: int,
          nets: dict[str, str]) -> Placed:
     """Kit rppd PCell, vertical; bottom contact jogs on M2 to a column left of the body,
     top contact lands in place, so the two M3 verticals never meet."""
-    cell = kit.pcell(cv.ly, "rppd", {"w": kit.um(w), "l": kit.um(l), "b": "0"})
+    cell = kit.pcell(cv.ly, "rppd", {"w": kit.um(w), "l": kit.um(l), "b": str(int(b))})
     bb = cell.dbbox()
     pitch = column_pitch()
     ox, oy = x + pitch - bb.left, y - bb.bottom

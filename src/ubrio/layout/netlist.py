@@ -97,13 +97,14 @@ def _device(line: str) -> Device:
 
 def read_block(path: Path, name: str = "vco") -> Block:
     lines = _logical_lines(Path(path).read_text())
-    inside, pins, devs = False, [], []
+    inside, found, pins, devs = False, False, [], []
     for line in lines:
         low = line.lower()
         if low.startswith(".subckt"):
             f = line.split()
             inside = f[1].lower() == name.lower()
             if inside:
+                found = True
                 pins = [p for p in f[2:] if "=" not in p]
             continue
         if low.startswith(".ends"):
@@ -112,6 +113,6 @@ def read_block(path: Path, name: str = "vco") -> Block:
             continue
         if inside and not low.startswith("."):
             devs.append(_device(line))
-    if not pins:
+    if not found:
         raise ValueError(f"no .subckt {name} in {path}")
     return Block(name, pins, devs)

@@ -85,6 +85,10 @@ def build(block: Block, opt: Options = Options()) -> VcoLayout:
         if d.nets["B"] not in SUBSTRATE:
             raise ValueError(f"{d.name}: bulk on {d.nets['B']}; the layout ties the substrate to {sub}")
     core_names = []
+    if pair and _nmos_total(pair[0])[1] % 2:
+        print(f"warning: core pair {pair[0].name}/{pair[1].name} has an odd finger count: "
+              "drawn side by side, not common-centroid")
+        pair = None
     if pair:
         a, b = pair
         w, ng = _nmos_total(a)
@@ -112,20 +116,27 @@ def build(block: Block, opt: Options = Options()) -> VcoLayout:
     for d in reversed(block.of_kind("rppd")):
         if d.nets["B"] not in SUBSTRATE:
             raise ValueError(f"{d.name}: body on {d.nets['B']}; the layout ties the substrate to {sub}")
-        probe = g.Canvas("probe")
-        width = g.rppd(probe, d.name, 0, 0, d.params["w"] * UM, d.params["l"] * UM, d.nets).bbox.width()
-        p = g.rppd(cv, d.name, snap(x - width), ring_box.bottom, d.params["w"] * UM, d.params["l"] * UM, d.nets)
-        placed.append(p)
-        x = p.bbox.left - gap
+        if int(round(d.params.get("b", 0))):
+            # measured: PCell l=10u b=1 extracts as l=11u b=1, so LVS fails on l; draw straight
+            raise ValueError(f"{d.name}: rppd with bends (b>0) is not supported; use b=0")
+        size = (d.params["w"] * UM, d.params["l"] * UM, 0)
+        for k in range(int(round(d.params.get("m", 1)))):      # m copies in parallel
+            probe = g.Canvas("probe")
+            width = g.rppd(probe, d.name, 0, 0, *size, d.nets).bbox.width()
+            p = g.rppd(cv, f"{d.name}.{k}", snap(x - width), ring_box.bottom, *size, d.nets)
+            placed.append(p)
+            x = p.bbox.left - gap
     # ---- gap for the inductor ports, then capacitors
     ind = (block.of_kind("inductor3") + block.of_kind("inductor2"))[0]
     ind_gap = 2 * 14.1 + 4 * g.column_pitch()          # keeps the port columns clear of device columns
     x_gap0 = ring_box.right + gap
     x = x_gap0 + ind_gap
     for d in block.of_kind("cmim"):
-        p = g.cmim(cv, d.name, x, ring_box.bottom, d.params["w"] * UM, d.params["l"] * UM, d.nets)
-        placed.append(p)
-        x = p.bbox.right + gap
+        for k in range(int(round(d.params.get("m", 1)))):      # m copies in parallel
+            p = g.cmim(cv, f"{d.name}.{k}", x, ring_box.bottom, d.params["w"] * UM,
+                       d.params["l"] * UM, d.nets)
+            placed.append(p)
+            x = p.bbox.right + gap
     # ---- channel
     pins = [pin for p in placed for pin in p.pins] + (ring.pins if ring else [])
     y_ch = snap(max(p.bbox.top for p in placed + ([ring] if ring else [])) + 2.0)
