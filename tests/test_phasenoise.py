@@ -75,3 +75,63 @@ def test_crossings():
     t = np.linspace(0, 10e-9, 100001)
     tc = pn.rising_crossings_s(t, np.sin(2 * np.pi * 1e9 * t + 0.1))
     assert np.diff(tc) == pytest.approx(np.full(len(tc) - 1, 1e-9), rel=1e-6)
+
+
+def _ngspice_ready():
+    import os, shutil
+    return shutil.which("ngspice") and os.environ.get("PDK_ROOT")
+
+
+@pytest.mark.skipif(not _ngspice_ready(), reason="needs ngspice and the kit")
+def test_trnoise_reproduces_noise_cg_stage(tmp_path):
+    """Static bias point: trnoise sources sized from .noise reproduce the .noise output PSD (Welch)
+    of the CG stage within the stated per-band tolerance (trnoise_sizing.tolerance_db)."""
+    import importlib.util
+    from ubrio import env
+    path = env.REPO / "labs/lab4_noise/cace/scripts/trnoise_sizing.py"
+    spec = importlib.util.spec_from_file_location("trnoise_sizing", path)
+    mod = importlib.util.module_from_spec(spec)
+    import sys
+    sys.modules["trnoise_sizing"] = mod  # dataclasses look their module up
+    spec.loader.exec_module(mod)
+    s = mod.run("cg", tmp_path, "typ", t_stop_s=5e-6,
+                bands_hz=[(1e7, 3e7), (3e7, 1e8), (1e8, 1e9), (1e9, 5e9)])
+    assert s["op"][0] == pytest.approx(1e-3, rel=0.01)  # 1 mA bias
+    for row in s["bands"]:
+        assert abs(row["ratio_db"]) <= row["tol_db"], row
+
+
+def _score_module():
+    import importlib.util
+    import sys
+    from ubrio import env
+    path = env.REPO / "labs/lab4_noise/cace/scripts/score.py"
+    spec = importlib.util.spec_from_file_location("lab4_score", path)
+    mod = importlib.util.module_from_spec(spec)
+    sys.modules["lab4_score"] = mod
+    spec.loader.exec_module(mod)
+    return mod
+
+
+def _case(name):
+    import yaml
+    from ubrio import env
+    return yaml.safe_load((env.REPO / "tests/cases/lab4_score" / name).read_text())
+
+
+def test_score_good_team_full_marks():
+    s = _score_module().score(_case("team_good.yaml"), _case("ours.yaml"))
+    assert s["points"] == s["max_points"], s["rows"]
+
+
+def test_score_bad_team_loses_noise_points():
+    s = _score_module().score(_case("team_bad.yaml"), _case("ours.yaml"))
+    failed = {r["item"] for r in s["rows"] if not r["ok"]}
+    assert {"noise_factor", "l_1mhz_dbc_hz", "fom_db", "jitter_fl5mhz_s"} <= failed
+    assert s["points"] < s["max_points"] - 6
+
+
+def test_score_limit_judged_on_our_number():
+    ours = dict(_case("ours.yaml"), l_1mhz_worst_dbc_hz=-101.0)
+    s = _score_module().score(_case("team_good.yaml"), ours)
+    assert not [r for r in s["rows"] if r["item"] == "phase_noise_limit"][0]["ok"]

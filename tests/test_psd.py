@@ -24,3 +24,46 @@ def test_resample_uniform():
 def test_band_mean_empty():
     with pytest.raises(ValueError):
         psd.band_mean([1.0, 2.0], [1.0, 1.0], 5.0, 6.0)
+
+
+def _ngspice_ready():
+    import os, shutil
+    return shutil.which("ngspice") and os.environ.get("PDK_ROOT")
+
+
+@pytest.mark.skipif(not _ngspice_ready(), reason="needs ngspice")
+def test_trnoise_calibration(tmp_path):
+    """ngspice trnoise levels behind psd.trnoise_params: white 2 NA^2 NT, 1/f NAMP^2/(pi f)."""
+    import subprocess
+    na, namp = psd.trnoise_params(4e-22, 1e-15, 10e-12)
+    (tmp_path / "cal.cir").write_text(f"""* trnoise calibration
+I1 0 a trnoise({na:.6e} 10p 0 0)
+R1 a 0 1
+I2 0 b trnoise(0 10p 1 {namp:.6e})
+R2 b 0 1
+.tran 10p 5u
+.control
+setseed 3
+run
+linearize v(a) v(b)
+wrdata cal.txt v(a) v(b)
+.endc
+.end
+""")
+    subprocess.run(["ngspice", "-b", "cal.cir"], cwd=tmp_path, check=True, capture_output=True, timeout=300)
+    d = np.loadtxt(tmp_path / "cal.txt")
+    fs = 1 / (d[1, 0] - d[0, 0])
+    f, p = psd.welch_psd(d[:, 1], fs)
+    assert psd.band_mean(f, p, 1e8, 2e10) == pytest.approx(4e-22, rel=0.05)
+    f, p = psd.welch_psd(d[:, 3], fs, nperseg=2 ** 17)
+    # 1/f: f*S(f) averaged over 10 MHz .. 1 GHz (Kasdin sequence, ~0.3 dB scatter over the band)
+    sel = (f > 1e7) & (f < 1e9)
+    assert np.mean(p[sel] * f[sel]) == pytest.approx(1e-15, rel=0.15)
+
+
+def test_fit_and_params():
+    f = np.logspace(3, 9, 61)
+    sw, k = psd.fit_white_flicker(f, 1e-22 + 3e-15 / f)
+    assert sw == pytest.approx(1e-22, rel=1e-6) and k == pytest.approx(3e-15, rel=1e-6)
+    na, namp = psd.trnoise_params(1e-22, 1e-15, 20e-12)
+    assert 2 * na ** 2 * 20e-12 == pytest.approx(1e-22) and namp ** 2 / np.pi == pytest.approx(1e-15)

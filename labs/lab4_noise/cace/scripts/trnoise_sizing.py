@@ -133,22 +133,36 @@ def check_transient(bench: Bench, folder: Path, corner: str = "typ", seed: int =
     return {"f_hz": f, "psd_v2_hz": p, "fs_hz": fs}
 
 
-def compare(noise: dict, tran: dict, bands_hz) -> list[dict]:
-    """Band-mean ratio transient/.noise (in dB) over each band."""
+def tolerance_db(f_lo_hz, f_hi_hz, t_stop_s, n_seg=8):
+    """Allowed |transient/.noise| in dB over a band: 0.3 dB (fit and sizing) plus 3 sigma of the
+    Welch estimate. With nperseg = N/8 (hann, 50 % overlap: 15 segments) a band of B/df bins,
+    df = n_seg/t_stop, averages ~15 B/df independent periodogram values: sigma ~ 1/sqrt(15 B/df)."""
+    n_bins = max(1.0, (f_hi_hz - f_lo_hz) * t_stop_s / n_seg)
+    return 0.3 + 3 * 4.343 / np.sqrt(15 * n_bins)
+
+
+def compare(noise: dict, tran: dict, bands_hz, t_stop_s: float) -> list[dict]:
+    """Band-mean ratio transient/.noise (in dB) over each band, with its tolerance."""
     rows = []
     for lo, hi in bands_hz:
         ref = psd.band_mean(noise["f_hz"], noise["onoise_v2_hz"], lo, hi)
         sim = psd.band_mean(tran["f_hz"], tran["psd_v2_hz"], lo, hi)
         rows.append({"f_lo_hz": lo, "f_hi_hz": hi, "noise_v2_hz": ref, "tran_v2_hz": sim,
-                     "ratio_db": float(10 * np.log10(sim / ref))})
+                     "ratio_db": float(10 * np.log10(sim / ref)),
+                     "tol_db": float(tolerance_db(lo, hi, t_stop_s))})
     return rows
 
 
-def run(which: str, folder: Path, corner: str = "typ") -> dict:
+def run(which: str, folder: Path, corner: str = "typ", t_stop_s: float | None = None,
+        bands_hz=None) -> dict:
     bench = BENCHES[which]()
+    if t_stop_s:
+        bench.t_stop_s = t_stop_s
+    if bands_hz:
+        bench.bands_hz = bands_hz
     noise = size_sources(bench, folder, corner)
     tran = check_transient(bench, folder, corner)
-    rows = compare(noise, tran, bench.bands_hz)
+    rows = compare(noise, tran, bench.bands_hz, bench.t_stop_s)
     summary = {"bench": bench.name, "corner": corner, "op": noise["op"],
                "devices": [asdict(d) for d in bench.devices], "bands": rows}
     (folder / "summary.json").write_text(json.dumps(summary, indent=1))
@@ -170,7 +184,7 @@ def main() -> None:
         print(f"{d['key']:>4}: S_w={d['s_white']:.3e} A2/Hz K={d['k_flicker']:.3e} A2  NA={d['na']:.3e} NAMP={d['namp']:.3e}")
     for r in s["bands"]:
         print(f"{r['f_lo_hz']:9.3g}-{r['f_hi_hz']:9.3g} Hz  .noise {r['noise_v2_hz']:.3e}  tran {r['tran_v2_hz']:.3e}"
-              f"  {r['ratio_db']:+.2f} dB")
+              f"  {r['ratio_db']:+.2f} dB (tol {r['tol_db']:.2f})")
 
 
 if __name__ == "__main__":
