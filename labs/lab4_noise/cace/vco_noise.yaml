@@ -1,0 +1,87 @@
+# Lab 4 datasheet: phase noise (Leeson with F from .noise) and loop jitter of the lab-3 VCO (block `vco`).
+# Method, contract with the VCO schematic and scoring: labs/lab4_noise/README.md.
+# STATUS: DRAFT - the bench has not been run: labs/lab3_vco/xschem/vco.sch did not exist when it was written.
+name: vco
+description: Phase noise at 1 MHz by Leeson (tank Q, measured swing, F from .noise at the static bias point), FoM, loop jitter
+PDK: ihp-sg13g2
+cace_format: 5.2
+authorship:
+  designer: ubrio
+  creation_date: 2026-12-16
+  license: Apache 2.0
+paths:
+  root: ..
+  schematic: ../lab3_vco/xschem
+  runs: runs
+pins:
+  VDD:   {description: supply, type: power, direction: inout, Vmin: 1.14, Vmax: 1.26}
+  VSS:   {description: ground, type: ground, direction: inout}
+  VTUNE: {description: tuning voltage 0..1.2 V, type: signal, direction: input}
+  IREF:  {description: mirror reference current (bench source, 200 uA), type: signal, direction: input}
+  OUTP:  {description: output, positive, type: signal, direction: output}
+  OUTN:  {description: output, negative, type: signal, direction: output}
+default_conditions:
+  corner:
+    display: Corner
+    description: spec/corners.yaml (kit sections, temperature, supply)
+    enumerate: [typ, ff, ss]
+  vtune:
+    display: Vtune
+    unit: V
+    typical: 0.6
+  iref:
+    display: Reference current
+    unit: A
+    typical: 200e-6
+parameters:
+  phase_noise:
+    display: Leeson phase noise at 1 MHz offset
+    description: >
+      Transient with a noise-level kick (10 uA x 100 ps, spec row startup_s) gives f0 and the settled
+      differential tank amplitude; at the static bias point (DC operating point: no oscillation) .noise
+      across the tank gives F = total tank noise / tank-loss part at f0, and .ac with a unit differential
+      current gives the tank susceptance slope; G_tank = S_i,tank / 4kT; Q = w0 (dB/dw)/(2 G_tank);
+      P_sig = A^2 G_tank / 2; Leeson at 1 MHz (ubrio.phasenoise.leeson_dbc_hz).
+    points: 6
+    spec:
+      l_1mhz_dbc_hz:
+        display: Phase noise at 1 MHz (Leeson)
+        unit: dBc/Hz
+        spec_row: phase_noise_dbc_hz
+        maximum: {value: -102.0}
+      noise_factor:
+        display: Noise factor F (linear)
+        unit: ""
+        typical: {value: any}
+      q_loaded:
+        display: Tank Q at f0 (static bias)
+        unit: ""
+        typical: {value: any}
+      rp_ohm:
+        display: Tank loss resistance (differential)
+        unit: ohm
+        typical: {value: any}
+      v_amp_v:
+        display: Differential tank amplitude (peak)
+        unit: V
+        typical: {value: any}
+      f0_hz:
+        display: Oscillation frequency
+        unit: Hz
+        typical: {value: any}
+      fom_db:
+        display: FoM = L - 20log(f0/df) + 10log(P/1mW)
+        unit: dB
+        typical: {value: any}
+      jitter_fl5mhz_s:
+        display: Loop jitter, 1st-order loop fL = 5 MHz (eq. 9)
+        unit: s
+        typical: {value: any}
+    tool:
+      ngspice:
+        template: vco_tb-noise.sch
+        format: ascii
+        suffix: .data
+        variables: [f0_hz, v_amp_v, p_dc_w]
+        script: vco_noise_post.py
+        script_variables: [noise_factor, q_loaded, rp_ohm, l_1mhz_dbc_hz, fom_db, jitter_fl5mhz_s]
