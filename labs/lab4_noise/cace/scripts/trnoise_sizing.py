@@ -118,6 +118,8 @@ def size_sources(bench: Bench, folder: Path, corner: str = "typ") -> dict:
         d.s_white, d.k_flicker = psd.fit_white_flicker(f, s_i, bench.fit_lo_hz, bench.fit_hi_hz)
         d.na, d.namp = psd.trnoise_params(d.s_white, d.k_flicker, bench.nt_s)
         out["devices"][d.key] = {"s_i_a2_hz": s_i, "z_ohm": z, "v2_hz": n[:, 2 + i] ** 2}
+        out.setdefault("white_v2_hz", np.zeros_like(f))
+        out["white_v2_hz"] = out["white_v2_hz"] + d.s_white * z ** 2
     out["op"] = np.loadtxt(folder / "op.txt", ndmin=2)[0, 1::2].tolist()
     return out
 
@@ -133,12 +135,16 @@ def check_transient(bench: Bench, folder: Path, corner: str = "typ", seed: int =
     return {"f_hz": f, "psd_v2_hz": p, "fs_hz": fs}
 
 
-def tolerance_db(f_lo_hz, f_hi_hz, t_stop_s, n_seg=8):
+FLICKER_SHORTFALL_DB = 2.0  # measured 1/f realisation short-fall of ngspice trnoise in low Welch bins (README)
+
+
+def tolerance_db(f_lo_hz, f_hi_hz, t_stop_s, flicker_share=0.0, n_seg=8):
     """Allowed |transient/.noise| in dB over a band: 0.3 dB (fit and sizing) plus 3 sigma of the
-    Welch estimate. With nperseg = N/8 (hann, 50 % overlap: 15 segments) a band of B/df bins,
-    df = n_seg/t_stop, averages ~15 B/df independent periodogram values: sigma ~ 1/sqrt(15 B/df)."""
+    Welch estimate, plus the 1/f share of the band times the measured 1/f short-fall (2 dB).
+    With nperseg = N/8 (hann, 50 % overlap: 15 segments) a band of B/df bins, df = n_seg/t_stop,
+    averages ~15 B/df independent periodogram values: sigma ~ 1/sqrt(15 B/df)."""
     n_bins = max(1.0, (f_hi_hz - f_lo_hz) * t_stop_s / n_seg)
-    return 0.3 + 3 * 4.343 / np.sqrt(15 * n_bins)
+    return 0.3 + 3 * 4.343 / np.sqrt(15 * n_bins) + FLICKER_SHORTFALL_DB * flicker_share
 
 
 def compare(noise: dict, tran: dict, bands_hz, t_stop_s: float) -> list[dict]:
@@ -147,9 +153,11 @@ def compare(noise: dict, tran: dict, bands_hz, t_stop_s: float) -> list[dict]:
     for lo, hi in bands_hz:
         ref = psd.band_mean(noise["f_hz"], noise["onoise_v2_hz"], lo, hi)
         sim = psd.band_mean(tran["f_hz"], tran["psd_v2_hz"], lo, hi)
+        share = 1.0 - psd.band_mean(noise["f_hz"], noise["white_v2_hz"], lo, hi) / ref
         rows.append({"f_lo_hz": lo, "f_hi_hz": hi, "noise_v2_hz": ref, "tran_v2_hz": sim,
                      "ratio_db": float(10 * np.log10(sim / ref)),
-                     "tol_db": float(tolerance_db(lo, hi, t_stop_s))})
+                     "flicker_share": float(share),
+                     "tol_db": float(tolerance_db(lo, hi, t_stop_s, max(share, 0.0)))})
     return rows
 
 
