@@ -88,7 +88,8 @@ def _model_line(ind: Device, pins: list[str]) -> str:
         key = alias.get(p.upper(), p.upper())
         if key not in ind.nets:
             raise ValueError(f"inductor model pin {p} has no counterpart in {ind.nets}")
-        nets.append(ind.nets[key])
+        net = ind.nets[key]
+        nets.append("VSS" if net == "sub!" else net)   # the guard ring ties the substrate to VSS
     name = "inductor3" if ind.kind == "inductor3" else "inductor"
     p = ind.params
     return (f"X{ind.name} {' '.join(nets)} {name} w={p['w'] * 1e6:g}u s={p['s'] * 1e6:g}u "
