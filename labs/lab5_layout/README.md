@@ -81,3 +81,23 @@ while that schematic does not exist, `tests/cases/lab5_vco_stub.cir` (same devic
   bridge, LVS fails), `spacing_cut` (Metal1 sliver at half the minimum space in the core, DRC M1.b
   fails), `no_guard_ring` (rule script fails). Build one with
   `vco.write_gds(netlist, out, vco.Options(fault="spacing_cut"))`.
+
+## Measured on the stub netlist (reference run, 8-core machine; `make lab5-checks`)
+
+| figure | value | limit |
+| --- | --- | --- |
+| DRC markers (full kit deck, `--no_density`) | 0 | 0 |
+| LVS (deep, strict ports) | match: 15 devices (1 inductor3, 4 cap_cmim, 6 sg13_lv_nmos, 4 rppd), no subcircuit left | match |
+| guard ring rule | pass: 1 closed ring, 46 gate areas inside, 0 outside, closed Metal1 loop, 1.5 um clearance | pass |
+| area (bounding box, inductor included) | 250.2 x 292.0 um = 0.0731 mm² | 0.25 mm² |
+| RC extraction of the core | 54 device instances, 681 R, 127 C | — |
+| run times | GDS 0.3 s, DRC 16-22 s, LVS 3-6 s, ring rule < 0.1 s, Magic 0.4 s | flow < 5 min |
+
+The post-layout `vco` (typ corner, Vtune 0.6 V, Iref 200 uA into IREF) solves an operating
+point in ngspice: V(OUTP) = V(OUTN) = 1.1999 V, supply current 622 uA (stub sizes, not the lab-3 design).
+These figures are for `tests/cases/lab5_vco_stub.cir`; rerun `make lab5-checks` once
+`labs/lab3_vco/xschem/vco.sch` exists (the flow then netlists it and says `source=vco.sch`).
+
+Not supported (the flow stops with a message): rppd with bends (`b>0`: the kit PCell with l=10u b=1
+extracts as l=11u, measured, so LVS fails on l), device kinds other than sg13_lv_nmos, cap_cmim,
+rppd, inductor/inductor3.
