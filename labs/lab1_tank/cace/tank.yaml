@@ -133,17 +133,17 @@ parameters:
         display: Limiting element (1 L, 2 varactor, 3 MIM)
         unit: ""
         typical: {value: any}
-      ctank_ff:
+      ctank_f:
         display: Tank capacitance at f_res
-        unit: fF
+        unit: F
         typical: {value: any}
-      ltank_nh:
+      ltank_h:
         display: Inductance at f_res
-        unit: nH
+        unit: H
         typical: {value: any}
     tool:
       ngspice:
         template: tank_tb-ac.sch
         format: ascii
         suffix: .data
-        variables: [null, null, null, null, null, ql, qvar, qmim, qcap, q_pred, q_pred_err_pct, share_l_pct, share_var_pct, share_mim_pct, limiter, ctank_ff, ltank_nh]
+        variables: [null, null, null, null, null, ql, qvar, qmim, qcap, q_pred, q_pred_err_pct, share_l_pct, share_var_pct, share_mim_pct, limiter, ctank_f, ltank_h]

@@ -20,7 +20,7 @@ from ubrio import measure_tank as mt  # noqa: E402
 
 # column order of tank_tb-ac's .data line (the datasheet's variables for tank_q / q_budget)
 AC_COLUMNS = ["f_res_hz", "rp_ohm", "q_bw", "q_phase", "q_agree_pct", "ql", "qvar", "qmim", "qcap", "q_pred",
-              "q_pred_err_pct", "share_l_pct", "share_var_pct", "share_mim_pct", "limiter", "ctank_ff", "ltank_nh"]
+              "q_pred_err_pct", "share_l_pct", "share_var_pct", "share_mim_pct", "limiter", "ctank_f", "ltank_h"]
 CORNER_COLOURS = {"typ": "tab:blue", "ff": "tab:red", "ss": "tab:green"}
 
 

@@ -32,7 +32,7 @@ C {devices/code_shown.sym} -420 250 0 0 {name=BENCH only_toplevel=true value="
 set width=250
 set noaskquit
 * 1) coarse sweep: locate the resonance (phase of Z crosses zero, falling)
-ac lin 801 1e9 12e9
+ac lin 1201 1e9 20e9
 let zd = v(p) - v(n)
 let phz = ph(zd)
 meas ac fc when phz=0 fall=1
@@ -84,6 +84,8 @@ let yr = real(1/(v(p) - v(n)))
 let yi = imag(1/(v(p) - v(n)))
 meas ac gl find yr at=ac2.f_res_hz
 meas ac bl find yi at=ac2.f_res_hz
+let f_top = 1.25*ac2.f_res_hz
+meas ac bl_top find yi at=f_top
 setplot const
 let f_res_hz = ac2.f_res_hz
 let q_bw = ac2.q_bw
@@ -96,15 +98,33 @@ let glm = ac3.glm
 let blm = ac3.blm
 let gl = ac4.gl
 let bl = ac4.bl
+let bl_top = ac4.bl_top
+* check that switching off by name worked: what is left must be the inductor (omega*B nearly constant
+* up to 1.25 f_res); a capacitor left on (names outside the contract) bends it: then no element Qs
+let l_check = 1.25*bl_top/bl
 let gvar = gfull - glm
 let bvar = bfull - blm
 let gmim = glm - gl
 let bmim = blm - bl
 let gcap = gfull - gl
 let bcap = bfull - bl
+set elem_ok = 0
+if bvar > 0.02*bcap
+  if l_check > 0.9
+    set elem_ok = 1
+  end
+end
+if $elem_ok = 0
+  echo ELEMENT-Q FAILED: varactors must be instances M1..M4 and MIMs C1..C4 of the tank (check = $&l_check, bvar/bcap = $&bvar / $&bcap)
+end
 let ql = -bl/gl
-let qvar = bvar/gvar
 let qcap = bcap/gcap
+let qvar = 0
+if bvar > 0
+  if gvar > 0
+    let qvar = bvar/gvar
+  end
+end
 * the MIM's own Q (large: its loss is a 55 mohm series R); 0 when the tank has no MIM
 let qmim = 0
 if bmim > 1e-6*bcap
@@ -127,11 +147,16 @@ if share_mim_pct > share_l_pct
     let limiter = 3
   end
 end
-let ctank_ff = 1e15*bcap/(2*pi*f_res_hz)
-let ltank_nh = 1e9/(2*pi*f_res_hz*bcap)
+let ctank_f = bcap/(2*pi*f_res_hz)
+let ltank_h = 1/(2*pi*f_res_hz*bcap)
 echo RESULT vtune=CACE\{vtune\} f_res=$&f_res_hz Rp=$&rp_ohm Qbw=$&q_bw Qphase=$&q_phase agree%=$&q_agree_pct
 echo RESULT QL=$&ql Qvar=$&qvar Qmim=$&qmim Qcap=$&qcap Qpred=$&q_pred err%=$&q_pred_err_pct
+echo RESULT inductor-only check 1.25*B(1.25f)/B(f)=$&l_check must exceed 0.9
 echo RESULT loss shares L=$&share_l_pct var=$&share_var_pct mim=$&share_mim_pct limiter(1=L,2=var,3=mim)=$&limiter
-echo $&f_res_hz $&rp_ohm $&q_bw $&q_phase $&q_agree_pct $&ql $&qvar $&qmim $&qcap $&q_pred $&q_pred_err_pct $&share_l_pct $&share_var_pct $&share_mim_pct $&limiter $&ctank_ff $&ltank_nh > CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
+set elem = ( $&ql $&qvar $&qmim $&qcap $&q_pred $&q_pred_err_pct $&share_l_pct $&share_var_pct $&share_mim_pct $&limiter )
+if $elem_ok = 0
+  set elem = ( nan nan nan nan nan nan nan nan nan nan )
+end
+echo $&f_res_hz $&rp_ohm $&q_bw $&q_phase $&q_agree_pct $elem $&ctank_f $&ltank_h > CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
 .endc
 "}

@@ -39,7 +39,7 @@ while k < nstep
   let vtv = 0.05*k
   set vts = $&vtv
   alter vt dc=$vts
-  ac lin 2001 1e9 12e9
+  ac lin 3001 1e9 20e9
   let phz = ph(v(p) - v(n))
   meas ac fr when phz=0 fall=1
   set frs = $&fr
