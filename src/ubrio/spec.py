@@ -23,10 +23,14 @@ class Row:
     reason: str
 
 
+def _num(value) -> float | None:
+    return None if value is None else float(value)  # YAML reads 5.0e9 (no exponent sign) as text
+
+
 def load(path: Path = SPEC_FILE) -> dict[str, Row]:
     rows = yaml.safe_load(Path(path).read_text())["rows"]
     return {key: Row(key=key, display=r["display"], brief=str(r["brief"]), unit=r["unit"],
-                     minimum=r.get("minimum"), maximum=r.get("maximum"), typical=r.get("typical"),
+                     minimum=_num(r.get("minimum")), maximum=_num(r.get("maximum")), typical=_num(r.get("typical")),
                      reason=r["reason"]) for key, r in rows.items()}
 
 
