@@ -84,3 +84,68 @@ def test_tuning_figures():
     f = np.array([4.5e9, 5.0e9, 5.5e9])
     assert mt.tuning_range_pct(f) == pytest.approx(20.0)
     assert mt.peak_slope_hz_per_v(v, f) == pytest.approx(1.0e9)
+
+
+# --- the lab-1 datasheet on the reference and on the two student-like cases (ngspice runs) ---
+
+from pathlib import Path  # noqa: E402
+
+from ubrio import datasheet, runner  # noqa: E402
+
+REPO = Path(__file__).resolve().parents[1]
+SHEET = REPO / "labs" / "lab1_tank" / "cace" / "tank.yaml"
+CASES = REPO / "tests" / "cases"
+
+
+def _violations(results):
+    """Every (parameter, figure, corner/index, value, limit) outside its datasheet limit; run errors too."""
+    ds = datasheet.load(SHEET)
+    bad = []
+    for param in ds.parameters:
+        for run in results.get(param.name, []):
+            if run.error:
+                bad.append((param.name, "error", run.index, run.error, None))
+                continue
+            for lim in param.limits:
+                value = run.values.get(lim.name)
+                if value is None or math.isnan(value):
+                    bad.append((param.name, lim.name, run.index, value, "missing"))
+                elif lim.minimum is not None and value < lim.minimum:
+                    bad.append((param.name, lim.name, run.conditions["corner"], value, f">= {lim.minimum}"))
+                elif lim.maximum is not None and value > lim.maximum:
+                    bad.append((param.name, lim.name, run.conditions["corner"], value, f"<= {lim.maximum}"))
+    return bad
+
+
+def test_reference_tank_meets_every_limit_at_every_corner(tmp_build):
+    results = runner.run_datasheet(SHEET, out_dir=tmp_build / "ref")
+    assert _violations(results) == []
+    # the Q methods and the element prediction are measured, not assumed: check they are really there
+    qb = [r.values["q_bw"] for r in results["tank_q"]]
+    assert len(qb) == 21 and min(qb) > 8.0
+    assert {r.values["limiter"] for r in results["q_budget"]} == {1.0}  # inductor-limited (docs: README)
+
+
+def test_good_case_passes(tmp_build):
+    results = runner.run_datasheet(SHEET, block_dir=CASES / "lab1_good", out_dir=tmp_build / "good")
+    assert _violations(results) == []
+
+
+def test_bad_case_fails_on_frequency(tmp_build):
+    results = runner.run_datasheet(SHEET, block_dir=CASES / "lab1_bad", out_dir=tmp_build / "bad",
+                                   overrides={"corner": ["typ"]}, only=["tuning"])
+    bad = _violations(results)
+    assert ("tuning", "f_low_hz") in {(b[0], b[1]) for b in bad}
+    assert results["tuning"][0].values["f_low_hz"] > 10e9  # ~0.86 nH: far above 5 GHz
+
+
+def test_element_q_refuses_a_tank_outside_the_naming_contract(tmp_build):
+    block = tmp_build / "renamed"
+    block.mkdir()
+    ref = REPO / "labs" / "lab1_tank" / "xschem"
+    (block / "tank.sym").write_text((ref / "tank.sym").read_text())
+    (block / "tank.sch").write_text((ref / "tank.sch").read_text().replace("name=C1\n", "name=CX\n"))
+    results = runner.run_datasheet(SHEET, block_dir=block, out_dir=tmp_build / "renamed_run",
+                                   overrides={"corner": ["typ"], "vtune": [0.6]}, only=["tank_q", "q_budget"])
+    assert _violations({"tank_q": results["tank_q"], "q_budget": []}) == []  # tank figures still measured
+    assert math.isnan(results["q_budget"][0].values["ql"])  # but no element Q from a wrong split
