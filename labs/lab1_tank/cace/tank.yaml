@@ -77,11 +77,11 @@ parameters:
       q_bw:
         display: Tank Q (-3 dB bandwidth)
         unit: ""
-        minimum: {value: 8.0}
+        minimum: {value: 10.1}
       q_phase:
         display: Tank Q ((f0/2)|dphi/df|)
         unit: ""
-        minimum: {value: 8.0}
+        minimum: {value: 10.1}
       q_agree_pct:
         display: Q methods disagree by
         unit: "%"
@@ -89,7 +89,7 @@ parameters:
       rp_ohm:
         display: Peak |Z| (Rp)
         unit: ohm
-        minimum: {value: 323.0}
+        minimum: {value: 1293.0}
       f_res_hz:
         display: f_res
         unit: Hz

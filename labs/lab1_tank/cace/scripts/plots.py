@@ -89,10 +89,10 @@ def _plot_q(runs: list[dict], out: Path) -> Path:
         if xs:
             axes[0].plot(*zip(*xs), "o", color=col, mfc="none", label=f"{corner} Q phase slope (python)")
         axes[1].plot(v, [r["f_res_hz"] / 1e9 for r in mine], "o-", color=col, label=corner)
-    axes[0].axhline(8.0, color="k", lw=0.8, ls="--")
+    axes[0].axhline(10.1, color="k", lw=0.8, ls="--")
     axes[0].set_xlabel("Vtune (V)")
     axes[0].set_ylabel("Q")
-    axes[0].set_title("tank Q and element Q at f_res (limit: tank Q >= 8)")
+    axes[0].set_title("tank Q and element Q at f_res (limit: tank Q >= 10.1)")
     axes[0].legend(fontsize=6, ncol=2)
     axes[1].axhline(5.0, color="k", lw=0.8, ls="--")
     axes[1].set_xlabel("Vtune (V)")
