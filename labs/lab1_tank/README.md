@@ -1,0 +1,127 @@
+# Lab 1 — the tank
+
+Datasheet: `cace/tank.yaml` (the limits below are copied from it; the datasheet wins if they differ).
+The tank is the one of the lab-3 VCO (`docs/design_vco.md`: differential common-gate Colpitts, inductor
+centre tap at VDD, inversion-mode MOS varactors). Here it is built and measured on its own.
+
+## What you build
+
+Block `tank` (`tank.sch` + `tank.sym`), kit devices only (no ideal element):
+
+| pin   | role |
+|-------|------|
+| P     | tank port, positive side |
+| N     | tank port, negative side |
+| VB    | DC level of the tank nodes: the inductor's centre tap (VDD in the VCO; the benches tie it to `vdd` of the corner) |
+| VTUNE | tuning voltage, 0 … 1.2 V, on the varactors' source/drain |
+| VSS   | ground: varactor bulk, inductor substrate pin B |
+
+Inside: the kit `inductor3` (centre-tapped spiral, LA = P, LB = N, LC = VB, B = VSS), inversion-mode
+varactors drawn from `sg13_lv_nmos` (gate on the tank node, S = D on VTUNE, bulk on VSS; raising VTUNE
+lowers C), and `cap_cmim` across P–N if you need fixed capacitance.
+Draw varactors with the kit symbol `sg13_lv_rf_nmos.sym`, `model=sg13_lv_nmos`, `rfmode=1` (gate resistance
+and NQS: without them the varactor Q reads 200–1000, fiction) and `lvs_model=sg13_lv_nmos`, fingers as
+`ng=1 m=N` (rfmode adds one fixed gate resistance per instance: many fingers in one instance read a far
+too low Q).
+
+**Contract (instance names):** the inductor is `L1`; the varactors are `M1` (P side), `M2` (N side) and,
+if you use a second pair, `M3`, `M4`; MIM capacitors are `C1` … `C4`. The bench switches the capacitors
+off *by these names* to measure the inductor's own Q (below). Other names: the tank figures are still
+measured, the element-Q parameter (`q_budget`) reads `nan` and earns nothing.
+The pin order of the symbol must be the reference's (P, N, VB, VTUNE, VSS; `docs/grading.md`).
+
+Folder to hand in: `work/teamN/lab1/` holding `tank.sch` and `tank.sym`. Check it with
+`ubrio check lab1 work/teamN/lab1` (it screens the files, then runs the datasheet at typ, ff, ss).
+
+## Reference (`xschem/tank.sch`)
+
+| element | size | why |
+|---|---|---|
+| L1 | `inductor3` w = 6 µm, s = 2 µm, d = 150 µm, 4 turns | the lab-3 geometry (`docs/design_vco.md`); project model (`docs/inductor.md`): 5.25–5.32 nH at f_res, Q 13.5–14.2 |
+| M1, M2 | `sg13_lv_nmos` L = 0.3 µm, 7 × 2 µm (`ng=1 m=7`) | the lab-3 varactor length, fewer fingers |
+| M3, M4 | `sg13_lv_nmos` L = 0.13 µm, 20 × 2 µm (`ng=1 m=20`) | second length, see below |
+| C1 | `cap_cmim` 9.5 × 9.5 µm | fixed C that puts the band on 5 GHz; in the VCO the core's C1/C2 divider and device capacitance take this place |
+
+Why two channel lengths: the inversion-mode C–V is abrupt (most of the change within ~0.2 V, measured
+v20–v80 = 0.16–0.29 V); the C step of L = 0.13 µm lies ~0.1 V below that of L = 0.3–0.5 µm
+(ff: v50 0.73 V vs 0.82–0.85 V). Two pairs spread the step, so a range above 10 % at ss stays under
+3 GHz/V at ff. With one length (lab-3's `l=0.3u m=14`, C1 8 × 8 µm) the tank alone measured 17 % range but a peak
+of 5.0 (typ) / 6.6 (ff) GHz/V.
+
+## What is measured (benches in `cace/templates/`)
+
+Both benches drive the tank with ideal sources only: `I1` = 1 A (AC) differentially from N into P, so
+V(P) − V(N) is Z_diff in ohm; `VB` = vdd, `VTUNE` and `VSS` are AC ground.
+
+`tank_tb-tune.sch` (parameter `tuning`, one deck per corner): Vtune 0 … 1.2 V in 50 mV steps (`alter`),
+`.ac` 1–20 GHz (3001 points); **f_res** = where the phase of Z_diff falls through zero. Reports the lowest and
+highest f_res, **tuning range** (fmax − fmin)/((fmax + fmin)/2), and the **peak |df_res/dVtune|** between
+neighbouring 50 mV steps. Writes the f_res(Vtune) table to `<run>/…_fres.txt`.
+
+`tank_tb-ac.sch` (parameters `tank_q` and `q_budget`, one deck per corner and Vtune 0, 0.2 … 1.2 V):
+1. coarse `.ac` 1–20 GHz to find the resonance, then 1201 points over ±30 % around it;
+2. **f_res** (phase zero), **Rp** = peak |Z|, **Q_bw** = f_res/(f_hi − f_lo) at the −3 dB points of |Z|,
+   **Q_phase** = (f_res/2)|dφ/df| at f_res (phase in rad), and their disagreement in % of the mean;
+   |Z| and phase go to `<run>/…_z.txt` for the plots;
+3. the same sweep with the varactors switched off (`alter` of M1…M4 to a vanishing `mult`): inductor + MIM;
+4. again with the MIMs off (C1…C4 to vanishing w, l): the inductor alone between the same ideal sources.
+   Differences of the three admittances at f_res give each element's admittance:
+   **QL** = |Im Y_L|/Re Y_L, **Qvar** (both varactor pairs), **Qmim**, **Qcap** (varactors + MIM);
+   a check that what is left in step 4 is an inductor (ω·B constant within 10 % up to 1.25 f_res; the
+   reference reads 0.97) guards against capacitors that escaped the naming contract;
+5. the prediction **1/Q_pred = 1/QL + 1/Qcap** (losses add in parallel at resonance) against Q_bw, and the
+   **loss shares** G_i/ΣG naming the **limiting element** (1 inductor, 2 varactors, 3 MIM), printed in the log
+   (`RESULT` lines) and written to the data line.
+
+The same functions in Python (`src/ubrio/measure_tank.py`: `q_from_bandwidth`, `q_from_phase_slope`,
+`q_parallel`, `limiting_element`, …) are tested on RLC tanks with known answers (`tests/test_measure_tank.py`)
+and re-measure Q_phase from the wrdata files in the plots (markers) as a cross-check.
+
+Plots (`ubrio ref lab1` → `labs/lab1_tank/plots/`, made by `cace/scripts/plots.py::make_plots`): |Z|(f) and
+phase families over Vtune per corner; Q_bw, Q_pred, QL, Qvaractor vs Vtune; f_res vs Vtune.
+
+## Limits and why
+
+| parameter | figure | limit | reason |
+|---|---|---|---|
+| tuning | lowest f_res | ≤ 5.0 GHz | spec row `f_low_hz`: 5.0 GHz inside the range at every corner |
+| tuning | highest f_res | ≥ 5.0 GHz | spec row `f_high_hz` |
+| tuning | tuning range | ≥ 10 % | spec row `tuning_range_pct` |
+| tuning | peak df_res/dVtune | ≤ 3 GHz/V | spec row `kvco_peak_hz_per_v`: the core adds only (fixed) capacitance, which dilutes df/dV, so the tank's own slope bounds the VCO's Kvco |
+| tank_q | Q_bw, Q_phase | ≥ 10.1 | Leeson, L(1 MHz) = 10 log[(2FkT/Ps)(f0/(2Q·1 MHz))²] ≤ −102 dBc/Hz (spec row `phase_noise_dbc_hz`) with F = 10 dB (the lab-3 guess for a Colpitts, `docs/design_vco.md`), T = 358 K (ss, 85 °C), f0 = 5 GHz, Ps = V²/(2Rp) at the Rp floor below (1293 Ω) and a differential tank amplitude V = 0.5 V peak (half of lab 3's provisional 1.05 V): Ps = 96.7 µW → Q ≥ 10.1 |
+| tank_q | Rp | ≥ 1293 Ω | start-up: the common-gate Colpitts half gives at most −G = gm/8 (C1 = C2, ω(C1 + C2) = gm, from −Re Y = ω²C1C2gm/(gm² + ω²(C1 + C2)²), `docs/design_vco.md`); gm = 9.28 /V × 2 mA (gm/Id at the op point of `/work/shared/notes/toolchain.md`, half of the 4 mA core budget, spec row `core_current_a`) = 18.6 mS → 2.32 mS per half. A half sees 2/Rp; loop gain G·Rp/2 ≥ 1.5 (start-up margin over corners) → Rp ≥ 3/2.32 mS = 1293 Ω |
+| tank_q | Q methods disagree | ≤ 10 % | both are exact only for frequency-independent loss; a series-R inductor makes G ∝ 1/f² near f0 and skews the −3 dB points. On a lossy L-C with QL = 20, QC = 40 the two agree to 3 % (test); 10 % catches a broken measurement (a sweep that misses a −3 dB point, a second resonance) without failing a correct tank |
+| q_budget | 1/Q_pred vs Q_bw | ≤ 10 % | the element split is taken at f_res only while Q_bw integrates over the bandwidth; same reasoning and tolerance |
+
+Element Qs, loss shares, limiter, tank C and L are reported (no limit). Scoring: `tuning` 4 points,
+`tank_q` 4, `q_budget` 2; a parameter earns its points only when every figure of it passes at every
+corner (typ, ff, ss) and every Vtune step.
+
+## Reference figures (measured, `ubrio ref lab1`; 7 Vtune steps x typ/ff/ss)
+
+| figure | typ | ff | ss | limit |
+|---|---|---|---|---|
+| f_res lowest / highest | 4.662 / 5.279 GHz | 4.756 / 5.463 GHz | 4.570 / 5.109 GHz | ≤ 5.0 / ≥ 5.0 GHz |
+| tuning range | 12.41 % | 13.83 % | 11.16 % | ≥ 10 % |
+| peak df/dVtune | 2.03 GHz/V | 2.76 GHz/V | 1.65 GHz/V | ≤ 3 GHz/V |
+| Q_bw (over Vtune) | 12.42–14.25 | 12.02–14.35 | 12.34–14.14 | ≥ 10.1 |
+| Q_phase | 12.40–14.22 | 12.00–14.32 | 12.32–14.11 | ≥ 10.1 |
+| Q methods disagree | 0.17–0.20 % | 0.17–0.19 % | 0.18–0.20 % | ≤ 10 % |
+| Rp | 1.90–2.39 kΩ | 1.92–2.49 kΩ | 1.86–2.30 kΩ | ≥ 1293 Ω |
+| QL (inductor) | 13.6–14.1 | 13.7–14.2 | 13.5–13.9 | report |
+| Qvar (varactors) | 23.8–88.2 | 20.9–83.9 | 25.9–92.6 | report |
+| Q_pred vs Q_bw | 3.4–4.7 % | 3.6–5.1 % | 3.3–4.3 % | ≤ 10 % |
+| inductor share of loss | 87–97 % | 82–96 % | 87–97 % | report |
+
+Verdict: **the inductor limits the tank Q** at every corner and Vtune (limiter = 1); the varactors matter
+most in their C–V transition (Vtune ≈ 0.6–0.8 V), where their Q drops to ~21–26 and their loss share
+rises to 13–18 %. The prediction from QL and Qcap is within 3–5 % of the measured tank Q and always
+slightly below it.
+
+Test cases: `tests/cases/lab1_good/` (inductor3 w = 8 µm, s = 3 µm, d = 120 µm, 4 turns; M1/M2 L = 0.5 µm
+4 × 2 µm; M3/M4 L = 0.13 µm 24 × 2 µm; C1 10 × 10 µm) passes everything; `tests/cases/lab1_bad/` (the
+reference with a tiny inductor, d = 100 µm, 2 turns, ~0.86 nH) resonates at 11.3–13.6 GHz and loses the
+`tuning` points.
+
+Reproduce: `export PDK_ROOT=/opt/pdk PDK=ihp-sg13g2; PYTHONPATH=src .venv/bin/python -m ubrio.cli ref lab1`
+(about 12 s on 4 cores), `… check lab1 tests/cases/lab1_good`, `pytest tests/test_measure_tank.py`.
