@@ -60,7 +60,17 @@ The 1-3 MHz band is 1/f-dominated (80 % of the .noise total) with 5 Welch bins: 
 fitted white part): 1-3 MHz 3.4 dB, 3-10 MHz 2.2 dB, 10-30 MHz 1.3 dB, 30-100 MHz 0.8 dB, above 100 MHz
 0.3-0.4 dB. A first 5 us CI run read -1.48 dB at 10-30 MHz against the earlier Welch-only tolerance of
 1.25 dB; with the 1/f term it is 1.8 dB for that run length. The CI test runs 5 us and judges 10 MHz..5 GHz.
-ff/ss: see the report of the run (`build/lab4/trnoise_cg_<corner>/summary.json`).
+ff / ss (20 us, same method; Vg 0.741 / 0.829 V for 1 mA), transient / .noise:
+
+| band | ff | ss |
+| --- | --- | --- |
+| 1-3 MHz | -1.40 dB | -1.09 dB |
+| 3-10 MHz | +0.09 dB | -0.59 dB |
+| 10-100 MHz | -0.28 dB | -0.40 dB |
+| 0.1-1 GHz | +0.02 dB | -0.16 dB |
+| 1-5 GHz | -0.04 dB | -0.26 dB |
+
+All bands of all three corners lie within the tolerance even without the 1/f term.
 
 ## 3. Leeson on the VCO (bench `vco_tb-noise`, DRAFT)
 At the static bias point (a DC operating point never oscillates) `.noise` across the tank gives
