@@ -78,7 +78,7 @@ F = S_total(f0)/S_tank(f0): both are read at the same tank port, so the (possibl
 transimpedance cancels and no damping is needed. The tank-loss part is the sum of the contributions of
 the tank's instances; G_tank = S_tank/|Z|²/(4kT) is the loss conductance behind that thermal noise;
 Q = w0 (dB/dw)/(2 G_tank) from `.ac` at the same bias; the amplitude and f0 come from a kicked transient.
-**Contract with vco.sch** (checked against the vco.sch that landed at the end of this session: L1, MVp/MVn, gp/gn, pin order match; C1/C2 divider caps are not counted as tank loss): tank nets `gp`/`gn` (as drawn in lab3 vco.sch); inductor
+**Contract with vco.sch** (names read from the text of the vco.sch that landed at the end of this session - instances L1, MVp/MVn, nets gp/gn, symbol pin order - not yet netlisted or simulated; the C1/C2 divider caps are not counted as tank loss): tank nets `gp`/`gn` (as drawn in lab3 vco.sch); inductor
 instance `XL*`, varactors `XMV*`, tank MIMs `XCT*`; subcircuit pin order VDD VSS VTUNE IREF OUTP OUTN.
 Limit: L(1 MHz) <= -102 dBc/Hz (spec/specification.yaml, row phase_noise_dbc_hz) at typ, ff, ss.
 Caveat to teach: Leeson with F from a static bias point ignores the cyclostationary modulation of the
