@@ -166,3 +166,12 @@ def test_symbol_format_and_subblock(tmp_path):
                                      "C {devices/lab_pin.sym} 200 30 0 0 {name=l4 lab=B}\n")
     out = screen.screen(LAB, team)
     assert not screen.fatal(out), screen.report(out)
+
+
+def test_subblock_named_like_a_kit_model(tmp_path):
+    team = tmp_path / "t"
+    shutil.copytree(TEAMS / "good", team)
+    (team / "rcfilter.sch").write_text(GOOD_SCH.replace("sg13g2_pr/cap_cmim.sym", "cap_cmim.sym"))
+    shutil.copy(team / "rcfilter.sym", team / "cap_cmim.sym")
+    shutil.copy(team / "rcfilter.sch", team / "cap_cmim.sch")
+    assert any("shadows a kit model" in f.message for f in screen.screen(LAB, team))

@@ -393,6 +393,10 @@ def check_schematic(sch: Path, team: Path, pins: list[str], seen: set[str], dept
             if base in CONNECTIVITY:
                 continue
             if "/" not in sym and (team / sym).is_file():
+                if Path(sym).stem in KIT_MODELS or base in IDEAL | CODE_SYMBOLS | CONNECTIVITY:
+                    out.append(Finding(FATAL, "unsafe", f"{what}: sub-block name '{Path(sym).stem}' shadows a kit "
+                                       "model or an xschem device: rename it", name))
+                    continue
                 subs.append((inst, team / sym))
                 continue
             if base in IDEAL:

@@ -1,0 +1,118 @@
+"""Benchmark (not a test): grading throughput and our runner against CACE, written into docs/grading.md.
+
+    PDK_ROOT=/opt/pdk .venv/bin/python tools/bench_grade.py [--teams 16] [--lab tests/cases/tiny_rc]
+
+1. `ubrio grade` of N copies of a good team vs N x one `ubrio check` of that team (parallel efficiency).
+2. The same datasheet through CACE (`cace <sheet> -s schematic`, via ubrio.cace_bridge) vs our runner.
+"""
+from __future__ import annotations
+
+import argparse
+import os
+import re
+import shutil
+import subprocess
+import sys
+import tempfile
+import time
+from pathlib import Path
+
+REPO = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(REPO / "src"))
+
+from ubrio import cace_bridge, datasheet, grade, judge, runner  # noqa: E402
+
+DOC = REPO / "docs" / "grading.md"
+
+
+def wall(fn) -> tuple[float, object]:
+    t0 = time.perf_counter()
+    out = fn()
+    return time.perf_counter() - t0, out
+
+
+def one_check(lab: str, team: Path) -> float:
+    t, proc = wall(lambda: subprocess.run([str(REPO / ".venv" / "bin" / "ubrio"), "check", lab, str(team)],
+                                          capture_output=True, text=True))
+    if proc.returncode != 0:
+        raise SystemExit(f"reference team does not pass `ubrio check`:\n{proc.stdout[-1500:]}")
+    return t
+
+
+def main() -> int:
+    p = argparse.ArgumentParser()
+    p.add_argument("--lab", default=str(REPO / "tests" / "cases" / "tiny_rc"), help="lab key or lab folder")
+    p.add_argument("--teams", type=int, default=16)
+    p.add_argument("--repeat", type=int, default=3, help="repeats of the single check / runner (median)")
+    p.add_argument("--no-doc", action="store_true")
+    a = p.parse_args()
+    os.environ.setdefault("PDK_ROOT", "/opt/pdk")
+    lab = grade.resolve_lab(a.lab)
+    sheet = lab.datasheets()[0]
+    cores = os.cpu_count() or 1
+    work = Path(tempfile.mkdtemp(prefix="bench-grade-"))
+    os.environ["UBRIO_BUILD"] = str(work / "build")
+    try:
+        team = work / "team"
+        shutil.copytree(lab.folder / "xschem", team)
+        checks = sorted(one_check(a.lab, team) for _ in range(a.repeat))
+        t_check = checks[len(checks) // 2]
+        klass = work / "class"
+        for i in range(a.teams):
+            shutil.copytree(team, klass / f"team{i:03d}")
+        t_grade, (results, out) = wall(lambda: grade.grade_all(lab, klass, out=work / "g.csv", progress=False))
+        full = sum(r.total >= r.possible > 0 for r in results)
+        speedup = a.teams * t_check / t_grade
+
+        ours = []
+        for i in range(a.repeat):
+            t, res = wall(lambda: runner.run_datasheet(sheet, out_dir=work / f"runs{i}"))
+            ours.append(t)
+        ds = datasheet.load(sheet)
+        verdicts = judge.judge(ds, res)
+        t_ours = sorted(ours)[len(ours) // 2]
+        t_cace, cace_rows = wall(lambda: cace_bridge.run(sheet, work / "cace"))
+        agree = []
+        for v in verdicts:
+            row = cace_rows.get(v.limit.name)
+            if row and v.worst_min is not None and row["min"] is not None:
+                agree.append(f"{v.limit.name}: ours {v.worst_min:.5g}..{v.worst_max:.5g}, "
+                             f"CACE {row['min']:.5g}..{row['max']:.5g}")
+        n_sims = sum(len(runs) for runs in res.values())
+    finally:
+        shutil.rmtree(work, ignore_errors=True)
+
+    start, end = f"<!-- bench:{lab.name}:start -->", f"<!-- bench:{lab.name}:end -->"
+    text = "\n".join([
+        start,
+        f"Measured {time.strftime('%Y-%m-%d %H:%M')} on {cores} cores, lab `{lab.name}` "
+        f"(datasheet `{ds.name}`, {n_sims} simulations per team); `tools/bench_grade.py --lab {a.lab} --teams {a.teams}`.",
+        "",
+        "| measurement | wall time |",
+        "|---|---|",
+        f"| one `ubrio check` of a good team (median of {a.repeat}) | {t_check:.2f} s |",
+        f"| `ubrio grade` of {a.teams} copies ({full}/{a.teams} full points) | {t_grade:.2f} s |",
+        f"| {a.teams} x one check, sequential (computed) | {a.teams * t_check:.2f} s |",
+        f"| speed-up of grade over sequential checks | {speedup:.2f}x ({100 * speedup / cores:.0f} % of {cores} cores) |",
+        f"| our runner on the datasheet (median of {a.repeat}) | {t_ours:.2f} s |",
+        f"| CACE 2.13 on the same datasheet (`-s schematic`) | {t_cace:.2f} s |",
+        f"| CACE / ours | {t_cace / t_ours:.1f}x |",
+        "",
+        "Figures, ours vs CACE (worst min..max over the conditions): " + ("; ".join(agree) or "none compared") + ".",
+        "",
+        "`ubrio check` runs the team's conditions in parallel already, so the grade's gain comes from",
+        "overlapping teams (and their xschem/Python start-up), not from splitting one team's runs.",
+        end])
+    print(text)
+    if not a.no_doc:
+        doc = DOC.read_text() if DOC.is_file() else ""
+        if start in doc and end in doc:
+            doc = re.sub(re.escape(start) + ".*?" + re.escape(end), lambda m: text, doc, flags=re.S)
+        else:
+            doc = doc.rstrip("\n") + "\n\n" + text + "\n"
+        DOC.write_text(doc)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
