@@ -96,24 +96,8 @@ that hangs ngspice, a huge file created at test time; plus the team wall timeout
 
 ## Benchmark
 
-<!-- bench:start -->
-Measured 2026-12-16 02:35 on 8 cores, lab `tiny_rc` (datasheet `rcfilter`, 3 simulations per team); `tools/bench_grade.py --teams 16`.
-
-| measurement | wall time |
-|---|---|
-| one `ubrio check` of a good team (median of 3) | 1.31 s |
-| `ubrio grade` of 16 copies (16/16 full points) | 4.87 s |
-| 16 x one check, sequential (computed) | 21.01 s |
-| speed-up of grade over sequential checks | 4.31x (54 % of 8 cores) |
-| our runner on the datasheet (median of 3) | 0.57 s |
-| CACE 2.13 on the same datasheet (`-s schematic`) | 1.87 s |
-| CACE / ours | 3.3x |
-
-Figures, ours vs CACE (worst min..max over the conditions): f3db: ours 6.3726e+08..9.5276e+08, CACE 6.3726e+08..9.5276e+08.
-
-`ubrio check` runs the team's conditions in parallel already, so the grade's gain comes from
-overlapping teams (and their xschem/Python start-up), not from splitting one team's runs.
-<!-- bench:end -->
+Written by `tools/bench_grade.py` (one section per lab benchmarked). The machine is shared with
+other engineers' runs, so the parallel efficiency varies between runs (42-54 % seen for tiny_rc).
 
 <!-- bench:tiny_rc:start -->
 Measured 2026-12-16 02:35 on 8 cores, lab `tiny_rc` (datasheet `rcfilter`, 3 simulations per team); `tools/bench_grade.py --lab /work/main/tests/cases/tiny_rc --teams 16`.
