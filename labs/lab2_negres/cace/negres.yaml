@@ -132,6 +132,7 @@ parameters:
         template: negres_tb-sweep.sch
         format: ascii
         suffix: .data
-        variables: [r_tank, l_tank]
+        # one line: R_tank, L_tank, then (tail current, Re Zin) for each of the 10 ibias_sweep points
+        variables: [r_tank, l_tank, ib_01, rz_01, ib_02, rz_02, ib_03, rz_03, ib_04, rz_04, ib_05, rz_05, ib_06, rz_06, ib_07, rz_07, ib_08, rz_08, ib_09, rz_09, ib_10, rz_10]
         script: negres_startup.py
         script_variables: [i_startup, margin_max]

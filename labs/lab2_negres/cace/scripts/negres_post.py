@@ -7,9 +7,11 @@ import math
 import sys
 from pathlib import Path
 
-# the shared pure functions live in the repo package (src/ubrio)
-sys.path.insert(0, str(Path(__file__).resolve().parents[4] / "src"))
-from ubrio import measure_negres as mn  # noqa: E402
+try:  # the shared pure functions: installed package, else the repo's src/ (scripts run from a copy under CACE)
+    from ubrio import measure_negres as mn
+except ImportError:
+    sys.path.insert(0, str(Path(__file__).resolve().parents[4] / "src"))
+    from ubrio import measure_negres as mn  # noqa: E402
 
 F_HZ = 5e9
 
@@ -28,6 +30,4 @@ def postprocess(values, conditions):
     if n > 1:
         i_start = mn.crossing_current_a(ibias, margin)
         out["i_startup"] = [i_start] if not math.isnan(i_start) else []
-        print("ibias[mA] margin: " + ", ".join(f"{i*1e3:.3g}:{m:.3g}" for i, m in zip(ibias, margin))
-              + f"  -> start-up lost below {i_start*1e3:.4g} mA")
     return out

@@ -1,37 +1,42 @@
 """CACE postprocess for lab 2's start-up sweep: margin per tail current and the current where start-up is lost.
 
-Reads the bench's <filename>_<N>_sweep.txt (lines: ibias_A re_zin_ohm) and the run's tank loss r_tank.
+The bench's one .data line holds r_tank, l_tank, then pairs ib_NN (A), rz_NN (Re Zin at 5 GHz, ohm).
 """
 import math
+import re
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[4] / "src"))
-from ubrio import measure_negres as mn  # noqa: E402
+try:  # the shared pure functions: installed package, else the repo's src/ (scripts run from a copy under CACE)
+    from ubrio import measure_negres as mn
+except ImportError:
+    sys.path.insert(0, str(Path(__file__).resolve().parents[4] / "src"))
+    from ubrio import measure_negres as mn  # noqa: E402
+
+MIN_POINTS = 7
+# no print(): CACE's captured stdout stalled its run here (seen with cace 2.13.0); figures go back as values
 
 
-def read_sweep(path: Path) -> tuple[list[float], list[float]]:
-    ibias, re_zin = [], []
-    for line in path.read_text().splitlines():
-        fields = line.split()
-        if len(fields) >= 2:
-            ibias.append(float(fields[0]))
-            re_zin.append(float(fields[1]))
+def _first(value):
+    return float(value[0] if isinstance(value, (list, tuple)) else value)
+
+
+def sweep_points(values) -> tuple[list[float], list[float]]:
+    """(tail currents, Re Zin) from the ib_NN / rz_NN columns, in column order."""
+    keys = sorted(k for k in values if re.fullmatch(r"ib_\d+", k))
+    ibias = [_first(values[k]) for k in keys]
+    re_zin = [_first(values["rz_" + k[3:]]) for k in keys]
     return ibias, re_zin
 
 
 def postprocess(values, conditions):
-    path = Path(conditions["simpath"]) / f"{conditions['filename']}_{conditions['N']}_sweep.txt"
-    if not path.is_file():
-        raise ValueError(f"sweep file {path.name} missing: the bench stopped before the current sweep")
-    ibias, re_zin = read_sweep(path)
-    if len(ibias) < 7:
-        raise ValueError(f"{path.name}: {len(ibias)} bias points, the lab asks for at least 7")
-    r_tank = values["r_tank"][0]
+    ibias, re_zin = sweep_points(values)
+    if len(ibias) < MIN_POINTS:
+        raise ValueError(f"{len(ibias)} bias points in the sweep, the lab asks for at least {MIN_POINTS}")
+    r_tank = _first(values["r_tank"])
     margin = [mn.startup_margin(r, r_tank) for r in re_zin]
     i_start = mn.crossing_current_a(ibias, margin)
     table = ", ".join(f"{i * 1e3:.3g} mA: {m:.3g}" for i, m in sorted(zip(ibias, margin)))
-    print(f"[{conditions.get('corner')}] R_tank {r_tank:.3g} ohm; margin {table}")
     if math.isnan(i_start):
         low = min(zip(ibias, margin))
         why = ("margin stays above 1 down to the lowest current: extend ibias_sweep downwards"

@@ -9,8 +9,11 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[4] / "src"))
-from ubrio import measure_negres as mn  # noqa: E402
+try:  # the shared pure functions: installed package, else the repo's src/ (scripts run from a copy under CACE)
+    from ubrio import measure_negres as mn
+except ImportError:
+    sys.path.insert(0, str(Path(__file__).resolve().parents[4] / "src"))
+    from ubrio import measure_negres as mn  # noqa: E402
 
 CORNER = re.compile(r"corners/(\w+)\.spice")
 

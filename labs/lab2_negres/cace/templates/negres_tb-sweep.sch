@@ -51,17 +51,20 @@ C {devices/code_shown.sym} -620 340 0 0 {name=BENCH only_toplevel=true value="
 .include CACE\{ubrio_models\}/ubrio_inductor.lib
 .control
 set width=200
-* Re Zin(5 GHz) at each tail current: one line per point in the _sweep.txt file
+* Re Zin(5 GHz) at each tail current: pairs (ibias, Re Zin) on the one .data line (CACE and ubrio read it
+* alike), and one line per point in _sweep.txt for the plots
+set pts = ( )
 echo > CACE\{simpath\}/CACE\{filename\}_CACE\{N\}_sweep.txt
 foreach ibk CACE\{ibias_sweep\}
 alter ib dc = $ibk
 ac lin 1 5e9 5e9
 let rz = real(v(g))
+set pts = ( $pts $ibk $&rz )
 echo $ibk $&rz >> CACE\{simpath\}/CACE\{filename\}_CACE\{N\}_sweep.txt
 end
 * tank half-circuit series loss at 5 GHz (independent of the tail current), from the last sweep point
 let r_tank = 0.5*real(v(la) - v(lb))
 let l_tank = 0.5*imag(v(la) - v(lb))/(2*pi*5e9)
-echo $&r_tank $&l_tank > CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
+echo $&r_tank $&l_tank $pts > CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
 .endc
 "}
