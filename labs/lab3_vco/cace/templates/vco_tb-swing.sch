@@ -1,0 +1,52 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {vco_tb-swing: settled output swing. tran step 2 ps, stop 10 ns, kick 1 mA x 100 ps at 0.2 ns; over 6-10 ns: differential peak-to-peak of OUTP-OUTN, single-ended peak-to-peak of OUTP, f from 15 periods, mean VDD current. No oscillation (diff Vpp < 40 mV) -> no data line.} -700 -450 0 0 0.25 0.25 {}
+C {vco.sym} 0 0 0 0 {name=x1}
+C {devices/lab_pin.sym} 0 -100 0 0 {name=l_vdd lab=vdd}
+C {devices/lab_pin.sym} 0 100 0 0 {name=l_0 lab=0}
+C {devices/lab_pin.sym} -100 -20 0 0 {name=l_vt lab=vt}
+C {devices/lab_pin.sym} -100 20 0 0 {name=l_iref lab=iref}
+C {devices/lab_pin.sym} 100 -20 0 0 {name=l_outp lab=outp}
+C {devices/lab_pin.sym} 100 20 0 0 {name=l_outn lab=outn}
+C {devices/vsource.sym} -500 250 0 0 {name=Vsup value="dc \{vdd\}"}
+C {devices/lab_pin.sym} -500 220 0 0 {name=ls0p lab=vdd}
+C {devices/lab_pin.sym} -500 280 0 0 {name=ls0m lab=0}
+C {devices/vsource.sym} -400 250 0 0 {name=Vvt value="dc CACE\{vtune\}"}
+C {devices/lab_pin.sym} -400 220 0 0 {name=ls1p lab=vt}
+C {devices/lab_pin.sym} -400 280 0 0 {name=ls1m lab=0}
+C {devices/isource.sym} -300 250 0 0 {name=Iref value="dc CACE\{iref\}"}
+C {devices/lab_pin.sym} -300 220 0 0 {name=ls2p lab=0}
+C {devices/lab_pin.sym} -300 280 0 0 {name=ls2m lab=iref}
+C {devices/isource.sym} -200 250 0 0 {name=Ikick value="pulse(0 1m 0.2n 10p 10p 100p 1)"}
+C {devices/lab_pin.sym} -200 220 0 0 {name=ls3p lab=0}
+C {devices/lab_pin.sym} -200 280 0 0 {name=ls3m lab=x1.gp}
+C {devices/code_shown.sym} -700 400 0 0 {name=BENCH only_toplevel=true value="
+.include CACE\{ubrio_build\}/corners/CACE\{corner\}.spice
+.include CACE\{DUT_path\}
+.include CACE\{ubrio_models\}/ubrio_inductor.lib
+.control
+tran 2p 10n 0 2p
+let vd = v(outp) - v(outn)
+meas tran swing_diff_vpp pp vd from=6n to=10n
+meas tran swing_se_vpp pp v(outp) from=6n to=10n
+meas tran iavg avg i(Vsup) from=6n to=10n
+let idd_osc_a = -iavg
+let ta = -1
+let tb = -1
+meas tran ta when vd=0 rise=1 td=6n
+meas tran tb when vd=0 rise=16 td=6n
+let f_osc_hz = 15/(tb - ta)
+echo RESULT diff_vpp=$&swing_diff_vpp se_vpp=$&swing_se_vpp f=$&f_osc_hz idd=$&idd_osc_a
+if swing_diff_vpp > 0.04
+  if tb > ta
+    if ta > 0
+      echo $&swing_diff_vpp $&swing_se_vpp $&f_osc_hz $&idd_osc_a > CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
+    end
+  end
+end
+.endc
+"}
