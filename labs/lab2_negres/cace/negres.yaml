@@ -27,12 +27,12 @@ default_conditions:
   ibias:
     display: Tail current
     unit: A
-    typical: 1.5e-3
-  # tank inductor = lab 1 reference tank's inductor3 (labs/lab1_tank/xschem/tank.sch: w 8u s 3u d 150u nr_r 2)
-  ind_w: {display: inductor width, unit: m, typical: 8e-6}
-  ind_s: {display: inductor spacing, unit: m, typical: 3e-6}
+    typical: 1.8e-3
+  # tank inductor = the lab-3 VCO's inductor3 (docs/design_vco.md, sizes table: w 6u s 2u d 150u nr_r 4)
+  ind_w: {display: inductor width, unit: m, typical: 6e-6}
+  ind_s: {display: inductor spacing, unit: m, typical: 2e-6}
   ind_d: {display: inductor inner diameter, unit: m, typical: 150e-6}
-  ind_nr: {display: inductor turns, typical: 2}
+  ind_nr: {display: inductor turns, typical: 4}
 parameters:
   zin_5ghz:
     display: Re{Zin} at 5 GHz against -gm/(w^2 C1 C2), nominal tail current
@@ -49,7 +49,7 @@ parameters:
         minimum: {value: 0.45}
         maximum: {value: 1.0}
       margin:
-        display: start-up margin -Re{Zin}/R_tank at 1.5 mA
+        display: start-up margin -Re{Zin}/R_tank at 1.8 mA
         unit: ratio
         minimum: {value: 3.0}
       gm:
@@ -101,7 +101,7 @@ parameters:
       ibias:
         display: Tail current
         unit: A
-        enumerate: [2.0e-5, 5.0e-5, 1.0e-4, 2.0e-4, 3.0e-4, 5.0e-4, 1.0e-3, 1.5e-3, 2.0e-3, 3.0e-3]
+        enumerate: [2.0e-5, 5.0e-5, 1.0e-4, 2.0e-4, 3.0e-4, 5.0e-4, 1.0e-3, 1.8e-3, 2.5e-3, 3.0e-3]
     tool:
       ngspice:
         template: negres_tb-ac.sch
@@ -126,7 +126,7 @@ parameters:
     conditions:
       ibias_sweep:
         display: Tail currents swept inside the deck (A)
-        typical: "2e-5 5e-5 1e-4 2e-4 3e-4 5e-4 1e-3 1.5e-3 2e-3 3e-3"
+        typical: "2e-5 5e-5 1e-4 2e-4 3e-4 5e-4 1e-3 1.8e-3 2.5e-3 3e-3"
     tool:
       ngspice:
         template: negres_tb-sweep.sch

@@ -17,9 +17,9 @@ C {devices/iopin.sym} -400 -80 2 0 {name=p4 lab=VSS}
 C {devices/iopin.sym} -400 -40 2 0 {name=p5 lab=OUT}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 0 0 0 0 {name=M1
 l=0.13u
-w=5u
+w=2u
 ng=1
-m=10
+m=34
 rfmode=1
 model=sg13_lv_nmos
 lvs_model=sg13_lv_nmos
@@ -29,15 +29,15 @@ C {devices/lab_pin.sym} -20 0 0 0 {name=l1 lab=G}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l2 lab=OUT}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l3 lab=S}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 200 0 0 0 {name=C1 model=cap_cmim w=15e-6 l=15e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 200 0 0 0 {name=C1 model=cap_cmim w=11e-6 l=11e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 200 -30 0 0 {name=l5 lab=G}
 C {devices/lab_pin.sym} 200 30 0 0 {name=l6 lab=S}
-C {sg13g2_pr/cap_cmim.sym} 300 0 0 0 {name=C2 model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 0 0 0 {name=C2 model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 300 -30 0 0 {name=l7 lab=S}
 C {devices/lab_pin.sym} 300 30 0 0 {name=l8 lab=VSS}
-C {sg13g2_pr/rppd.sym} 400 0 0 0 {name=RE w=4e-6 l=2e-6 model=rppd spiceprefix=X b=0 m=1 value=147.3}
+C {sg13g2_pr/rppd.sym} 400 0 0 0 {name=RE w=4e-6 l=0.6e-6 model=rppd spiceprefix=X b=0 m=1 value=56.4}
 C {devices/lab_pin.sym} 400 -30 0 0 {name=l9 lab=S}
 C {devices/lab_pin.sym} 400 30 0 0 {name=l10 lab=IBIAS}
-C {sg13g2_pr/rppd.sym} 500 0 0 0 {name=RD w=4e-6 l=2e-6 model=rppd spiceprefix=X b=0 m=1 value=147.3}
+C {sg13g2_pr/rppd.sym} 500 0 0 0 {name=RD w=4e-6 l=1.5e-6 model=rppd spiceprefix=X b=0 m=1 value=114.9}
 C {devices/lab_pin.sym} 500 -30 0 0 {name=l11 lab=VDD}
 C {devices/lab_pin.sym} 500 30 0 0 {name=l12 lab=OUT}

@@ -44,7 +44,7 @@ def make_plots(run_dir, out_dir) -> list[Path]:
         ax.set_ylim(-250, 20)
         ax.grid(True, alpha=0.3)
         ax.legend(fontsize=7)
-        ax.set_title("negres: Re{Zin}, tail 1.5 mA")
+        ax.set_title("negres: Re{Zin}, nominal tail current")
         fig.tight_layout()
         made.append(out_dir / "negres_re_zin_vs_f.png")
         fig.savefig(made[-1], dpi=120)
