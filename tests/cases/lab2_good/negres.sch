@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {negres: common-gate Colpitts half circuit (lab 2 reference).
+T {negres: test case lab2_good (a passing team design: M1 m=34, C2 18x18 um).
 Tank port G = gate; C1 gate-source, C2 source-ground make the emitter(source)-loaded
 negative resistance of Voinigescu 2000 (references/voinigescu2000_sige_hbt_vco_20_30ghz.txt l.21-30).
 RE (rppd) degenerates the source to IBIAS, where the tail (bench source or mirror) sinks the current.
