@@ -43,7 +43,8 @@ def run_lab(lab: labs.Lab, block_dir: Path | None, args, out_root: Path) -> tupl
     for sheet in sheets:
         ds = datasheet.load(sheet)
         results = runner.run_datasheet(sheet, block_dir=block_dir, out_dir=out_root / ds.name,
-                                       overrides=overrides, only=args.only, jobs=args.jobs, timeout=args.timeout)
+                                       overrides=overrides, only=args.only, jobs=args.jobs, timeout=args.timeout,
+                                       dut_netlist=getattr(args, "netlist", None))
         verdicts = judge.judge(ds, results)
         pts = judge.points(ds, verdicts)
         earned += sum(e for e, _ in pts.values())
@@ -124,6 +125,8 @@ def _run_options(p: argparse.ArgumentParser) -> None:
     p.add_argument("--only", nargs="+", metavar="PARAM", help="run only these datasheet parameters")
     p.add_argument("--jobs", type=int, default=None, help="parallel simulator processes (default: cores)")
     p.add_argument("--timeout", type=float, default=runner.DEFAULT_TIMEOUT_S, help="seconds per simulation")
+    p.add_argument("--netlist", type=Path, help="simulate this netlist of the block (e.g. the extracted layout) "
+                                                "instead of the schematic's")
 
 
 def parser() -> argparse.ArgumentParser:
