@@ -90,7 +90,7 @@ def cmd_ref(args) -> int:
     report = env.build_dir() / "reports" / f"{lab.name}.txt"
     report.parent.mkdir(parents=True, exist_ok=True)
     report.write_text(text + "\n")
-    if not (args.corners or args.set or args.only):
+    if not (args.corners or args.set or args.only or args.netlist):
         labs.write_status(lab.name, passed)  # only a full run counts as the reference's status
     print(f"\n{lab.name} reference: {'PASS' if passed else 'FAIL'} ({earned:g}/{possible:g} points); report {report}")
     return 0 if passed else 1
