@@ -44,12 +44,14 @@ def main() -> int:
     p.add_argument("--lab", default=str(REPO / "tests" / "cases" / "tiny_rc"), help="lab key or lab folder")
     p.add_argument("--teams", type=int, default=16)
     p.add_argument("--repeat", type=int, default=3, help="repeats of the single check / runner (median)")
+    p.add_argument("--cace-timeout", type=float, default=600, help="seconds before CACE is given up")
     p.add_argument("--no-doc", action="store_true")
     a = p.parse_args()
     os.environ.setdefault("PDK_ROOT", "/opt/pdk")
     lab = grade.resolve_lab(a.lab)
     sheet = lab.datasheets()[0]
     cores = os.cpu_count() or 1
+    load0 = os.getloadavg()[0]
     work = Path(tempfile.mkdtemp(prefix="bench-grade-"))
     os.environ["UBRIO_BUILD"] = str(work / "build")
     try:
@@ -71,7 +73,14 @@ def main() -> int:
         ds = datasheet.load(sheet)
         verdicts = judge.judge(ds, res)
         t_ours = sorted(ours)[len(ours) // 2]
-        t_cace, cace_rows = wall(lambda: cace_bridge.run(sheet, work / "cace"))
+        t0 = time.perf_counter()
+        try:
+            cace_rows, cace_note = cace_bridge.run(sheet, work / "cace", timeout=a.cace_timeout), ""
+        except (cace_bridge.CaceError, subprocess.TimeoutExpired) as exc:
+            cace_rows = {}
+            cace_note = (f"did not finish within {a.cace_timeout:.0f} s" if isinstance(exc, subprocess.TimeoutExpired)
+                         else f"failed: {str(exc)[:200]}")
+        t_cace = time.perf_counter() - t0
         agree = []
         for v in verdicts:
             row = cace_rows.get(v.limit.name)
@@ -87,6 +96,8 @@ def main() -> int:
         start,
         f"Measured {time.strftime('%Y-%m-%d %H:%M')} on {cores} cores, lab `{lab.name}` "
         f"(datasheet `{ds.name}`, {n_sims} simulations per team); `tools/bench_grade.py --lab {a.lab} --teams {a.teams}`.",
+        f"Machine load average (1 min) {load0:.1f} at the start, {os.getloadavg()[0]:.1f} at the end: other runs share "
+        "these cores, so read the ratios with that load in mind.",
         "",
         "| measurement | wall time |",
         "|---|---|",
@@ -95,8 +106,8 @@ def main() -> int:
         f"| {a.teams} x one check, sequential (computed) | {a.teams * t_check:.2f} s |",
         f"| speed-up of grade over sequential checks | {speedup:.2f}x ({100 * speedup / cores:.0f} % of {cores} cores) |",
         f"| our runner on the datasheet (median of {a.repeat}) | {t_ours:.2f} s |",
-        f"| CACE 2.13 on the same datasheet (`-s schematic`) | {t_cace:.2f} s |",
-        f"| CACE / ours | {t_cace / t_ours:.1f}x |",
+        f"| CACE 2.13 on the same datasheet (`-s schematic`) | {t_cace:.2f} s {cace_note} |",
+        f"| CACE / ours | {'>' if cace_note else ''}{t_cace / t_ours:.1f}x |",
         "",
         "Figures, ours vs CACE (worst min..max over the conditions): " + ("; ".join(agree) or "none compared") + ".",
         "",

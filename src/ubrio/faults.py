@@ -57,6 +57,14 @@ FAULTS: dict[str, list[Fault]] = {
         Fault("M1 m quartered", "M1 m 8 -> 2: gm quartered, start-up current over its limit",
               (Edit("M1", "scale", "m", 0.25),)),
     ],
+    "lab3": [
+        Fault("C1 cut to a quarter", "C1p/C1n w,l halved (C/4): loop gain too low, no start-up",
+              scale("C1p", 0.5, "w", "l") + scale("C1n", 0.5, "w", "l")),
+        Fault("varactor width halved", "MVp/MVn w halved: tuning range under 10 %",
+              scale("MVp", 0.5, "w") + scale("MVn", 0.5, "w")),
+        Fault("mirror diode halved", "MR m 2 -> 1: tails mirror twice the current, core current over 4 mA",
+              (Edit("MR", "scale", "m", 0.5),)),
+    ],
 }
 
 
