@@ -175,3 +175,39 @@ def test_subblock_named_like_a_kit_model(tmp_path):
     shutil.copy(team / "rcfilter.sym", team / "cap_cmim.sym")
     shutil.copy(team / "rcfilter.sch", team / "cap_cmim.sch")
     assert any("shadows a kit model" in f.message for f in screen.screen(LAB, team))
+
+
+# ---------------------------------------------------------------- lab 3 (vco): built from the reference at test time
+
+VCO = CASES.parents[1] / "labs" / "lab3_vco"
+
+
+def _vco_team(tmp_path, edit_sch=None, edit_sym=None):
+    team = tmp_path / "vco_team"
+    team.mkdir()
+    for ext, edit in ((".sch", edit_sch), (".sym", edit_sym)):
+        text = (VCO / "xschem" / f"vco{ext}").read_text()
+        (team / f"vco{ext}").write_text(edit(text) if edit else text)
+    return team
+
+
+def test_vco_reference_clean(tmp_path):
+    out = screen.screen(VCO, _vco_team(tmp_path))
+    assert not screen.fatal(out), screen.report(out)
+
+
+def test_vco_pin_order_swapped(tmp_path):
+    def swap(text):
+        lines = text.splitlines(keepends=True)
+        i = next(k for k, l in enumerate(lines) if "name=OUTP" in l)
+        j = next(k for k, l in enumerate(lines) if "name=OUTN" in l)
+        lines[i], lines[j] = lines[j], lines[i]
+        return "".join(lines)
+    assert "pins" in rules(screen.screen(VCO, _vco_team(tmp_path, edit_sym=swap)))
+
+
+def test_vco_ideal_tail_source(tmp_path):
+    add = ("C {devices/isource.sym} 0 300 0 0 {name=I9 value=1m}\n"
+           "C {devices/lab_pin.sym} 0 270 0 0 {name=l90 lab=tp}\nC {devices/lab_pin.sym} 0 330 0 0 {name=l91 lab=VSS}\n")
+    out = screen.screen(VCO, _vco_team(tmp_path, edit_sch=lambda t: t + add))
+    assert any(f.rule == "ideal" and "I9" in f.message for f in out)
