@@ -130,3 +130,10 @@ def test_tiny_rc_faults_caught(tmp_path, monkeypatch):
     assert base[0] == base[1] == 2
     assert all(o.caught for o in outcomes)
     assert outcomes[0].rows == ["f3db.f3db"]
+
+
+def test_csv_cells_are_never_formulas():
+    text = grade.csv_text(LAB, [grade.TeamResult(team="=HYPERLINK(1)", status="rejected", possible=2,
+                                                 errors=["@x", "line\nbreak"])])
+    row = list(csv.reader(text.splitlines()))[1]
+    assert row[0] == "'=HYPERLINK(1)" and row[-2] == "'@x | line break"

@@ -230,6 +230,12 @@ def _cell(value) -> str:
     return str(value)
 
 
+def _text(value: str) -> str:
+    """Team-controlled text in a spreadsheet cell: never a formula."""
+    value = value.replace("\n", " ")
+    return "'" + value if value[:1] in ("=", "+", "-", "@", "\t", "\r") else value
+
+
 def csv_text(lab: labs.Lab, results: list[TeamResult]) -> str:
     cols = columns(lab)
     head = ["team", "status"] + [c[0] for c in cols] + ["total", "possible", "errors", "warnings"]
@@ -237,11 +243,11 @@ def csv_text(lab: labs.Lab, results: list[TeamResult]) -> str:
     w = csv.writer(buf, lineterminator="\n")
     w.writerow(head)
     for r in results:
-        row = [r.team, r.status]
+        row = [_text(r.team), r.status]
         for name, _, _, lim in cols:
             row.append(_cell(r.values.get(name) if lim else r.points.get(name, 0.0 if r.status != "ok" else None)))
-        row += [_cell(r.total), _cell(r.possible), " | ".join(e.replace("\n", " ") for e in r.errors)[:4000],
-                " | ".join(w_.replace("\n", " ") for w_ in r.warnings)[:2000]]
+        row += [_cell(r.total), _cell(r.possible), _text(" | ".join(r.errors)[:4000]),
+                _text(" | ".join(r.warnings)[:2000])]
         w.writerow(row)
     return buf.getvalue()
 
