@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {vco_tb-current: VDD current of the core at the corner supply. idd_op_a: DC operating point (no oscillation); idd_osc_a: mean over 6-10 ns of an oscillating transient (step 2 ps). IREF from the bench, not counted.} -700 -450 0 0 0.25 0.25 {}
+T {vco_tb-current: VDD current of the core at the corner supply. idd_op_a: DC operating point (no oscillation); idd_osc_a: mean over 5-8 ns of an oscillating transient (step 2 ps, stop 8 ns). IREF from the bench, not counted.} -700 -450 0 0 0.25 0.25 {}
 C {vco.sym} 0 0 0 0 {name=x1}
 C {devices/lab_pin.sym} 0 -100 0 0 {name=l_vdd lab=vdd}
 C {devices/lab_pin.sym} 0 100 0 0 {name=l_0 lab=0}
@@ -34,8 +34,8 @@ let idd_op_a = -i(Vsup)
 let v_iref_v = v(iref)
 set iddop = $&idd_op_a
 set viref = $&v_iref_v
-tran 2p 10n 0 2p
-meas tran iavg avg i(Vsup) from=6n to=10n
+tran 2p 8n 0 2p
+meas tran iavg avg i(Vsup) from=5n to=8n
 let idd_osc_a = -iavg
 echo RESULT idd_op=$iddop idd_osc=$&idd_osc_a v_iref=$viref
 echo $iddop $&idd_osc_a $viref > CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data

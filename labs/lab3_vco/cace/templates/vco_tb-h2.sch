@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {vco_tb-h2: coherent FFT of the settled outputs. Run 1 (step 1 ps, stop 8 ns, kick 1 mA x 100 ps) gives the period T from 10 periods after 5 ns; run 2 saves exactly 20 periods from 8 ns, linearized to 4096 points (20T/4096 = ~1 ps, so no zero padding), rectangular window, so the fundamental falls on bin 20 and H2 on bin 40. H2 in dBc, single-ended (OUTP) and differential (OUTP-OUTN). Monte Carlo: setseed (condition seed) + reset before the first run.} -700 -450 0 0 0.25 0.25 {}
+T {vco_tb-h2: coherent FFT of the settled outputs. Run 1 (step 1 ps, stop 6 ns, kick 1 mA x 100 ps at 0.2 ns) gives the period T from 10 periods after 3.5 ns; run 2 saves exactly 20 periods from 6 ns, linearized to 4096 points (20T/4096 = ~1 ps, so no zero padding), rectangular window, so the fundamental falls on bin 20 and H2 on bin 40. H2 in dBc, single-ended (OUTP) and differential (OUTP-OUTN). Monte Carlo: setseed (condition seed) + reset before the first run.} -700 -450 0 0 0.25 0.25 {}
 C {vco.sym} 0 0 0 0 {name=x1}
 C {devices/lab_pin.sym} 0 -100 0 0 {name=l_vdd lab=vdd}
 C {devices/lab_pin.sym} 0 100 0 0 {name=l_0 lab=0}
@@ -31,13 +31,13 @@ C {devices/code_shown.sym} -700 400 0 0 {name=BENCH only_toplevel=true value="
 .control
 setseed CACE\{seed=1\}
 reset
-tran 1p 8n 0 1p
+tran 1p 6n 0 1p
 let vd = v(outp) - v(outn)
-meas tran vpp pp vd from=5n to=8n
+meas tran vpp pp vd from=3.5n to=6n
 let ta = -1
 let tb = -1
-meas tran ta when vd=0 rise=1 td=5n
-meas tran tb when vd=0 rise=11 td=5n
+meas tran ta when vd=0 rise=1 td=3.5n
+meas tran tb when vd=0 rise=11 td=3.5n
 let per = (tb - ta)/10
 let okv = 0
 if vpp > 0.04
@@ -49,10 +49,10 @@ if vpp > 0.04
 end
 if okv > 0
   let dtv = 20*per/4096
-  let t2 = 8n + 4094.8*dtv
+  let t2 = 6n + 4094.8*dtv
   set t2s = $&t2
   set dts = $&dtv
-  tran $dts $t2s 8n $dts
+  tran $dts $t2s 6n $dts
   linearize v(outp) v(outn)
   let vdl = v(outp) - v(outn)
   let vsl = v(outp)

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {vco_tb-startup: start-up from the DC operating point after a 10 uA x 100 ps kick into tank node x1.gp at 1 ns. Settled differential amplitude A = half the peak-to-peak of OUTP-OUTN over 25-30 ns; start-up time = first time OUTP-OUTN reaches 0.9 A, minus 1 ns. tran step 2 ps, stop 30 ns. No oscillation (A < 20 mV) -> no data line.} -700 -450 0 0 0.25 0.25 {}
+T {vco_tb-startup: start-up from the DC operating point after a 10 uA x 100 ps kick into tank node x1.gp at 1 ns. Settled differential amplitude A = half the peak-to-peak of OUTP-OUTN over 20-25 ns; start-up time = first time OUTP-OUTN reaches 0.9 A, minus 1 ns. tran step 2 ps, stop 25 ns. No oscillation (A < 20 mV) -> no data line.} -700 -450 0 0 0.25 0.25 {}
 C {vco.sym} 0 0 0 0 {name=x1}
 C {devices/lab_pin.sym} 0 -100 0 0 {name=l_vdd lab=vdd}
 C {devices/lab_pin.sym} 0 100 0 0 {name=l_0 lab=0}
@@ -29,10 +29,10 @@ C {devices/code_shown.sym} -700 400 0 0 {name=BENCH only_toplevel=true value="
 .include CACE\{DUT_path\}
 .include CACE\{ubrio_models\}/ubrio_inductor.lib
 .control
-tran 2p 30n 0 2p
+tran 2p 25n 0 2p
 let vd = v(outp) - v(outn)
-meas tran vdmax max vd from=25n to=30n
-meas tran vdmin min vd from=25n to=30n
+meas tran vdmax max vd from=20n to=25n
+meas tran vdmin min vd from=20n to=25n
 let amp_v = (vdmax - vdmin)/2
 let thr = 0.9*amp_v
 set thrs = $&thr

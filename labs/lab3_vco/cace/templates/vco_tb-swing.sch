@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {vco_tb-swing: settled output swing. tran step 2 ps, stop 10 ns, kick 1 mA x 100 ps at 0.2 ns; over 6-10 ns: differential peak-to-peak of OUTP-OUTN, single-ended peak-to-peak of OUTP, f from 15 periods, mean VDD current. No oscillation (diff Vpp < 40 mV) -> no data line.} -700 -450 0 0 0.25 0.25 {}
+T {vco_tb-swing: settled output swing. tran step 2 ps, stop 8 ns, kick 1 mA x 100 ps at 0.2 ns; over 5-8 ns: differential peak-to-peak of OUTP-OUTN, single-ended peak-to-peak of OUTP, f from 10 periods, mean VDD current. No oscillation (diff Vpp < 40 mV) -> no data line.} -700 -450 0 0 0.25 0.25 {}
 C {vco.sym} 0 0 0 0 {name=x1}
 C {devices/lab_pin.sym} 0 -100 0 0 {name=l_vdd lab=vdd}
 C {devices/lab_pin.sym} 0 100 0 0 {name=l_0 lab=0}
@@ -29,17 +29,17 @@ C {devices/code_shown.sym} -700 400 0 0 {name=BENCH only_toplevel=true value="
 .include CACE\{DUT_path\}
 .include CACE\{ubrio_models\}/ubrio_inductor.lib
 .control
-tran 2p 10n 0 2p
+tran 2p 8n 0 2p
 let vd = v(outp) - v(outn)
-meas tran swing_diff_vpp pp vd from=6n to=10n
-meas tran swing_se_vpp pp v(outp) from=6n to=10n
-meas tran iavg avg i(Vsup) from=6n to=10n
+meas tran swing_diff_vpp pp vd from=5n to=8n
+meas tran swing_se_vpp pp v(outp) from=5n to=8n
+meas tran iavg avg i(Vsup) from=5n to=8n
 let idd_osc_a = -iavg
 let ta = -1
 let tb = -1
-meas tran ta when vd=0 rise=1 td=6n
-meas tran tb when vd=0 rise=16 td=6n
-let f_osc_hz = 15/(tb - ta)
+meas tran ta when vd=0 rise=1 td=5n
+meas tran tb when vd=0 rise=11 td=5n
+let f_osc_hz = 10/(tb - ta)
 echo RESULT diff_vpp=$&swing_diff_vpp se_vpp=$&swing_se_vpp f=$&f_osc_hz idd=$&idd_osc_a
 if swing_diff_vpp > 0.04
   if tb > ta

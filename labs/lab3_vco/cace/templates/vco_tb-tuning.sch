@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {vco_tb-tuning: oscillation frequency at Vtune 0..1.2 V in 0.1 V steps (13 transients, step 2 ps, stop 8 ns, kick 1 mA x 100 ps at 0.2 ns). f = 15 periods of OUTP-OUTN zero crossings after 3 ns. Reports f(0), f(1.2), lowest/highest f, centre (fmax+fmin)/2, range (fmax-fmin)/centre and the peak |df/dVtune| between neighbouring steps. A step that does not oscillate -> no data line.} -700 -450 0 0 0.25 0.25 {}
+T {vco_tb-tuning: oscillation frequency at Vtune 0..1.2 V in 0.1 V steps (13 transients, step 2 ps, stop 6 ns, kick 1 mA x 100 ps at 0.2 ns). f = 10 periods of OUTP-OUTN zero crossings after 2.5 ns. Reports f(0), f(1.2), lowest/highest f, centre (fmax+fmin)/2, range (fmax-fmin)/centre and the peak |df/dVtune| between neighbouring steps. A step that does not oscillate -> no data line.} -700 -450 0 0 0.25 0.25 {}
 C {vco.sym} 0 0 0 0 {name=x1}
 C {devices/lab_pin.sym} 0 -100 0 0 {name=l_vdd lab=vdd}
 C {devices/lab_pin.sym} 0 100 0 0 {name=l_0 lab=0}
@@ -38,18 +38,18 @@ while k < nstep
   let vtv = 0.1*k
   set vts = $&vtv
   alter Vvt dc=$vts
-  tran 2p 8n 0 2p
+  tran 2p 6n 0 2p
   let vd = v(outp) - v(outn)
-  meas tran vpp pp vd from=3n to=8n
+  meas tran vpp pp vd from=2.5n to=6n
   let ta = -1
   let tb = -1
-  meas tran ta when vd=0 rise=1 td=3n
-  meas tran tb when vd=0 rise=16 td=3n
+  meas tran ta when vd=0 rise=1 td=2.5n
+  meas tran tb when vd=0 rise=11 td=2.5n
   let fo = 0
   if vpp > 0.04
     if ta > 0
       if tb > ta
-        let fo = 15/(tb - ta)
+        let fo = 10/(tb - ta)
       end
     end
   end
