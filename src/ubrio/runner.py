@@ -56,8 +56,10 @@ def run_datasheet(path: Path, block_dir: Path | None = None, out_dir: Path | Non
     for param in ds.parameters:
         if only and param.name not in only:
             continue
-        if overrides:
-            param.conditions.update({k: v for k, v in overrides.items() if k in param.conditions})
+        for key, values in (overrides or {}).items():
+            # a corner override (e.g. --corners typ) leaves a Monte Carlo parameter on its own corner
+            if key in param.conditions and (key != "corner" or set(values) & set(param.conditions[key])):
+                param.conditions[key] = values
         template = ds.templates_dir() / param.template
         for index, cond in enumerate(param.condition_sets()):
             folder = out_dir / param.name / str(index)
