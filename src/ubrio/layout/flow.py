@@ -32,12 +32,13 @@ def out_dir() -> Path:
     return d
 
 
-def lvs_netlist(sch: Path, out: Path) -> Path:
-    """xschem LVS netlist (CDL style) of a block schematic."""
+def lvs_netlist(sch: Path, out: Path, lvs: bool = True) -> Path:
+    """xschem LVS netlist (CDL style) of a block schematic; lvs=False: the simulation netlist
+    (it keeps rfmode, which the LVS netlist drops)."""
     env.require("xschem")
     out.mkdir(parents=True, exist_ok=True)
     cmd = [env.tool("xschem"), "-n", "-s", "-q", "-x", "--rcfile", str(env.xschemrc()),
-           "--tcl", "set lvs_netlist 1", "-o", str(out), str(sch)]
+           *(["--tcl", "set lvs_netlist 1"] if lvs else []), "-o", str(out), str(sch)]
     proc = subprocess.run(cmd, env=env.tool_env(), capture_output=True, text=True, timeout=120)
     net = out / (sch.stem + ".spice")
     if not net.exists():
@@ -51,6 +52,20 @@ def source_netlist(explicit: Path | None, out: Path) -> tuple[Path, str]:
     if SCH.exists():
         return lvs_netlist(SCH, out / "netlist"), "vco.sch"
     return STUB, "stub"
+
+
+def sim_netlist(netlist: Path, out: Path) -> Path | None:
+    """The simulation netlist next to an LVS netlist made from vco.sch (None for other sources)."""
+    if SCH.exists() and netlist.parent == (out / "netlist").resolve():
+        return lvs_netlist(SCH, out / "netlist_sim", lvs=False)
+    return None
+
+
+def pex_labels(lay: vco.VcoLayout) -> dict[str, tuple]:
+    """A label per routed net at its M2 track (extraction copy only): nets come out by name."""
+    from ubrio.layout import geometry, kit
+    ld = kit.text_layer(geometry.L["m2"])
+    return {net: (ld, t.left + 0.5, t.center().y) for net, t in lay.tracks.items()}
 
 
 def lvs_reference(netlist: Path, out: Path) -> Path:
@@ -115,7 +130,8 @@ def run_checks(netlist: Path, out: Path, source: str, gds_name: str = "vco.gds",
     print(f"area: {b.width():.1f} x {b.height():.1f} um = {res.area_mm2:.4f} mm2 "
           f"(limit {AREA_LIMIT_MM2} mm2, inductor included)")
     if do_pex:
-        p = pex.extract(gds, lay.block, out / f"{stem}_pex", out / f"{stem}_pex.spice")
+        p = pex.extract(gds, lay.block, out / f"{stem}_pex", out / f"{stem}_pex.spice",
+                        pex_labels(lay), sim_netlist(netlist, out))
         times["pex"] = p.seconds
         print(f"PEX: {p.n_dev} devices, {p.n_res} R, {p.n_cap} C -> {p.spice} ({p.seconds:.1f} s)")
     print("times [s]: " + " ".join(f"{k}={v:.1f}" for k, v in times.items()))

@@ -47,9 +47,24 @@ def column_pitch() -> float:
     return snap(vertical_width() + 2 * rule("Mn_e"))
 
 
+_VERTICAL_W: list[float | None] = [None]
+
+
+def set_vertical_width(w_um: float | None) -> None:
+    """Width of every M3 vertical, landing pad and via array (None = the minimum below). Wider
+    verticals lower the series R of device terminals (the tank and source nets carry RF current)."""
+    _VERTICAL_W[0] = w_um
+
+
 def vertical_width() -> float:
-    # one Via2 with its M3 enclosure on both sides, rounded up
-    return snap(max(rule("Mn_a"), rule("Vn_a") + 2 * rule("Vn_c1")) + 0.1)
+    # at least one Via2 with its M3 enclosure on both sides, rounded up
+    base = snap(max(rule("Mn_a"), rule("Vn_a") + 2 * rule("Vn_c1")) + 0.1)
+    return max(base, snap(_VERTICAL_W[0])) if _VERTICAL_W[0] else base
+
+
+def via_count(span: float) -> int:
+    """Vias (Via2 size and array space from the kit rules) that fit across `span` um with enclosure."""
+    return max(1, int((span - 2 * rule("Vn_c1") - 0.02 + rule("Vn_b1")) // (rule("Vn_a") + rule("Vn_b1"))))
 
 
 class Canvas:
@@ -102,11 +117,12 @@ def m3_pad(cv: Canvas, x: float, y: float) -> db.DBox:
 
 
 def land_m2(cv: Canvas, x: float, y: float, m2_pad: bool = True) -> db.DBox:
-    """Via2 from an M2 shape at (x, y) up to an M3 landing pad."""
-    cv.stack("m2", "m3", x, y)
-    if m2_pad:  # square pad meets the M2 minimum area (Mn.d) where no M2 bar is under it
+    """Via2 row from an M2 shape at (x, y) up to an M3 landing pad (one row: M2 bars are thin)."""
+    cv.stack("m2", "m3", x, y, via_count(vertical_width()), 1)
+    if m2_pad:  # flat pad (short resistors have their contacts close) meeting the M2 area rule Mn.d
         w = vertical_width()
-        cv.box("m2", db.DBox(x - w / 2, y - w / 2, x + w / 2, y + w / 2))
+        h = snap(max(rule("Vn_a") + 2 * rule("Vn_c1"), rule("Mn_d") / w) + 0.01)
+        cv.box("m2", db.DBox(x - w / 2, snap(y - h / 2), x + w / 2, snap(y + h / 2)))
     return m3_pad(cv, x, y)
 
 
@@ -129,9 +145,11 @@ def mos(cv: Canvas, name: str, x: float, y: float, w: float, l: float, ng: int,
     gb_top = -snap(max(rule("M1_b"), rule("Cnt_e") - rule("Cnt_d"), rule("Gat_d")) + 0.02)
     gb_bot = gb_top - gb_h
     dy = -gb_bot + 0.0                                       # lift so the gate bar starts at y
-    ox, oy = x, y + dy
-    cv.inst(cell, ox, oy)
     act = max(cv.shapes_of(cell, "activ"), key=lambda b: b.area())
+    # the strap bars span max(active, 3 columns): centre the active in that span so the bars
+    # start at x and never reach the neighbour on the left
+    ox, oy = snap(x - act.left + max(0.0, 3 * column_pitch() - act.width()) / 2), y + dy
+    cv.inst(cell, ox, oy)
     strips = [b for b in cv.shapes_of(cell, "m1") if b.height() > 0.5 * wf]
     gates = [b for b in cv.shapes_of(cell, "poly") if b.height() > wf]
     if len(strips) != ng + 1 or len(gates) != ng:
@@ -341,7 +359,8 @@ def inductor(cv: Canvas, name: str, xc: float, y: float, w: float, s: float, d: 
             b = pinb[0].moved(db.DVector(xc, oy))
             ys = snap(b.bottom - ext + 1.0)
             cv.box(key, db.DBox(b.left, ys - 1.0, b.right, b.top))
-            cv.stack("m3", stack_top, snap(b.center().x), ys, 2, 2)
+            nv = max(2, via_count(vertical_width()))
+            cv.stack("m3", stack_top, snap(b.center().x), ys, nv, nv)
             pins.append(Pin(nets[port], m3_pad(cv, snap(b.center().x), ys), up=False))
     if len(pins) != (3 if centre_tap else 2):
         raise RuntimeError(f"{name}: found ports {[p.net for p in pins]} on the {pc} PCell")
@@ -374,14 +393,11 @@ def route_tracks(cv: Canvas, pins: list[Pin], y0: float, track_w: float,
         cv.box("m2", t)
         tracks[net] = t
         yc = snap(yb + track_w / 2)
-        rows = max(1, int((track_w - 2 * rule("Vn_c1") + rule("Vn_b")) // (rule("Vn_a") + rule("Vn_b"))))
         for p in pins:
             if p.net != net:
                 continue
             xc = p.pad.center().x
             cv.box("m3", db.DBox(xc - wv / 2, min(p.pad.bottom, yc - wv / 2), xc + wv / 2,
                                  max(p.pad.top, yc + wv / 2)))
-            for r in range(min(rows, 2)):
-                yv = yc + (r - (min(rows, 2) - 1) / 2) * (rule("Vn_a") + rule("Vn_b"))
-                cv.stack("m2", "m3", xc, snap(yv))
+            cv.stack("m2", "m3", xc, yc, via_count(wv), via_count(track_w))
     return tracks

@@ -4,6 +4,11 @@ Magic treats the kit inductor as non-electrical: the spiral would extract as ONE
 to LB through TopMetal). So the spiral cell is removed before extraction; its port extensions and
 via stacks stay (they are ordinary metal), and the inductor model (models/ubrio_inductor.lib,
 subckt inductor3 / inductor) is connected at the nets of its ports in the wrapper subckt `vco`.
+
+Every routed net is labelled (on the extraction copy only) so the core subckt exposes the
+inductor's port nets by name. The LVS netlist carries no `rfmode`; the extracted MOS whose
+schematic device has rfmode=1 (read from the simulation netlist) get it back: the layout draws
+the same ng=1 fingers, rfmode only selects the model's gate/bulk network.
 """
 from __future__ import annotations
 
@@ -44,8 +49,9 @@ class PexResult:
     seconds: float
 
 
-def core_gds(gds: Path, top: str, out: Path) -> Path:
-    """The layout without the spiral cell, flattened (Magic then reads every PCell's shapes)."""
+def core_gds(gds: Path, top: str, out: Path, labels: dict[str, tuple] | None = None) -> Path:
+    """The layout without the spiral cell, flattened (Magic then reads every PCell's shapes).
+    labels: net -> ((layer, datatype), x_um, y_um) text added so the net becomes a named port."""
     ly = db.Layout()
     ly.read(str(gds))
     cell = ly.cell(top)
@@ -53,6 +59,8 @@ def core_gds(gds: Path, top: str, out: Path) -> Path:
         if inst.cell.name.startswith("inductor"):
             inst.delete()
     cell.flatten(-1, True)
+    for net, (ld, x, y) in (labels or {}).items():
+        cell.shapes(ly.layer(*ld)).insert(db.DText(net, db.DTrans(db.DVector(x, y))))
     out.parent.mkdir(parents=True, exist_ok=True)
     ly.write(str(out))
     return out
@@ -96,7 +104,100 @@ def _model_line(ind: Device, pins: list[str]) -> str:
             f"d={p['d'] * 1e6:g}u nr_r={int(round(p['nr_r']))}")
 
 
-def wrap(core_spice: Path, block: Block, out: Path, lib: Path | None) -> Path:
+def rf_devices(sim_netlist: Path | None) -> set[str]:
+    """Names (without the X prefix) of the schematic's instances with rfmode=1."""
+    if not sim_netlist:
+        return set()
+    return {line.split()[0][1:] for line in Path(sim_netlist).read_text().splitlines()
+            if line.upper().startswith("X") and re.search(r"\brfmode\s*=\s*1\b", line)}
+
+
+def _base(node: str) -> str:
+    return node.split(".t")[0] if re.search(r"\.t\d+$", node) else node
+
+
+def add_rfmode(text: str, block: Block, rf: set[str]) -> tuple[str, int]:
+    """rfmode=1 on every extracted MOS whose schematic device (same gate net, same {D,S} nets, same l)
+    has rfmode=1. A MOS matching no schematic device stops the flow."""
+    if not rf:
+        return text, 0
+    sch = []
+    for d in block.of_kind("nmos"):
+        sch.append((d.nets["G"], frozenset((d.nets["D"], d.nets["S"])), round(d.params["l"] * 1e9),
+                    d.name[1:] in rf or d.name in rf))
+    out, n = [], 0
+    for line in text.splitlines():
+        f = line.split()
+        if f and f[0].startswith("X") and "sg13_lv_nmos" in f:
+            i = f.index("sg13_lv_nmos")
+            dd, gg, ss = (_base(t) for t in f[1:4])
+            lm = re.search(r"\bl=([\d.]+)u", line)
+            l_nm = round(float(lm[1]) * 1e3) if lm else None
+            hit = [r for g_, ds, l_, r in sch if g_ == gg and ds == frozenset((dd, ss)) and l_ == l_nm]
+            if not hit:
+                raise RuntimeError(f"extracted MOS matches no schematic device (nets/l): {line}")
+            if any(hit):
+                line += " rfmode=1"
+                n += 1
+        out.append(line)
+    return "\n".join(out) + "\n", n
+
+
+def _farads(text: str) -> float:
+    m = re.fullmatch(r"([-+\d.eE]+)([fpnu]?)", text)
+    return float(m[1]) * {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6}[m[2]]
+
+
+def eliminate_floating(text: str, ports: list[str]) -> tuple[str, int, float]:
+    """Remove nodes reached only by capacitors (Magic names the rppd body and floating dummy poly as
+    such nodes; ngspice finds no DC path and stops). Star-mesh elimination: a node with caps C_i to
+    nets N_i is replaced by C_i*C_j/sum(C) between each pair, which is exact for an uncharged
+    capacitive node. Returns (text, nodes removed, their total capacitance in F)."""
+    lines = text.splitlines()
+    graph: dict[str, dict[str, float]] = {}
+    cap_lines: set[int] = set()
+    other: set[str] = set(ports)
+    for i, line in enumerate(lines):
+        f = line.split()
+        if not f or f[0].startswith((".", "*")):
+            continue
+        if f[0][0] == "C" and len(f) >= 4:
+            cap_lines.add(i)
+            c = _farads(f[3])
+            for x, y in ((f[1], f[2]), (f[2], f[1])):
+                graph.setdefault(x, {})
+                graph[x][y] = graph[x].get(y, 0.0) + c
+        else:
+            other.update(t for t in f[1:] if "=" not in t)
+    floating = [n for n in graph if n not in other]
+    c_tot = sum(sum(graph[n].values()) for n in floating)
+    for node in floating:
+        edges = graph.pop(node)
+        total = sum(edges.values())
+        for x in edges:
+            graph[x].pop(node, None)
+        names = list(edges) if total > 0 else []
+        for ia, na in enumerate(names):
+            for nb in names[ia + 1:]:
+                c = edges[na] * edges[nb] / total
+                graph[na][nb] = graph[na].get(nb, 0.0) + c
+                graph[nb][na] = graph[nb].get(na, 0.0) + c
+    if not floating:
+        return text, 0, 0.0
+    new, seen = [], set()
+    for x, ys in graph.items():
+        for y, c in ys.items():
+            if (y, x) in seen or x == y:
+                continue
+            seen.add((x, y))
+            new.append(f"C{len(new)} {x} {y} {c:.6g}")
+    kept = [l for i, l in enumerate(lines) if i not in cap_lines]
+    end = max(i for i, l in enumerate(kept) if l.lower().startswith(".ends"))
+    return "\n".join(kept[:end] + new + kept[end:]) + "\n", len(floating), c_tot
+
+
+def wrap(core_spice: Path, block: Block, out: Path, lib: Path | None,
+         rf: set[str] | None = None) -> Path:
     """Write subckt `vco` (same pins as the block) = extracted core + inductor model."""
     text = core_spice.read_text()
     m = re.search(r"^\.subckt\s+(\S+)\s+([^\n]*)$", text, re.M)
@@ -105,13 +206,22 @@ def wrap(core_spice: Path, block: Block, out: Path, lib: Path | None) -> Path:
     if missing:
         raise RuntimeError(f"extracted core lacks ports {sorted(missing)}")
     text = re.sub(rf"\b{re.escape(core_name)}\b", f"{block.name}_core_rc", text)
+    text, n_rf = add_rfmode(text, block, rf or set())
+    text, n_fl, c_fl = eliminate_floating(text, core_pins)
     ind = (block.of_kind("inductor3") + block.of_kind("inductor2"))[0]
+    ind_nets = {("VSS" if n == "sub!" else n) for n in ind.nets.values()}
+    if ind_nets - set(core_pins):
+        raise RuntimeError(f"extracted core lacks the inductor port nets {sorted(ind_nets - set(core_pins))}: "
+                           "the model would float")
     lines = [
         f"* {block.name} post-layout netlist (generated by ubrio.layout.pex; build product).",
         "* Core: Magic RC extraction (extresist, cthresh 0) of the layout WITHOUT the spiral:",
         "* Magic sees the kit inductor as one net, so the spiral is removed before extraction and",
         f"* our pi model ({ind.kind}, models/ubrio_inductor.lib) is attached at the nets of its ports.",
         "* The bench includes models/ubrio_inductor.lib and the kit model sections.",
+        f"* {n_fl} capacitor-only nodes (rppd bodies, dummy poly; {c_fl * 1e15:.2f} fF in all) removed by"
+        " star-mesh elimination (exact for an uncharged node).",
+        f"* rfmode=1 restored on {n_rf} extracted MOS fingers (schematic devices with rfmode=1).",
         "",
         text.strip(),
         "",
@@ -125,11 +235,12 @@ def wrap(core_spice: Path, block: Block, out: Path, lib: Path | None) -> Path:
     return out
 
 
-def extract(gds: Path, block: Block, run_dir: Path, out: Path) -> PexResult:
+def extract(gds: Path, block: Block, run_dir: Path, out: Path, labels: dict | None = None,
+            sim_netlist: Path | None = None) -> PexResult:
     t0 = time.monotonic()
-    core = core_gds(gds, block.name, run_dir / f"{block.name}_core.gds")
+    core = core_gds(gds, block.name, run_dir / f"{block.name}_core.gds", labels)
     rc = magic_extract(core, block.name, run_dir)
-    wrap(rc, block, out, env.REPO / "models" / "ubrio_inductor.lib")
+    wrap(rc, block, out, env.REPO / "models" / "ubrio_inductor.lib", rf_devices(sim_netlist))
     body = rc.read_text().splitlines()
     return PexResult(out, sum(l.startswith("R") for l in body), sum(l.startswith("C") for l in body),
                      sum(l.startswith("X") for l in body), time.monotonic() - t0)

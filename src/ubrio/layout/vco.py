@@ -25,7 +25,8 @@ class Options:
     dummies: int = 1            # dummy devices at each end of the core pair
     ring_width: float = 1.0     # guard ring width, um
     ring_clearance: float = 1.5  # ring hole margin around the enclosed devices, um
-    track_width: float = 1.0    # M2 channel track width, um
+    track_width: float = 2.0    # M2 channel track width, um
+    vertical_width: float = 2.0  # M3 verticals/landing pads, um (via arrays fill them)
     device_gap: float = 2.0     # space between blocks in the row, um
     fault: str = ""             # "" | short_outp_outn | spacing_cut | no_guard_ring
 
@@ -49,12 +50,15 @@ class VcoLayout:
 
 
 def core_pair(block: Block) -> tuple[Device, Device] | None:
-    """The two equal nmos whose drains are the inductor's outer ports (the oscillating pair)."""
+    """The two equal nmos with a drain or gate on the inductor's outer ports (the oscillating pair:
+    drains on the tank in a cross-coupled core, gates on it in a common-gate Colpitts). Varactors
+    (S = D) are not candidates."""
     inds = block.of_kind("inductor3") + block.of_kind("inductor2")
     if not inds:
         return None
     tank = {inds[0].nets["LA"], inds[0].nets["LB"]}
-    cands = [d for d in block.of_kind("nmos") if d.nets["D"] in tank and d.nets["S"] != d.nets["D"]]
+    cands = [d for d in block.of_kind("nmos") if d.nets["S"] != d.nets["D"]
+             and (d.nets["D"] in tank or d.nets["G"] in tank)]
     if len(cands) != 2:
         return None
     a, b = cands
@@ -72,6 +76,7 @@ def _nmos_total(d: Device) -> tuple[float, int]:
 
 def build(block: Block, opt: Options = Options()) -> VcoLayout:
     cv = g.Canvas(block.name)
+    g.set_vertical_width(opt.vertical_width)
     sub = "VSS"
     placed: list[g.Placed] = []
     gap = opt.device_gap
