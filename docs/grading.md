@@ -83,8 +83,22 @@ costs no points.
 | lab1 | C1 removed | C1 removed | see below |
 | lab2 | C2 removed | C2 removed | re_zin, theory_ratio, margin, i_startup, margin_max (9/9 points lost) |
 | lab2 | M1 m quartered | M1 m x0.25 | i_startup, margin_max (5/9 points lost) |
+| lab3 | C1 cut to a quarter | C1p, C1n w, l x0.5 | see below |
+| lab3 | varactor width halved | MVp, MVn w x0.5 | see below |
+| lab3 | mirror diode halved | MR m x0.5 | see below |
 
-Measured (all corners typ/ff/ss): see the run record section.
+### Run record (measured)
+
+- tiny_rc, typ/ff/ss: reference 2/2; both faults caught (test_grade.py).
+- lab2, typ/ff/ss: reference 9/9; C2 removed 9/9 lost; M1 m quartered 5/9 lost. Tried and dropped:
+  C1 w,l halved and C1 removed cost NO points (the block still meets every lab2 row; M1's own
+  gate-source capacitance, m=8 x 5 um, stands in for C1), so they are not faults of this datasheet.
+- lab1, typ/ff/ss (reference still being drawn): the reference itself scored 6/10 (tuning rows
+  f_low_hz, tuning_pct, ktank_hz_per_v fail); L1 d halved and C1 removed each cost the remaining 6 points;
+  varactor width halved cost nothing because the rows it breaks already fail on the reference. Rerun
+  `ubrio faults lab1` once the reference passes. Note: `ubrio faults lab1` currently stops in
+  `spec.drift` (spec/specification.yaml numbers like `5.0e9` are read as strings by PyYAML); the run
+  above coerced them in a throwaway script.
 
 ## Tests
 
@@ -117,3 +131,24 @@ Figures, ours vs CACE (worst min..max over the conditions): f3db: ours 6.3726e+0
 `ubrio check` runs the team's conditions in parallel already, so the grade's gain comes from
 overlapping teams (and their xschem/Python start-up), not from splitting one team's runs.
 <!-- bench:tiny_rc:end -->
+
+<!-- bench:lab2_negres:start -->
+Measured 2026-12-16 03:06 on 8 cores, lab `lab2_negres` (datasheet `negres`, 36 simulations per team); `tools/bench_grade.py --lab lab2 --teams 8`.
+Machine load average (1 min) 29.8 at the end of this run (other engineers' lab3 transients were
+running on the same 8 cores): the grade and check times are dominated by that load, not by the grader.
+
+| measurement | wall time |
+|---|---|
+| one `ubrio check` of a good team (median of 1) | 21.81 s |
+| `ubrio grade` of 8 copies (8/8 full points) | 426.34 s |
+| 8 x one check, sequential (computed) | 174.46 s |
+| speed-up of grade over sequential checks | 0.41x (5 % of 8 cores) |
+| our runner on the datasheet (median of 1) | 4.32 s |
+| CACE 2.13 on the same datasheet (`-s schematic`) | 154.29 s  |
+| CACE / ours | 35.7x |
+
+Figures, ours vs CACE (worst min..max over the conditions): theory_ratio: ours 0.55262..0.55898, CACE 0.553..0.559.
+
+`ubrio check` runs the team's conditions in parallel already, so the grade's gain comes from
+overlapping teams (and their xschem/Python start-up), not from splitting one team's runs.
+<!-- bench:lab2_negres:end -->
