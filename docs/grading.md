@@ -96,9 +96,8 @@ costs no points.
 - lab1, typ/ff/ss (reference still being drawn): the reference itself scored 6/10 (tuning rows
   f_low_hz, tuning_pct, ktank_hz_per_v fail); L1 d halved and C1 removed each cost the remaining 6 points;
   varactor width halved cost nothing because the rows it breaks already fail on the reference. Rerun
-  `ubrio faults lab1` once the reference passes. Note: `ubrio faults lab1` currently stops in
-  `spec.drift` (spec/specification.yaml numbers like `5.0e9` are read as strings by PyYAML); the run
-  above coerced them in a throwaway script.
+  `ubrio faults lab1` once the reference passes. (This run predates commit 7fa13b0, which made
+  spec.py read `5.0e9` as a number; it coerced those in a throwaway script.)
 
 ## Tests
 
