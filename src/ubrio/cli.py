@@ -70,6 +70,17 @@ def _plots(lab: labs.Lab, run_root: Path) -> list[str]:
     return [f"plots written to {out.relative_to(env.REPO)}"]
 
 
+def _lab_flow(lab: labs.Lab):
+    """labs/<lab>/flow.py as a module when the lab has one (its ref(args) replaces the datasheet runner)."""
+    script = lab.folder / "flow.py"
+    if not script.is_file():
+        return None
+    spec = importlib.util.spec_from_file_location(f"{lab.key}_flow", script)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
 def cmd_list(args) -> int:
     print(f"{'lab':<6} {'folder':<18} {'points':>6}  reference")
     for lab in labs.all_labs():
@@ -83,7 +94,11 @@ def cmd_ref(args) -> int:
     env.require("xschem", "ngspice")
     lab = labs.find(args.lab)
     out_root = env.build_dir() / "ref" / lab.name
-    passed, earned, possible, text = run_lab(lab, None, args, out_root)
+    flow = _lab_flow(lab)
+    if flow is not None:  # a lab with its own flow (lab 5: layout) judges through it
+        passed, earned, possible, text = flow.ref(args)
+    else:
+        passed, earned, possible, text = run_lab(lab, None, args, out_root)
     print(text)
     for line in ([] if args.no_plots else _plots(lab, out_root)):
         print(line)
