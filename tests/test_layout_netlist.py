@@ -43,3 +43,53 @@ def test_value_si():
     assert value_si("1e-6") == pytest.approx(1e-6)
     with pytest.raises(ValueError):
         value_si("{W}")
+
+
+# --------------------------------------------------------------- post-layout netlist transforms
+from ubrio.layout import pex, vco  # noqa: E402
+from ubrio.layout.netlist import Block, Device  # noqa: E402
+
+CORE = """.subckt core A B G
+X1 A G B VSS sg13_lv_nmos ad=0.38p pd=2.38u as=0.38p ps=2.38u w=2u l=0.13u
+X2 B G A VSS sg13_lv_nmos ad=0.68p pd=4.68u as=0.38p ps=2.38u w=2u l=0.13u
+X3 A G B VSS sg13_lv_nmos ad=0.38p pd=2.38u as=0.38p ps=2.38u w=2u l=0.13u
+C1 A F 2f
+C2 F B 2f
+C3 F G 4f
+.ends
+"""
+
+
+def test_star_mesh_removes_capacitor_only_node():
+    """F touches only capacitors: 2f to A, 2f to B, 4f to G (sum 8f) -> A-B 0.5f, A-G 1f, B-G 1f."""
+    text, n, c = pex.eliminate_floating(CORE, ["A", "B", "G"])
+    assert n == 1 and c == pytest.approx(8e-15)
+    caps = {frozenset(l.split()[1:3]): float(l.split()[3]) for l in text.splitlines() if l.startswith("C")}
+    assert "F" not in text
+    assert caps[frozenset("AB")] == pytest.approx(0.5e-15)
+    assert caps[frozenset("AG")] == pytest.approx(1e-15) and caps[frozenset("BG")] == pytest.approx(1e-15)
+
+
+def test_merge_parallel_fingers_and_rfmode():
+    block = Block("core", ["A", "B", "G"], [Device("MM1", "nmos", {"D": "A", "G": "G", "S": "B", "B": "VSS"},
+                                                   {"w": 2e-6, "l": 0.13e-6, "ng": 1, "m": 3})])
+    text, n_rf = pex.add_rfmode(CORE, block, {"M1"})
+    assert n_rf == 3 and text.count("rfmode=1") == 3
+    merged, folded = pex.merge_parallel(text)
+    xs = [l for l in merged.splitlines() if l.startswith("X")]
+    # X1 and X3 share nets (A G B): folded; X2 has D/S swapped: its own instance
+    assert folded == 1 and len(xs) == 2
+    assert any("m=2" in l and "rfmode=1" in l for l in xs)
+
+
+def test_core_pair_common_gate_colpitts():
+    """The oscillating pair of a common-gate Colpitts has its gates (not drains) on the tank."""
+    nets = lambda d, g, s: {"D": d, "G": g, "S": s, "B": "VSS"}  # noqa: E731
+    p = {"w": 2e-6, "l": 0.13e-6, "ng": 1, "m": 30}
+    block = Block("vco", [], [
+        Device("LL1", "inductor3", {"LA": "gp", "LC": "VDD", "LB": "gn", "B": "sub!"}, {}),
+        Device("MMp", "nmos", nets("OUTP", "gp", "sp"), p), Device("MMn", "nmos", nets("OUTN", "gn", "sn"), p),
+        Device("MMVp", "nmos", nets("VTUNE", "gp", "VTUNE"), {**p, "m": 15}),
+        Device("MMVn", "nmos", nets("VTUNE", "gn", "VTUNE"), {**p, "m": 15})])
+    a, b = vco.core_pair(block)
+    assert {a.name, b.name} == {"MMp", "MMn"}

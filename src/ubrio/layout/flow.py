@@ -134,6 +134,9 @@ def run_checks(netlist: Path, out: Path, source: str, gds_name: str = "vco.gds",
                         pex_labels(lay), sim_netlist(netlist, out))
         times["pex"] = p.seconds
         print(f"PEX: {p.n_dev} devices, {p.n_res} R, {p.n_cap} C -> {p.spice} ({p.seconds:.1f} s)")
+        c = pex.extract(gds, lay.block, out / f"{stem}_pexc", out / f"{stem}_pex_c.spice",
+                        pex_labels(lay), sim_netlist(netlist, out), resist=False)
+        print(f"PEX lumped (C only, fingers folded): {c.n_cap} C -> {c.spice} ({c.seconds:.1f} s)")
     print("times [s]: " + " ".join(f"{k}={v:.1f}" for k, v in times.items()))
     return res
 

@@ -343,6 +343,13 @@ def inductor(cv: Canvas, name: str, xc: float, y: float, w: float, s: float, d: 
     Ports are extended `ext` um outward on their own metal (TM1 for LA/LB, TM2 for LC) and
     brought down to M3 by kit via stacks, outside the inductor's keep-out (IND) area."""
     pc = "inductor3" if centre_tap else "inductor2"
+    for par, val in (("Smin", s), ("Wmin", w)):
+        lim = float(kit.pcell_default(pc, par).rstrip("u"))
+        if val < lim - 1e-6:
+            # measured: inductor3 w=10u s=2u d=180u nr_r=4 gives 18 TM2.b markers on the 45-degree
+            # segments (snapping), s=2.1u none. Drawn as the schematic says; DRC reports it.
+            print(f"warning: {name}: {par[0].lower()}={val:g}u is below the kit PCell's {par}="
+                  f"{lim:g}u: expect TM2.b markers on the spiral (fix the schematic)")
     cell = kit.pcell(cv.ly, pc, {"w": kit.um(w), "s": kit.um(s), "d": kit.um(d), "nr_r": int(nr_r)})
     ind = max(cv.shapes_of(cell, "ind_drw"), key=lambda b: b.area())
     oy = y + ext - ind.bottom

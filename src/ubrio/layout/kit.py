@@ -92,6 +92,15 @@ def pcell(ly: db.Layout, name: str, params: dict) -> db.Cell:
     return cell
 
 
+def pcell_default(name: str, param: str) -> str:
+    """A PCell parameter's declared default, e.g. pcell_default('inductor3', 'Smin') = '2.1u'."""
+    decl = load_pcells().layout().pcell_declaration(name)
+    for p in decl.get_parameters():
+        if p.name == param:
+            return p.default
+    raise KeyError(f"{name} declares no parameter {param}")
+
+
 def um(v: float) -> str:
     """PCell string parameter in um, on the kit grid."""
     g = rule("grid")

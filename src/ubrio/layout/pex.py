@@ -21,7 +21,7 @@ from pathlib import Path
 import klayout.db as db
 
 from ubrio import env
-from ubrio.layout.netlist import Block, Device
+from ubrio.layout.netlist import Block, Device, value_si
 
 RC_TCL = """gds read {gds}
 load {top}
@@ -30,11 +30,9 @@ load {top}_flat
 select top cell
 port makeall
 extract all
-extresist tolerance 1
-extresist all
-ext2spice lvs
+{resist}ext2spice lvs
 ext2spice cthresh 0
-ext2spice extresist on
+ext2spice extresist {on}
 ext2spice -o {out}
 quit -noprompt
 """
@@ -66,10 +64,13 @@ def core_gds(gds: Path, top: str, out: Path, labels: dict[str, tuple] | None = N
     return out
 
 
-def magic_extract(gds: Path, top: str, run_dir: Path) -> Path:
+def magic_extract(gds: Path, top: str, run_dir: Path, resist: bool = True) -> Path:
+    """resist=False: lumped nets (C only), for the fast corner sweeps."""
     run_dir.mkdir(parents=True, exist_ok=True)
-    out = run_dir / f"{top}_core_rc.spice"
-    (run_dir / "rc.tcl").write_text(RC_TCL.format(gds=gds.resolve(), top=top, out=out.name))
+    out = run_dir / f"{top}_core_{'rc' if resist else 'c'}.spice"
+    (run_dir / "rc.tcl").write_text(RC_TCL.format(
+        gds=gds.resolve(), top=top, out=out.name, on="on" if resist else "off",
+        resist="extresist tolerance 1\nextresist all\n" if resist else ""))
     rc = env.kit_dir() / "libs.tech" / "magic" / "ihp-sg13g2.magicrc"
     proc = subprocess.run([env.tool("magic"), "-dnull", "-noconsole", "-rcfile", str(rc), "rc.tcl"],
                           cwd=run_dir, env=env.tool_env(), capture_output=True, text=True, timeout=300)
@@ -134,6 +135,8 @@ def add_rfmode(text: str, block: Block, rf: set[str]) -> tuple[str, int]:
             lm = re.search(r"\bl=([\d.]+)u", line)
             l_nm = round(float(lm[1]) * 1e3) if lm else None
             hit = [r for g_, ds, l_, r in sch if g_ == gg and ds == frozenset((dd, ss)) and l_ == l_nm]
+            if not hit:  # a faulty layout may short nets: fall back to gate net and l
+                hit = [r for g_, ds, l_, r in sch if g_ == gg and l_ == l_nm]
             if not hit:
                 raise RuntimeError(f"extracted MOS matches no schematic device (nets/l): {line}")
             if any(hit):
@@ -141,6 +144,34 @@ def add_rfmode(text: str, block: Block, rf: set[str]) -> tuple[str, int]:
                 n += 1
         out.append(line)
     return "\n".join(out) + "\n", n
+
+
+def merge_parallel(text: str) -> tuple[str, int]:
+    """Lumped netlist: MOS fingers with the same four nets, w, l and rfmode become one instance
+    with m = count (ad/as/pd/ps averaged over the group: the edge fingers differ slightly).
+    Exact for the lumped nets except that averaging; it makes the corner sweeps ~10x faster."""
+    lines = text.splitlines()
+    groups: dict[tuple, list[int]] = {}
+    for i, line in enumerate(lines):
+        f = line.split()
+        if f and f[0].startswith("X") and "sg13_lv_nmos" in f:
+            k = f.index("sg13_lv_nmos")
+            kv = dict(t.split("=", 1) for t in f[k + 1:] if "=" in t)
+            key = (tuple(f[1:k]), kv.get("w"), kv.get("l"), kv.get("rfmode"))
+            groups.setdefault(key, []).append(i)
+    drop, merged = set(), []
+    for (nets, w, l, rf), idx in groups.items():
+        drop.update(idx)
+        geo = []
+        for g, scale, unit in (("ad", 1e12, "p"), ("as", 1e12, "p"), ("pd", 1e6, "u"), ("ps", 1e6, "u")):
+            vals = [value_si(dict(t.split("=", 1) for t in lines[i].split() if "=" in t)[g]) for i in idx]
+            geo.append(f"{g}={sum(vals) / len(vals) * scale:.4g}{unit}")
+        extra = " ".join(geo)
+        merged.append(f"XM{len(merged)} {' '.join(nets)} sg13_lv_nmos w={w} l={l} {extra} m={len(idx)}"
+                      + (f" rfmode={rf}" if rf else ""))
+    kept = [l for i, l in enumerate(lines) if i not in drop]
+    end = max(i for i, l in enumerate(kept) if l.lower().startswith(".ends"))
+    return "\n".join(kept[:end] + merged + kept[end:]) + "\n", len(drop) - len(merged)
 
 
 def _farads(text: str) -> float:
@@ -196,18 +227,38 @@ def eliminate_floating(text: str, ports: list[str]) -> tuple[str, int, float]:
     return "\n".join(kept[:end] + new + kept[end:]) + "\n", len(floating), c_tot
 
 
+def _equiv(run_dir: Path, pin: str, ports: list[str]) -> str | None:
+    for ext in run_dir.glob("*.ext"):
+        for a, b in re.findall(r'^equiv\s+"([^"]+)"\s+"([^"]+)"', ext.read_text(), re.M):
+            if pin in (a, b):
+                other = b if a == pin else a
+                if other in ports:
+                    return other
+    return None
+
+
 def wrap(core_spice: Path, block: Block, out: Path, lib: Path | None,
-         rf: set[str] | None = None) -> Path:
+         rf: set[str] | None = None, merge: bool = False) -> Path:
     """Write subckt `vco` (same pins as the block) = extracted core + inductor model."""
     text = core_spice.read_text()
     m = re.search(r"^\.subckt\s+(\S+)\s+([^\n]*)$", text, re.M)
     core_name, core_pins = m[1], m[2].split()
     missing = set(block.pins) - set(core_pins)
-    if missing:
-        raise RuntimeError(f"extracted core lacks ports {sorted(missing)}")
+    aliases = []
+    for pin in sorted(missing):
+        # Magic merges two labelled ports that the layout shorts (`equiv "A" "B"` in the .ext):
+        # the block pin is then the same net as another port; say so with a net alias
+        eq = _equiv(core_spice.parent, pin, core_pins)
+        if eq is None:
+            raise RuntimeError(f"extracted core lacks port {pin}")
+        aliases.append(f"Valias_{pin} {pin} {eq} 0   $ extracted: {pin} is the same net as {eq} (short)")
+        print(f"warning: extraction: block pin {pin} is shorted to {eq}")
     text = re.sub(rf"\b{re.escape(core_name)}\b", f"{block.name}_core_rc", text)
     text, n_rf = add_rfmode(text, block, rf or set())
     text, n_fl, c_fl = eliminate_floating(text, core_pins)
+    n_merged = 0
+    if merge:
+        text, n_merged = merge_parallel(text)
     ind = (block.of_kind("inductor3") + block.of_kind("inductor2"))[0]
     ind_nets = {("VSS" if n == "sub!" else n) for n in ind.nets.values()}
     if ind_nets - set(core_pins):
@@ -221,6 +272,9 @@ def wrap(core_spice: Path, block: Block, out: Path, lib: Path | None,
         "* The bench includes models/ubrio_inductor.lib and the kit model sections.",
         f"* {n_fl} capacitor-only nodes (rppd bodies, dummy poly; {c_fl * 1e15:.2f} fF in all) removed by"
         " star-mesh elimination (exact for an uncharged node).",
+        *([f"* LUMPED variant: no wire R (extresist off); {n_merged} parallel MOS fingers folded into m=",
+            "* (same nets/w/l/rfmode, ad/as/pd/ps averaged). The full RC netlist is vco_pex.spice."]
+          if merge else []),
         f"* rfmode=1 restored on {n_rf} extracted MOS fingers (schematic devices with rfmode=1).",
         "",
         text.strip(),
@@ -228,6 +282,7 @@ def wrap(core_spice: Path, block: Block, out: Path, lib: Path | None,
         f".subckt {block.name} {' '.join(block.pins)}",
         f"Xcore {' '.join(core_pins)} {block.name}_core_rc",
         _model_line(ind, _inductor_pins(lib, ind.kind)),
+        *aliases,
         f".ends {block.name}",
         "",
     ]
@@ -236,11 +291,13 @@ def wrap(core_spice: Path, block: Block, out: Path, lib: Path | None,
 
 
 def extract(gds: Path, block: Block, run_dir: Path, out: Path, labels: dict | None = None,
-            sim_netlist: Path | None = None) -> PexResult:
+            sim_netlist: Path | None = None, resist: bool = True) -> PexResult:
+    """resist=False: lumped C-only extraction with parallel fingers folded (fast corner sweeps)."""
     t0 = time.monotonic()
     core = core_gds(gds, block.name, run_dir / f"{block.name}_core.gds", labels)
-    rc = magic_extract(core, block.name, run_dir)
-    wrap(rc, block, out, env.REPO / "models" / "ubrio_inductor.lib", rf_devices(sim_netlist))
+    rc = magic_extract(core, block.name, run_dir, resist)
+    wrap(rc, block, out, env.REPO / "models" / "ubrio_inductor.lib", rf_devices(sim_netlist),
+         merge=not resist)
     body = rc.read_text().splitlines()
     return PexResult(out, sum(l.startswith("R") for l in body), sum(l.startswith("C") for l in body),
                      sum(l.startswith("X") for l in body), time.monotonic() - t0)
