@@ -200,6 +200,9 @@ def cmd_faults(args) -> int:
     from .grade import resolve_lab  # late: grade imports the CLI-facing pieces too
     env.require("xschem", "ngspice")
     lab = resolve_lab(args.lab)
+    if (lab.folder / "flow.py").is_file():  # layout-level faults (lab 5) are planted by the lab's own flow
+        from .cli import _lab_flow
+        return _lab_flow(lab).faults(args)
     faults = faults_for(lab.key, lab.name)
     if not faults:
         print(f"no faults defined for {lab.name} (src/ubrio/faults.py FAULTS)", file=sys.stderr)
