@@ -43,6 +43,7 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--netlist", type=Path, default=PEX)
     ap.add_argument("--set", action="append", default=[], metavar="NAME=V1,V2")
     ap.add_argument("--tag", default="")
+    ap.add_argument("--timeout", type=float, default=900.0, help="seconds per simulation")
     a = ap.parse_args(argv)
     ov = {}
     for pair in a.set:
@@ -50,7 +51,7 @@ def main(argv: list[str] | None = None) -> int:
         ov[k] = [int(x) if x.isdigit() else float(x) for x in v.split(",")]
     tag = a.tag or ("pre" if a.pre else "post")
     out = env.build_dir() / "lab5" / "post" / tag
-    ds, verdicts, secs = run(None if a.pre else a.netlist, out, a.corners.split(","), a.only, a.jobs, ov)
+    ds, verdicts, secs = run(None if a.pre else a.netlist, out, a.corners.split(","), a.only, a.jobs, ov, a.timeout)
     print(judge.table(ds, verdicts))
     print(f"{tag}: {secs:.0f} s, runs in {out}")
     return 0 if verdicts and all(v.passed for v in verdicts) else 1
