@@ -1,72 +1,124 @@
 # Lab 3 reference VCO: differential common-gate Colpitts (design notes)
 
-Status: PROVISIONAL (sizes chosen; sized with a temporary series-R inductor, Q=12 assumed, because
-`models/ubrio_inductor.lib` had not landed yet). Every number below is a simulation result on kit devices
-unless marked "hand". To be re-run with the project inductor model.
+Block: `labs/lab3_vco/xschem/vco.sch` / `vco.sym` (cell `vco`, pins VDD VSS VTUNE IREF OUTP OUTN).
+Datasheet: `labs/lab3_vco/cace/vco.yaml`; benches `labs/lab3_vco/cace/templates/vco_tb-*.sch`;
+hand-analysis deck `labs/lab3_vco/spice/vco_loopgain.spice`. Inductor model: `models/ubrio_inductor.lib`.
+Every number below is a simulation result on kit devices and our inductor model unless marked "hand".
 
 ## Topology
 CMOS form of the common-base differential Colpitts of
 `/work/shared/references/voinigescu2000_sige_hbt_vco_20_30ghz.txt` lines 19-33 (tank at the control
 electrode, isolated from the output load; emitter/source degeneration for harmonics and up-converted noise).
 Per side: sg13_lv_nmos in common gate, gate on the tank; tank = kit `inductor3` (centre tap to VDD, so the
-gates sit at VDD) + inversion-mode MOS varactor (gate on tank, S=D on VTUNE) + the C1/C2 divider;
-C1 gate-source and C2 source-ground (cap_cmim, Cgs and Csb/tail drain add to them); rppd degeneration
+gates sit at VDD) + inversion-mode MOS varactor (gate on tank, S=D on VTUNE, bulk VSS) + the C1/C2 divider;
+C1 gate-source and C2 source-ground (cap_cmim; Cgs, Csb and the tail drain add to them); rppd degeneration
 from each source to its own tail NMOS (mirror from IREF, diode-connected reference inside the block);
-rppd drain loads to VDD, OUTP/OUTN taken at the drains (buffered from the tank by the device itself,
-as in the reference, so the output load does not lower the tank Q).
-One tail per side (not a shared tail) so that in the differential mode the source sees C2 and a
-high-impedance current source, not a virtual ground through 2*Rdeg (which would load the divider).
+rppd drain loads to VDD, OUTP/OUTN at the drains: the device buffers the tank from the output load, as in the
+reference, so a load on OUTP/OUTN does not lower the tank Q.
+One tail per side (not a shared tail): in the differential mode each source then sees C2 and a
+high-impedance current source, not a virtual ground through the degeneration resistor, which would load the
+divider.
 
-## Sizes (provisional)
-| element | size |
-| --- | --- |
-| core NMOS (x2) | sg13_lv_nmos w=2u l=0.13u ng=1 m=30 (60 um), rfmode=1 |
-| varactor (x2) | sg13_lv_nmos w=2u l=0.3u ng=1 m=14, rfmode=1, S=D=VTUNE |
-| C1 (x2) | cap_cmim 11x11 um (~185 fF) |
-| C2 (x2) | cap_cmim 16x16 um (~390 fF) |
-| Rdeg (x2) | rppd w=4u l=0.6u (~56 ohm) |
-| Rload (x2) | rppd w=4u l=1.5u (~115 ohm) |
-| mirror | ref w=4u l=0.3u m=2; tails w=4u l=0.3u m=18 each (ratio 9: IREF 200 uA -> 1.8 mA per side) |
-| inductor | inductor3 w=6u s=2u d=150u nr_r=4 (hand, modified Wheeler: ~6.4 nH differential) |
+## Final sizes
+| element | instance(s) | size |
+| --- | --- | --- |
+| inductor | L1 | inductor3 w=10u s=2u d=180u nr_r=4 (6.5 nH differential, model) |
+| common-gate NMOS | Mp, Mn | sg13_lv_nmos w=2u l=0.13u ng=1 m=30 (60 um), rfmode=1 |
+| varactor | MVp, MVn | sg13_lv_nmos w=2u l=0.3u ng=1 m=15, rfmode=1, S=D=VTUNE |
+| C1 (gate-source) | C1p, C1n | cap_cmim 11 x 11 um |
+| C2 (source-ground) | C2p, C2n | cap_cmim 17 x 17 um |
+| degeneration | RDp, RDn | rppd w=4u l=0.6u (56.5 ohm, kit formula) |
+| drain load | RLp, RLn | rppd w=4u l=1.5u (115 ohm) |
+| mirror reference | MR | sg13_lv_nmos w=4u l=0.3u m=2 (diode, IREF) |
+| tails | MTp, MTn | sg13_lv_nmos w=4u l=0.3u m=18 each (ratio 9: IREF 200 uA -> 1.8 mA per side) |
 
-## Hand analysis and small-signal checks (temporary inductor: 3.2 nH per half, Q=12 series R)
-- Tank C per side at 5 GHz: 1/(w^2 Lhalf) = 317 fF (hand).
-- Varactor (w=2u l=0.3u x14, Vgate=VDD, .ac at f0): 136-151 fF at Vtune=0, 39-42 fF at Vtune=1.2;
-  Q 36 (Vtune 0), 15-27 (Vtune 0.6, the C-V transition), 54 (Vtune 1.2). Narrow fingers (ng=1, m=N)
-  matter: the fixed rfmode gate resistance per instance otherwise dominates.
-- Active half-circuit (C1/C2 divider + device, Y at the gate): C 168-209 fF, G -1.76..-2.11 mS.
-- Q budget: inductor Q 10.8-12.9 (the assumed model) vs varactor Q 15-55: **the inductor limits the tank Q**,
-  except in the varactor transition region where the two are comparable.
+rfmode devices use the kit symbol `sg13_lv_rf_nmos.sym` with `model=sg13_lv_nmos lvs_model=sg13_lv_nmos`,
+because the plain `sg13_lv_nmos.sym` cannot pass `rfmode`; the LVS netlist reads `sg13_lv_nmos ... ng=1 m=N`.
+Fingers are modelled ng=1 m=N (the fixed rfmode gate resistance per instance otherwise ruins the varactor Q).
+
+## Hand analysis and small-signal checks
+- Inductor3 geometry scan (model, differential Z at 5 GHz): 4 turns d=150..180u w=6..12u give 5.1-6.5 nH,
+  Q 15-21; w=10u d=180u nr_r=4: 6.48 nH, Q 19.7 (2 turns d=250u: 2.4 nH, Q 18).
+- Tank C per side at 5 GHz with Lhalf = 3.24 nH: 1/(w^2 Lhalf) = 313 fF (hand).
+- Varactor (w=2u l=0.3u x15 at Vgate=VDD, .ac at f0): 146-162 fF at Vtune 0, 42-45 fF at Vtune 1.2 (ratio 3.5);
+  Q 36-38 (Vtune 0), 15.5-27 (Vtune 0.6, the C-V transition), 55-56 (Vtune 1.2).
+  Per finger (l=0.13/0.2/0.3/0.5u): C ratio 2.0/2.7/3.5/4.8, worst Q 52/26/11/4: l=0.3u is the compromise.
+- Active half-circuit (divider + device, Y at the gate, `spice/vco_loopgain.spice`): C 175-217 fF,
+  G = -1.79 (ss) .. -2.14 (ff) mS. Device at bias: gm 13.7/15.2/16.6 mS, Id 1.62/1.71/1.79 mA (ss/typ/ff).
+- Q budget at f0 (half circuit): inductor Q 15.7-16.5, varactor Q 15.5-56 weighted by its share of C (~0.13-0.45):
+  **the inductor limits the tank Q** everywhere; the varactor comes closest in the C-V transition (Vtune ~0.6).
 - Colpitts requirement: -Re(Y_act) = w^2 C1 C2 gm / (gm^2 + w^2 (C1+C2)^2) (hand) must exceed the tank loss
-  G_tank. With gm = 13.7/15.2/16.6 mS (ss/typ/ff, Id 1.62/1.71/1.79 mA per device) the loop gain
-  -G_act/G_tank at the small-signal resonance is:
+  G_tank (0.55-0.84 mS). Loop gain -G_act/G_tank at the small-signal resonance:
 
 | corner | Vtune 0 | Vtune 0.6 | Vtune 1.2 |
 | --- | --- | --- | --- |
-| typ | 1.84 | 1.82 | 2.90 |
-| ff  | 1.93 | 1.93 | 3.24 |
-| ss  | 1.70 | 1.65 | 2.53 |
+| typ | 2.55 | 2.41 | 3.56 |
+| ff  | 2.66 | 2.58 | 3.89 |
+| ss  | 2.37 | 2.15 | 3.19 |
 
-  The loop gain is modest by construction: for a Colpitts the maximum is about Q/4 (at w*Ctank = gm/2, hand),
-  so with Q~12 and 4 mA the margin is set by the inductor Q. It falls at low Vtune (lower f: G_act ~ w^2,
-  series-R inductor loss ~ 1/w^2).
-- Transient (kick 10 uA x 50 ps into one gate = ~1.6 mV, temporary inductor): oscillates at all corners and
-  Vtune; f(Vtune=0)=4.70 GHz, f(1.2)=5.45 GHz at typ (range 14.8 %); diff Vpp at the drains 0.74-0.83 V;
-  diff tank swing 2.1-2.6 Vpp; start-up 2.7-7.5 ns (ss Vtune 0: 7.5 ns).
-- VDD current (mirror ratio 9 at IREF 200 uA, earlier ratio 9.5): 3.4-3.96 mA; ratio 9 chosen to keep ff below 4 mA.
-- Leeson estimate (hand): tank Rp,diff ~ 2 kohm, diff amplitude ~1.05 V -> Ps ~ 0.28 mW; loaded Q ~ 9;
-  L(1 MHz) = 10 log(2 F k T / Ps * (f0 / (2 Q df))^2) = -116 dBc/Hz + F; with F = 10 dB (guess for a Colpitts
-  with a short conduction angle) -> -106 dBc/Hz vs limit -102 (4 dB margin, F is the unknown).
-- Area (hand): inductor outer ~ 150 + 2(4x6 + 3x2) = 210 um, with ~15 um keep-out per side 240x240 um =
-  0.058 mm2; capacitors ~0.002 mm2; devices/resistors/wiring ~0.01 mm2 -> ~0.07 mm2 vs 0.25 mm2.
+  For this topology the loop gain is bounded near Q/4 (at w*Ctank = gm/2, hand): with ~4 mA the margin is set
+  by the inductor Q. A first sizing with a Q=12 placeholder inductor gave only 1.65-3.2; the model's Q~16 at f0
+  is what gives >2 at every corner. If the silicon inductor Q came out near 12, ss at Vtune 0.6 would sit at
+  ~1.65 (still starts, slower).
+- Expected swing (hand): fundamental drain current ~ 1.5-2 mA x 115 ohm -> ~0.2 V per output, ~0.8 Vpp
+  differential: measured 0.70-0.87 Vpp.
+- Leeson estimate (hand, with the measured figures): tank Rp,diff = 2/G_tank ~ 2.4-2.7 kohm; tank differential
+  amplitude ~1.25 V (2.4-2.75 Vpp measured at the gates in transient) -> Ps ~ 0.30 mW (-5.2 dBm);
+  loaded Q ~ 12 (worst, Vtune 0.6: 1/Q = 1/16.4 + 0.35/15.5); f0 4.84 GHz;
+  L(1 MHz) = 10 log(2 F k T / Ps (f0/(2 Q df))^2) = -119.5 dBc/Hz + F. With F = 10 dB (guess; a Colpitts with a
+  short conduction angle) -> -109.5 dBc/Hz vs -102 (7.5 dB margin; F is the unknown, measured in lab 4).
+- Area (hand): inductor outer d + 2(nr w + (nr-1) s) = 272 um, with leads (31 um + turns, PCell) and ~15 um keep-out
+  ~300 x 330 um = 0.10 mm2; four MIMs 2x(121+289) um2 = 0.0008 mm2; devices, resistors, wiring ~0.01 mm2
+  -> ~0.11 mm2 vs 0.25 mm2 (layout: lab 5).
 
-## Known concern
-The tank swing (2.1-2.6 Vpp differential, ~ +/-0.6 V around VDD per gate) puts up to ~1.8 V across the
-varactor oxide at Vtune=0 and the core device's gate-drain; it exceeds the 1.2 V device's nominal rating.
-The oscillator is current-limited, so only lower current (less loop gain) or a gate bias below VDD would cut it.
+## Measured (datasheet `vco.yaml`, `ubrio ref lab3`, schematic, corners of spec/corners.yaml)
+| figure | limit | typ | ff | ss | worst margin |
+| --- | --- | --- | --- | --- | --- |
+| core current, DC op | <= 4 mA | 3.414 mA | 3.578 mA | 3.234 mA | 0.42 mA (ff) |
+| core current, oscillating (mean) | <= 4 mA | 3.405 | 3.597 | 3.219 mA | 0.40 mA (ff) |
+| f(Vtune=0) = lowest f | <= 5.0 GHz | 4.640 | 4.662 | 4.610 GHz | 338 MHz (ff) |
+| f(Vtune=1.2) = highest f | >= 5.0 GHz | 5.324 | 5.363 | 5.274 GHz | 274 MHz (ss) |
+| centre (fmax+fmin)/2 | report | 4.982 | 5.012 | 4.942 GHz | |
+| tuning range | >= 10 % | 13.71 | 13.98 | 13.44 % | 3.4 points (ss) |
+| peak Kvco (0.1 V steps) | <= 3 GHz/V | 1.156 | 1.275 | 1.065 GHz/V | 1.7 GHz/V |
+| start-up (Vtune 0/0.6/1.2, worst) | <= 20 ns | 4.61 | 4.35 | 5.32 ns | 14.7 ns (ss) |
+| diff swing at OUTP-OUTN (worst over Vtune) | >= 0.4 Vpp, <= 2.4 Vpp | 0.784 | 0.705 | 0.828 Vpp | 0.305 V (ff) |
+| H2 differential, corners | <= -30 dBc | -86.7 | -94.5 | -80.7 dBc | |
+| H2 differential, 40-seed MC (worst) | <= -30 dBc | -39.2 dBc (range -67.9..-39.2) | | | 9.2 dB |
+| MC swing / f0 | >= 0.4 Vpp | 0.806-0.835 Vpp, 4.811-4.832 GHz | | | |
+| H2 single-ended (OUTP) | report | -23.6 | -23.3 | -18.4 dBc | |
+| H3 differential | report | -17.4 | -15.7 | -19.9 dBc | |
+| swing vs IREF 100/150/200/250 uA (typ) | report | 0.62 .. 0.87 Vpp, Idd 1.90 .. 4.11 mA | | | |
+| phase noise at 1 MHz | <= -102 dBc/Hz | Leeson estimate only (above); measured in lab 4 | | | |
+| area | <= 0.25 mm2 | hand estimate 0.11 mm2; measured in lab 5 | | | |
 
-## Centre-frequency tolerance (our choice)
-"Centre 5.0 GHz" is read as: 5.0 GHz lies inside [f(Vtune=0), f(Vtune=1.2)] at every corner (typ, ff, ss)
-with at least 2 % margin on each side, and f_centre = (fmin+fmax)/2 within 5.0 GHz +/- 5 %.
-Reason: a VCO in a PLL must reach the channel at every corner (that is what the tuning range is for, as
-the reference argues, lines 17 and 41); the mid-point itself carries no meaning once the target is covered.
+IREF 250 uA takes the core above 4 mA (4.11 mA): the block is specified at IREF = 200 uA.
+
+## Centre-frequency tolerance (our choice, = spec rows f_low_hz / f_high_hz)
+"Centre 5.0 GHz" is read as: 5.0 GHz lies inside [f(Vtune=0), f(Vtune=1.2)] at every corner (typ, ff, ss).
+Reason: a VCO in a PLL must reach the channel at every corner, which is what the tuning range is for (the
+reference's argument, line 17 and line 45); the mid-point itself carries no meaning once the target is covered.
+The design keeps >= 5 % margin on both sides at every corner, and the mid-point stays within 1.2 % of 5.0 GHz.
+
+## Benches (all in `cace/templates`, one `.data` line per run, no line when there is no oscillation)
+| bench | analysis | kick | step / stop |
+| --- | --- | --- | --- |
+| current | .op + tran mean 5-8 ns | 1 mA x 100 ps at 0.2 ns | 2 ps / 8 ns |
+| startup | tran; A = half Vpp over 20-25 ns; t(0.9 A) - 1 ns | 10 uA x 100 ps at 1 ns into x1.gp (~3 mV) | 2 ps / 25 ns |
+| tuning | 13 x tran at Vtune 0..1.2 step 0.1; f from 10 periods after 2.5 ns | 1 mA x 100 ps | 2 ps / 6 ns each |
+| swing | tran; pp over 5-8 ns | 1 mA x 100 ps | 2 ps / 8 ns |
+| h2 / mc | run 1 finds T; run 2 saves exactly 20 periods from 6 ns, linearize to 4096 points, rectangular FFT, bins 20/40 | 1 mA x 100 ps | 1 ps / 6 ns, then 20T/4096 |
+
+Naming contract: the start-up bench kicks the tank node by its hierarchical name `x1.gp`.
+Run time: whole datasheet (71 runs) 21.7 min wall with 4 jobs on a machine at load ~25 (other work);
+single runs at that load: tuning 55 s/corner, start-up ~22 s/run, h2 ~12 s/run. Unloaded, a 10 ns transient
+takes ~1.8 s, so each bench is well under 30 s per corner on an idle 2-core runner except tuning (~15-25 s).
+
+## Known concerns
+- Tank swing 2.4-2.75 Vpp differential (each gate ~ +/-0.65 V around VDD): up to ~1.9 V across the varactor
+  oxide at Vtune = 0 and above 1.2 V gate-drain on the core device. This exceeds the 1.2 V device rating; the
+  spec's upper swing row (2.4 Vpp) is defined at the outputs, where we are at 0.87 Vpp. The oscillator is
+  current-limited, so less current (less loop gain) or a gate bias below VDD (needs a bias pin or an internal
+  divider) would cut it.
+- Loop gain depends on the inductor model's Q (see above).
+- Single-ended H2 is -18..-24 dBc: take the output differentially (as the brief's H2 row does).
