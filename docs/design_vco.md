@@ -116,7 +116,8 @@ takes ~1.8 s, so each bench is well under 30 s per corner on an idle 2-core runn
 
 ## Known concerns
 - Tank swing 2.4-2.75 Vpp differential (each gate ~ +/-0.65 V around VDD): up to ~1.9 V across the varactor
-  oxide at Vtune = 0 and above 1.2 V gate-drain on the core device. This exceeds the 1.2 V device rating; the
+  oxide at Vtune = 0 (gate-drain of the core device stays near 1.05 V: gate peak ~1.85 V, drain trough ~0.8 V).
+  The varactor stress exceeds the 1.2 V device rating; the
   spec's upper swing row (2.4 Vpp) is defined at the outputs, where we are at 0.87 Vpp. The oscillator is
   current-limited, so less current (less loop gain) or a gate bias below VDD (needs a bias pin or an internal
   divider) would cut it.
