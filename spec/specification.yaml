@@ -44,12 +44,12 @@ rows:
     unit: V
     minimum: 0.4
     reason: "Confirmed, measured differentially at the outputs OUTP-OUTN after settling."
-  swing_diff_max_vpp:
-    display: Differential swing, upper bound
+  peak_oxide_v:
+    display: Peak voltage across any thin gate oxide (varactor G-S/D, core G-S and G-D), during oscillation
     brief: "(not in brief)"
     unit: V
-    maximum: 2.4
-    reason: "Added for device reliability: 2.4 Vpp differential keeps each output within +-0.6 V of its DC level, so no 1.2 V device sees more than ~1.32 V (110 % of nominal) across any two terminals."
+    maximum: 1.65
+    reason: "Added for device reliability: the kit's process specification bounds the 1.2 V NMOS at VGS <= 1.65 V at 125 degC ($PDK_ROOT/ihp-sg13g2/libs.doc/doc/SG13G2_os_process_spec.pdf, section 2.1 NMOS, 'VGS <= 1,65 V @ 125 C'). In this topology the largest oxide stress is the varactor at Vtune = 0 (tank DC level plus the tank amplitude), so the row is measured at the tank, not at the outputs."
   phase_noise_dbc_hz:
     display: Phase noise at 1 MHz offset
     brief: "<= -102 dBc/Hz at 1 MHz"
