@@ -6,7 +6,9 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import datasheet, env
+import yaml
+
+from . import env
 
 LABS_DIR = env.REPO / "labs"
 PLANNED = {"lab6_xcvco": "cross-coupled rival VCO", "lab7_cppll": "charge-pump PLL"}
@@ -25,7 +27,9 @@ class Lab:
         return sorted((self.folder / "cace").glob("*.yaml"))
 
     def points(self) -> float:
-        return sum(p.points for d in self.datasheets() for p in datasheet.load(d).parameters)
+        """Every parameter's points, simulated or not (layout rows count too)."""
+        return sum(float(p.get("points", 0)) for d in self.datasheets()
+                   for p in (yaml.safe_load(d.read_text()).get("parameters") or {}).values())
 
 
 def all_labs() -> list[Lab]:
