@@ -1,6 +1,6 @@
 # Lab 4 datasheet: phase noise (Leeson with F from .noise) and loop jitter of the lab-3 VCO (block `vco`).
 # Method, contract with the VCO schematic and scoring: labs/lab4_noise/README.md.
-# STATUS: DRAFT - the bench has not been run: labs/lab3_vco/xschem/vco.sch did not exist when it was written.
+# The block is the lab-3 VCO: labs/lab4_noise/xschem/vco.sch/.sym are links to labs/lab3_vco/xschem (one block, one source).
 name: vco
 description: Phase noise at 1 MHz by Leeson (tank Q, measured swing, F from .noise at the static bias point), FoM, loop jitter
 PDK: ihp-sg13g2
@@ -37,10 +37,10 @@ parameters:
   phase_noise:
     display: Leeson phase noise at 1 MHz offset
     description: >
-      Transient with a noise-level kick (10 uA x 100 ps, spec row startup_s) gives f0 and the settled
-      differential tank amplitude; at the static bias point (DC operating point: no oscillation) .noise
+      Transient with a 1 mA x 100 ps kick (as the lab-3 swing bench) gives f0, the settled
+      differential tank amplitude and the mean supply power (6-10 ns); at the static bias point (DC operating point: no oscillation) .noise
       across the tank gives F = total tank noise / tank-loss part at f0, and .ac with a unit differential
-      current gives the tank susceptance slope; G_tank = S_i,tank / 4kT; Q = w0 (dB/dw)/(2 G_tank);
+      current gives the tank susceptance slope; G_tank = S_i,tank / 4kT (tank = the kit inductor and the MOS varactors, found in the block netlist); Q = w0 (dB/dw)/(2 G_tank);
       P_sig = A^2 G_tank / 2; Leeson at 1 MHz (ubrio.phasenoise.leeson_dbc_hz).
     points: 6
     spec:
@@ -77,6 +77,18 @@ parameters:
         display: Loop jitter, 1st-order loop fL = 5 MHz (eq. 9)
         unit: s
         typical: {value: any}
+      jitter_2nd_s:
+        display: Loop jitter, type-2 loop zeta 0.707 fn 5 MHz (eq. 11)
+        unit: s
+        typical: {value: any}
+      p_dc_w:
+        display: Supply power, oscillating (FoM)
+        unit: W
+        typical: {value: any}
+      p_sig_w:
+        display: Carrier power in the tank loss
+        unit: W
+        typical: {value: any}
     tool:
       ngspice:
         template: vco_tb-noise.sch
@@ -84,4 +96,4 @@ parameters:
         suffix: .data
         variables: [f0_hz, v_amp_v, p_dc_w]
         script: vco_noise_post.py
-        script_variables: [noise_factor, q_loaded, rp_ohm, l_1mhz_dbc_hz, fom_db, jitter_fl5mhz_s]
+        script_variables: [noise_factor, q_loaded, rp_ohm, p_sig_w, l_1mhz_dbc_hz, fom_db, jitter_fl5mhz_s, jitter_2nd_s]

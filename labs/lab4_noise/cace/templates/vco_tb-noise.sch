@@ -4,52 +4,70 @@ K {}
 V {}
 S {}
 E {}
-T {vco_tb-noise (DRAFT, not yet run: the VCO did not exist when written).
-1) op at the static bias point (no oscillation in a DC solution): supply power.
-2) .noise across the tank (nets gp/gn of vco.sch, the gates) at the static
-   bias, written whole (ascii raw) for vco_noise_post.py, which splits tank loss from the rest.
-3) .ac with a unit differential current into the tank: susceptance slope (tank C) for Q.
-4) transient with a noise-level kick (10 uA x 100 ps at 1 ns, spec row startup_s): f0 and the
-   settled differential tank amplitude over the last 10 ns of 60 ns.
-The DUT line below follows vco.sym's pin order VDD VSS VTUNE IREF OUTP OUTN (check on arrival).} -620 -300 0 0 0.25 0.25 {}
-C {devices/code_shown.sym} -620 0 0 0 {name=BENCH only_toplevel=true value="
+T {vco_tb-noise: Leeson inputs of the VCO, placed through vco.sym (pins VDD VSS VTUNE IREF OUTP OUTN).
+1) .noise across the tank (v(x1.gp,x1.gn)) at the static bias point (a DC solution never oscillates), every
+   contribution written (ascii raw): vco_noise_post.py splits the tank loss (inductor, varactors) from the rest.
+2) .ac with a unit differential current Iac into the tank: Y_diff(f) for the susceptance slope (Q).
+3) transient, kick 1 mA x 100 ps into x1.gp at 0.2 ns (as the lab-3 swing bench), step 1 ps, stop 10 ns:
+   over 6-10 ns f0 from 10 periods of v(x1.gp,x1.gn), the differential tank amplitude (peak = pp/2),
+   and the mean supply power (same oscillating bias point as L: used for the FoM).
+No oscillation (tank pp < 40 mV) -> no data line (the runner reports it).} -700 -500 0 0 0.25 0.25 {}
+C {vco.sym} 0 0 0 0 {name=x1}
+C {devices/lab_pin.sym} 0 -100 0 0 {name=l_vdd lab=vdd}
+C {devices/lab_pin.sym} 0 100 0 0 {name=l_0 lab=0}
+C {devices/lab_pin.sym} -100 -20 0 0 {name=l_vt lab=vt}
+C {devices/lab_pin.sym} -100 20 0 0 {name=l_iref lab=iref}
+C {devices/lab_pin.sym} 100 -20 0 0 {name=l_outp lab=outp}
+C {devices/lab_pin.sym} 100 20 0 0 {name=l_outn lab=outn}
+C {devices/vsource.sym} -500 250 0 0 {name=Vsup value="dc \{vdd\}"}
+C {devices/lab_pin.sym} -500 220 0 0 {name=ls0p lab=vdd}
+C {devices/lab_pin.sym} -500 280 0 0 {name=ls0m lab=0}
+C {devices/vsource.sym} -400 250 0 0 {name=Vvt value="dc CACE\{vtune\}"}
+C {devices/lab_pin.sym} -400 220 0 0 {name=ls1p lab=vt}
+C {devices/lab_pin.sym} -400 280 0 0 {name=ls1m lab=0}
+C {devices/isource.sym} -300 250 0 0 {name=Iref value="dc CACE\{iref\}"}
+C {devices/lab_pin.sym} -300 220 0 0 {name=ls2p lab=0}
+C {devices/lab_pin.sym} -300 280 0 0 {name=ls2m lab=iref}
+C {devices/isource.sym} -200 250 0 0 {name=Ikick value="pulse(0 1m 0.2n 10p 10p 100p 1)"}
+C {devices/lab_pin.sym} -200 220 0 0 {name=ls3p lab=0}
+C {devices/lab_pin.sym} -200 280 0 0 {name=ls3m lab=x1.gp}
+C {devices/isource.sym} -100 250 0 0 {name=Iac value="dc 0 ac 1"}
+C {devices/lab_pin.sym} -100 220 0 0 {name=ls4p lab=x1.gn}
+C {devices/lab_pin.sym} -100 280 0 0 {name=ls4m lab=x1.gp}
+C {devices/code_shown.sym} -700 400 0 0 {name=BENCH only_toplevel=true value="
 .include CACE\{ubrio_build\}/corners/CACE\{corner\}.spice
-.include CACE\{ubrio_models\}/ubrio_inductor.lib
 .include CACE\{DUT_path\}
-x1 vdd 0 vt iref outp outn vco
-Vdd vdd 0 dc \{vdd\}
-Vt vt 0 dc CACE\{vtune\}
-Iref vdd iref dc CACE\{iref\}
-Rlp outp 0 1e9
-Rln outn 0 1e9
-Ikick x1.gp 0 dc 0 ac 0 pulse(0 10u 1n 10p 10p 100p 1)
-Iac x1.gp x1.gn dc 0 ac 0
+.include CACE\{ubrio_models\}/ubrio_inductor.lib
 .control
 set width=250
 set noaskquit
-op
-let p_dc_w = -v(vdd)*i(Vdd)
-setplot const
-let p_dc_w = op1.p_dc_w
-noise v(x1.gp, x1.gn) Ikick lin 201 4e9 6e9 1
+noise v(x1.gp, x1.gn) Iac lin 201 3.5e9 6.5e9 1
 setplot noise1
 set filetype=ascii
 write CACE\{simpath\}/CACE\{filename\}_CACE\{N\}_noise.raw
-alter Iac acmag=1
-ac lin 201 4e9 6e9
+ac lin 201 3.5e9 6.5e9
 let zd = v(x1.gp) - v(x1.gn)
 let yr = real(1/zd)
 let yi = imag(1/zd)
 wrdata CACE\{simpath\}/CACE\{filename\}_CACE\{N\}_y.txt yr yi
-tran 1p 60n
+tran 1p 10n 0 1p
 let vd = v(x1.gp) - v(x1.gn)
-meas tran t_a when vd=0 rise=1 td=45n
-meas tran t_b when vd=0 rise=11 td=45n
-let f0_hz = 10/(t_b - t_a)
-meas tran vd_max max vd from=50n to=60n
-meas tran vd_min min vd from=50n to=60n
-let v_amp_v = (vd_max - vd_min)/2
-let p_dc_w = const.p_dc_w
-echo $&f0_hz $&v_amp_v $&p_dc_w > CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
+meas tran vd_pp pp vd from=6n to=10n
+let pw = -v(vdd)*i(Vsup)
+meas tran p_dc_w avg pw from=6n to=10n
+let ta = -1
+let tb = -1
+meas tran ta when vd=0 rise=1 td=6n
+meas tran tb when vd=0 rise=11 td=6n
+let f0_hz = 10/(tb - ta)
+let v_amp_v = vd_pp/2
+echo RESULT f0=$&f0_hz amp=$&v_amp_v pdc=$&p_dc_w
+if vd_pp > 0.04
+  if tb > ta
+    if ta > 0
+      echo $&f0_hz $&v_amp_v $&p_dc_w > CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
+    end
+  end
+end
 .endc
 "}

@@ -1,0 +1,1 @@
+../../lab3_vco/xschem/vco.sym
