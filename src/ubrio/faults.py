@@ -58,7 +58,7 @@ FAULTS: dict[str, list[Fault]] = {
               (Edit("M1", "scale", "m", 0.25),)),
     ],
     "lab3": [
-        Fault("C1 cut to a quarter", "C1p/C1n w,l halved (C/4): loop gain too low, no start-up",
+        Fault("C1 cut to a quarter", "C1p/C1n w,l halved (C/4): less tank C, the band moves up (f_low over 5 GHz)",
               scale("C1p", 0.5, "w", "l") + scale("C1n", 0.5, "w", "l")),
         Fault("varactor width halved", "MVp/MVn w halved: tuning range under 10 %",
               scale("MVp", 0.5, "w") + scale("MVn", 0.5, "w")),

@@ -83,13 +83,17 @@ costs no points.
 | lab1 | C1 removed | C1 removed | see below |
 | lab2 | C2 removed | C2 removed | re_zin, theory_ratio, margin, i_startup, margin_max (9/9 points lost) |
 | lab2 | M1 m quartered | M1 m x0.25 | i_startup, margin_max (5/9 points lost) |
-| lab3 | C1 cut to a quarter | C1p, C1n w, l x0.5 | see below |
-| lab3 | varactor width halved | MVp, MVn w x0.5 | see below |
-| lab3 | mirror diode halved | MR m x0.5 | see below |
+| lab3 | C1 cut to a quarter | C1p, C1n w, l x0.5 | f_low_hz (3/13 lost, typ) |
+| lab3 | varactor width halved | MVp, MVn w x0.5 | f_low_hz, tuning_pct (3/13 lost, typ) |
+| lab3 | mirror diode halved | MR m x0.5 | idd_op_a, idd_osc_a (1/13 lost, typ) |
 
 ### Run record (measured)
 
 - tiny_rc, typ/ff/ss: reference 2/2; both faults caught (test_grade.py).
+- lab3, typ only (`ubrio faults lab3 --corners typ`, 30 min wall under a load average of ~25): reference
+  13/13; all three faults caught. C1 cut to a quarter was expected to stop start-up; measured, the
+  oscillator still starts at typ and the fault is caught by the band moving up (f_low above 5 GHz).
+  Not yet run at ff/ss.
 - lab2, typ/ff/ss: reference 9/9; C2 removed 9/9 lost; M1 m quartered 5/9 lost. Tried and dropped:
   C1 w,l halved and C1 removed cost NO points (the block still meets every lab2 row; M1's own
   gate-source capacitance, m=8 x 5 um, stands in for C1), so they are not faults of this datasheet.
