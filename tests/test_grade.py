@@ -21,14 +21,21 @@ def _rows(path: Path) -> dict[str, dict]:
 @pytest.fixture(scope="module")
 def graded(tmp_path_factory):
     root = tmp_path_factory.mktemp("class")
-    os.environ["UBRIO_BUILD"] = str(root / "build")
+    saved = os.environ.get("UBRIO_BUILD")
+    os.environ["UBRIO_BUILD"] = str(root / "build")  # module scope: monkeypatch is per test
     klass = root / "submissions"
     shutil.copytree(TEAMS, klass)
     shutil.copytree(TEAMS / "good", klass / "huge")  # a good block beside a huge file (sparse: costs no disk)
     with open(klass / "huge" / "waves.raw", "wb") as f:
         f.truncate(300_000_000)
-    results, out = grade.grade_all(LAB, klass, jobs=8, timeout=2, team_timeout=40, progress=False)
-    return results, out, klass
+    try:
+        results, out = grade.grade_all(LAB, klass, jobs=8, timeout=2, team_timeout=40, progress=False)
+        yield results, out, klass
+    finally:
+        if saved is None:
+            os.environ.pop("UBRIO_BUILD", None)
+        else:
+            os.environ["UBRIO_BUILD"] = saved
 
 
 def test_csv_written_beside_the_class(graded):
