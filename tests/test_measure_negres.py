@@ -38,6 +38,16 @@ def test_margin():
         mn.startup_margin(-30.0, 0.0)
 
 
+def test_tank_series_loss_gives_the_parallel_loop_gain():
+    # port Zin = -57 - j158 ohm against a 2.4 kohm differential tank: margin = -Re(1/Zin) * Rp/2
+    zin = complex(-57.0, -158.0)
+    r = mn.tank_series_loss_ohm(2400.0, zin)
+    assert r == pytest.approx(2 / 2400.0 * (57.0**2 + 158.0**2))
+    assert mn.startup_margin(zin.real, r) == pytest.approx(-(1 / zin).real * 2400.0 / 2)
+    with pytest.raises(ValueError):
+        mn.tank_series_loss_ohm(0.0, zin)
+
+
 def test_series_loss_from_q():
     # 1 nH at 5 GHz: wL = 31.4 ohm; Q 10 -> 3.14 ohm
     assert mn.series_loss_from_q_ohm(1e-9, 10.0, 5e9) == pytest.approx(math.pi)
@@ -58,15 +68,13 @@ def test_crossing_outside_sweep_is_nan():
 # --- the lab-2 datasheet on the good and bad team cases (simulates: ~3 s each) ---
 from pathlib import Path  # noqa: E402
 
-from ubrio import datasheet, env, judge, runner  # noqa: E402
+from ubrio import datasheet, judge, runner  # noqa: E402
 
 REPO = Path(__file__).resolve().parents[1]
 SHEET = REPO / "labs" / "lab2_negres" / "cace" / "negres.yaml"
 
 
 def _run(case, tmp_path):
-    model = env.REPO / "models" / "ubrio_inductor.lib"
-    assert model.is_file(), f"lab 2 needs the inductor model {model} (tank series loss): not there yet"
     results = runner.run_datasheet(SHEET, block_dir=REPO / "tests" / "cases" / case, out_dir=tmp_path / case)
     ds = datasheet.load(SHEET)
     return {(v.parameter, v.limit.name): v for v in judge.judge(ds, results)}
@@ -79,6 +87,7 @@ def test_lab2_good_case_meets_every_limit(tmp_path):
     assert v[("zin_5ghz", "re_zin")].worst_max <= -20.0
     assert 0.45 <= v[("zin_5ghz", "theory_ratio")].worst_min <= v[("zin_5ghz", "theory_ratio")].worst_max <= 1.0
     assert v[("startup_current", "i_startup")].worst_max <= 0.5e-3
+    assert v[("zin_5ghz", "margin")].worst_min >= 2.0  # against lab 1's tank Rp, varactors included
     assert set(v[("zin_5ghz", "re_zin")].per_corner) == {"typ", "ff", "ss"}
 
 

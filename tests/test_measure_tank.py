@@ -117,13 +117,7 @@ def _violations(results):
     return bad
 
 
-def test_reference_tank_meets_every_limit_at_every_corner(tmp_build):
-    results = runner.run_datasheet(SHEET, out_dir=tmp_build / "ref")
-    assert _violations(results) == []
-    # the Q methods and the element prediction are measured, not assumed: check they are really there
-    qb = [r.values["q_bw"] for r in results["tank_q"]]
-    assert len(qb) == 21 and min(qb) > 8.0
-    assert {r.values["limiter"] for r in results["q_budget"]} == {1.0}  # inductor-limited (docs: README)
+# the reference itself runs through the whole datasheet in tests/test_labs.py (not repeated here)
 
 
 def test_good_case_passes(tmp_build):

@@ -27,6 +27,18 @@ def startup_margin(re_zin_ohm: float, r_series_ohm: float) -> float:
     return -re_zin_ohm / r_series_ohm
 
 
+def tank_series_loss_ohm(rp_diff_ohm: float, zin_ohm: complex) -> float:
+    """The tank's loss as a series resistance at the half circuit's port.
+
+    The differential tank of parallel resistance rp_diff_ohm loads each half (to its AC-ground centre) with
+    G = 2/rp_diff_ohm in parallel with the port; in series with the port impedance Zin that conductance reads
+    R = G |Zin|^2, so -Re{Zin}/R = -Re{1/Zin}/G exactly: the loop gain of the parallel picture.
+    """
+    if rp_diff_ohm <= 0:
+        raise ValueError(f"tank Rp must be positive, got {rp_diff_ohm} ohm")
+    return 2.0 / rp_diff_ohm * abs(complex(zin_ohm)) ** 2
+
+
 def series_loss_from_q_ohm(l_h: float, q: float, f_hz: float) -> float:
     """Series loss of a tank of inductance l_h and quality q at f_hz: wL/Q."""
     return 2.0 * math.pi * f_hz * l_h / q

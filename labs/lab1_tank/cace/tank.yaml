@@ -30,19 +30,29 @@ default_conditions:
     maximum: 1.2
     step: linear
     stepsize: 0.2
+  vb_ratio:
+    display: Tank DC level / vdd
+    description: VB = vb_ratio*vdd, the DC level of the varactor gates in the lab-3 VCO (docs/design_vco.md)
+    unit: ""
+    typical: 1.0
+  vamp:
+    display: Large-signal drive amplitude
+    description: van der Pol amplitude parameter A of the tuning bench (differential peak ~ A sqrt(1 - G_tank/g)), near the lab-3 VCO's differential tank amplitude
+    unit: V
+    typical: 1.2
 parameters:
   tuning:
     display: Tuning range of the tank alone
-    description: f_res (phase of Z_diff through zero) over Vtune 0..1.2 V in 50 mV steps, inside one deck
+    description: oscillation frequency of the tank driven by an ideal van der Pol conductance at the VCO's amplitude, Vtune 0..1.2 V in 50 mV steps, inside one deck; small-signal f_res reported beside it
     points: 4
     spec:
       f_low_hz:
-        display: Lowest f_res
+        display: Lowest f (large signal)
         unit: Hz
         spec_row: f_low_hz
         maximum: {value: 5.0e9}
       f_high_hz:
-        display: Highest f_res
+        display: Highest f (large signal)
         unit: Hz
         spec_row: f_high_hz
         minimum: {value: 5.0e9}
@@ -52,20 +62,44 @@ parameters:
         spec_row: tuning_range_pct
         minimum: {value: 10.0}
       ktank_hz_per_v:
-        display: Peak |df_res/dVtune|
+        display: Peak |df/dVtune| (large signal)
         unit: Hz/V
         spec_row: kvco_peak_hz_per_v
         maximum: {value: 3.0e9}
       f_mid_hz:
-        display: f_res at Vtune 0.6 V
+        display: f at Vtune 0.6 V (large signal)
         unit: Hz
+        typical: {value: any}
+      amp_min_v:
+        display: Differential amplitude (peak), lowest step
+        unit: V
+        typical: {value: any}
+      amp_max_v:
+        display: Differential amplitude (peak), highest step
+        unit: V
+        typical: {value: any}
+      fss_low_hz:
+        display: Lowest small-signal f_res
+        unit: Hz
+        typical: {value: any}
+      fss_high_hz:
+        display: Highest small-signal f_res
+        unit: Hz
+        typical: {value: any}
+      kss_hz_per_v:
+        display: Peak small-signal |df_res/dVtune|
+        unit: Hz/V
+        typical: {value: any}
+      rp_min_ohm:
+        display: Lowest Rp over Vtune (50 mV steps; lab 2's tank loss)
+        unit: ohm
         typical: {value: any}
     tool:
       ngspice:
         template: tank_tb-tune.sch
         format: ascii
         suffix: .data
-        variables: [f_low_hz, f_high_hz, tuning_pct, ktank_hz_per_v, f_mid_hz]
+        variables: [f_low_hz, f_high_hz, tuning_pct, ktank_hz_per_v, f_mid_hz, amp_min_v, amp_max_v, fss_low_hz, fss_high_hz, kss_hz_per_v, rp_min_ohm]
     conditions:
       vtune:
         typical: 0.6   # unused by this bench (it sweeps Vtune itself): one run per corner

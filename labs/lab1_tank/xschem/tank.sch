@@ -4,17 +4,16 @@ K {}
 V {}
 S {}
 E {}
-T {tank: differential LC tank of the lab-3 VCO (lab 1 reference).
-L1      kit inductor3 (centre-tapped spiral, the lab-3 geometry): LA = P, LB = N, centre tap LC = VB sets
-        the tank DC level (VDD in the VCO), B = VSS.
-M1, M2  inversion-mode varactors from sg13_lv_nmos, L = 0.3 um; M3, M4 the same with L = 0.13 um.
-        Gate on the tank node, S = D on VTUNE, bulk on VSS; raising VTUNE lowers C.
-        Two channel lengths: their C-V steps sit ~0.1 V apart, which spreads the abrupt inversion-mode
-        C-V and keeps the peak df/dVtune under 3 GHz/V for a >10 % range at every corner.
-        Fingers drawn as ng=1 m=N: rfmode's fixed gate resistance would otherwise be shared by all
-        fingers and read a far too low Q (toolchain notes).
-C1      cap_cmim across P-N: the fixed capacitance that places the band on 5 GHz (in the VCO the
-        core's C1/C2 divider and device capacitances take this role).
+T {tank: the differential LC tank of the lab-3 VCO (lab 1 reference), same devices as labs/lab3_vco/xschem/vco.sch.
+L1      kit inductor3 w=10u s=2u d=180u 4 turns (the VCO's L1): LA = P, LB = N, centre tap LC = VB sets
+        the tank DC level (the VCO's centre-tap level; the bench drives VB), B = VSS.
+M1, M2  inversion-mode varactors, sg13_lv_nmos w=2u l=0.3u ng=1 m=15 rfmode=1 (the VCO's MVp/MVn):
+        gate on the tank node, S = D on VTUNE, bulk on VSS; raising VTUNE lowers C.
+        ng=1 m=N: rfmode's fixed gate resistance would otherwise be shared by all fingers (toolchain notes).
+C1, C2  cap_cmim 11.5 x 11.5 um (200 fF at typ), one per side to VSS: the capacitance the VCO's active half
+        circuit (C1 11x11 gate-source, C2 17x17 source-ground, plus the core device's Cgs and Csb) presents at
+        the gate, C1eff*C2eff/(C1eff+C2eff) = 365*449/(365+449) = 201 fF measured in lab 2 at 1.8 mA, typ
+        (ff 191 fF, ss 212 fF). It is a lossless stand-in: the divider's loss and negative resistance are lab 2.
 Instance names L1, M1..M4, C1..C4 are the lab's contract: the bench switches the capacitors off by
 name to measure the inductor's own Q.} -420 160 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -400 -200 2 0 {name=p1 lab=P}
@@ -28,9 +27,9 @@ value=1n
 footprint=1206
 device=inductor3
 spiceprefix=X
-w=6e-6
+w=10e-6
 s=2e-6
-d=150e-6
+d=180e-6
 nr_r=4}
 C {devices/lab_pin.sym} -100 -30 0 0 {name=l1 lab=P}
 C {devices/lab_pin.sym} -140 0 0 0 {name=l2 lab=VB}
@@ -40,7 +39,7 @@ C {sg13g2_pr/sg13_lv_rf_nmos.sym} 100 -100 0 0 {name=M1
 l=0.3u
 w=2u
 ng=1
-m=7
+m=15
 rfmode=1
 model=sg13_lv_nmos
 lvs_model=sg13_lv_nmos
@@ -54,7 +53,7 @@ C {sg13g2_pr/sg13_lv_rf_nmos.sym} 100 100 0 0 {name=M2
 l=0.3u
 w=2u
 ng=1
-m=7
+m=15
 rfmode=1
 model=sg13_lv_nmos
 lvs_model=sg13_lv_nmos
@@ -64,39 +63,19 @@ C {devices/lab_pin.sym} 80 100 0 0 {name=l9 lab=N}
 C {devices/lab_pin.sym} 120 70 0 0 {name=l10 lab=VTUNE}
 C {devices/lab_pin.sym} 120 130 0 0 {name=l11 lab=VTUNE}
 C {devices/lab_pin.sym} 120 100 0 0 {name=l12 lab=VSS}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 200 -100 0 0 {name=M3
-l=0.13u
-w=2u
-ng=1
-m=20
-rfmode=1
-model=sg13_lv_nmos
-lvs_model=sg13_lv_nmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 180 -100 0 0 {name=l15 lab=P}
-C {devices/lab_pin.sym} 220 -130 0 0 {name=l16 lab=VTUNE}
-C {devices/lab_pin.sym} 220 -70 0 0 {name=l17 lab=VTUNE}
-C {devices/lab_pin.sym} 220 -100 0 0 {name=l18 lab=VSS}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 200 100 0 0 {name=M4
-l=0.13u
-w=2u
-ng=1
-m=20
-rfmode=1
-model=sg13_lv_nmos
-lvs_model=sg13_lv_nmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 180 100 0 0 {name=l19 lab=N}
-C {devices/lab_pin.sym} 220 70 0 0 {name=l20 lab=VTUNE}
-C {devices/lab_pin.sym} 220 130 0 0 {name=l21 lab=VTUNE}
-C {devices/lab_pin.sym} 220 100 0 0 {name=l22 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 300 0 0 0 {name=C1
+C {sg13g2_pr/cap_cmim.sym} 300 -100 0 0 {name=C1
 model=cap_cmim
-w=9.5e-6
-l=9.5e-6
+w=11.5e-6
+l=11.5e-6
 m=1
 spiceprefix=X}
-C {devices/lab_pin.sym} 300 -30 0 0 {name=l13 lab=P}
-C {devices/lab_pin.sym} 300 30 0 0 {name=l14 lab=N}
+C {devices/lab_pin.sym} 300 -130 0 0 {name=l13 lab=P}
+C {devices/lab_pin.sym} 300 -70 0 0 {name=l14 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 300 100 0 0 {name=C2
+model=cap_cmim
+w=11.5e-6
+l=11.5e-6
+m=1
+spiceprefix=X}
+C {devices/lab_pin.sym} 300 70 0 0 {name=l15 lab=N}
+C {devices/lab_pin.sym} 300 130 0 0 {name=l16 lab=VSS}

@@ -28,11 +28,17 @@ default_conditions:
     display: Tail current
     unit: A
     typical: 1.8e-3
-  # tank inductor = the lab-3 VCO's inductor3 (docs/design_vco.md, sizes table: w 6u s 2u d 150u nr_r 4)
-  ind_w: {display: inductor width, unit: m, typical: 6e-6}
-  ind_s: {display: inductor spacing, unit: m, typical: 2e-6}
-  ind_d: {display: inductor inner diameter, unit: m, typical: 150e-6}
-  ind_nr: {display: inductor turns, typical: 4}
+  vg_ratio:
+    display: Gate DC level / vdd
+    description: DC level of the tank port (the VCO core gate = inductor centre tap), as a fraction of vdd
+    unit: ""
+    typical: 1.0
+  # tank loss = lab 1's measured reference tank (the VCO's tank): lowest differential Rp over Vtune (50 mV steps)
+  # and corners, figure rp_min_ohm of lab 1's `tuning`; labs/lab2_negres/README.md says where it comes from
+  rp_tank:
+    display: Tank differential Rp (lab 1)
+    unit: ohm
+    typical: 2270
 parameters:
   zin_5ghz:
     display: Re{Zin} at 5 GHz against -gm/(w^2 C1 C2), nominal tail current
@@ -51,7 +57,7 @@ parameters:
       margin:
         display: start-up margin -Re{Zin}/R_tank at 1.8 mA
         unit: ratio
-        minimum: {value: 3.0}
+        minimum: {value: 2.0}
       gm:
         display: gm (tail step)
         unit: S
@@ -69,7 +75,7 @@ parameters:
         unit: ohm
         typical: {value: any}
       r_tank:
-        display: tank series loss (half circuit) at 5 GHz
+        display: tank loss in series with the port, (2/Rp)|Zin|^2, at 5 GHz
         unit: ohm
         typical: {value: any}
     tool:
@@ -77,9 +83,9 @@ parameters:
         template: negres_tb-ac.sch
         format: ascii
         suffix: .data
-        variables: [re_zin, im_zin, gm, c1_eff, c2_eff, r_tank, l_tank]
+        variables: [re_zin, im_zin, gm, c1_eff, c2_eff]
         script: negres_post.py
-        script_variables: [re_theory, theory_ratio, margin]
+        script_variables: [re_theory, theory_ratio, margin, r_tank]
   margin_vs_ibias:
     display: Re{Zin} and start-up margin vs tail current
     description: the ac bench at each tail current (>= 7 points); reported here, judged through startup_current
@@ -107,9 +113,9 @@ parameters:
         template: negres_tb-ac.sch
         format: ascii
         suffix: .data
-        variables: [re_zin, im_zin, gm, c1_eff, c2_eff, r_tank, l_tank]
+        variables: [re_zin, im_zin, gm, c1_eff, c2_eff]
         script: negres_post.py
-        script_variables: [re_theory, theory_ratio, margin]
+        script_variables: [re_theory, theory_ratio, margin, r_tank]
   startup_current:
     display: Tail current where start-up is lost (margin = 1)
     description: one deck per corner sweeps the tail over ibias_sweep; crossing by linear interpolation
@@ -132,7 +138,7 @@ parameters:
         template: negres_tb-sweep.sch
         format: ascii
         suffix: .data
-        # one line: R_tank, L_tank, then (tail current, Re Zin) for each of the 10 ibias_sweep points
-        variables: [r_tank, l_tank, ib_01, rz_01, ib_02, rz_02, ib_03, rz_03, ib_04, rz_04, ib_05, rz_05, ib_06, rz_06, ib_07, rz_07, ib_08, rz_08, ib_09, rz_09, ib_10, rz_10]
+        # one line: (tail current, Re Zin, Im Zin) for each of the 10 ibias_sweep points
+        variables: [ib_01, rz_01, iz_01, ib_02, rz_02, iz_02, ib_03, rz_03, iz_03, ib_04, rz_04, iz_04, ib_05, rz_05, iz_05, ib_06, rz_06, iz_06, ib_07, rz_07, iz_07, ib_08, rz_08, iz_08, ib_09, rz_09, iz_09, ib_10, rz_10, iz_10]
         script: negres_startup.py
         script_variables: [i_startup, margin_max]

@@ -32,7 +32,7 @@ C {devices/lab_pin.sym} 20 0 0 0 {name=l4 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 200 0 0 0 {name=C1 model=cap_cmim w=11e-6 l=11e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 200 -30 0 0 {name=l5 lab=G}
 C {devices/lab_pin.sym} 200 30 0 0 {name=l6 lab=S}
-C {sg13g2_pr/cap_cmim.sym} 300 0 0 0 {name=C2 model=cap_cmim w=16e-6 l=16e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 0 0 0 {name=C2 model=cap_cmim w=17e-6 l=17e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 300 -30 0 0 {name=l7 lab=S}
 C {devices/lab_pin.sym} 300 30 0 0 {name=l8 lab=VSS}
 C {sg13g2_pr/rppd.sym} 400 0 0 0 {name=RE w=4e-6 l=0.6e-6 model=rppd spiceprefix=X b=0 m=1 value=56.4}

@@ -6,7 +6,7 @@ S {}
 E {}
 T {tank_tb-ac: differential impedance of the tank at one Vtune, and the Q of each element at f_res.
 I1 drives 1 A (AC) differentially P -> N, so V(P)-V(N) reads Z in ohm. VB, VTUNE and VSS are ideal
-sources (AC ground). Element isolation: the same bench is rerun with the varactors (M1, M2) and then
+sources (AC ground); VB = vb_ratio*vdd, the VCO's centre-tap level. Element isolation: the same bench is rerun with the varactors (M1, M2) and then
 also the MIM (C1) switched off (alter to a vanishing size), leaving the inductor between the same
 ideal sources; each element's admittance is the difference of two runs.} -420 -330 0 0 0.25 0.25 {}
 C {tank.sym} 0 0 0 0 {name=x1}
@@ -18,7 +18,7 @@ C {devices/lab_pin.sym} 0 80 0 0 {name=l5 lab=0}
 C {devices/isource.sym} -300 0 0 0 {name=I1 value="dc 0 ac 1"}
 C {devices/lab_pin.sym} -300 -30 0 0 {name=l6 lab=n}
 C {devices/lab_pin.sym} -300 30 0 0 {name=l7 lab=p}
-C {devices/vsource.sym} -200 0 0 0 {name=VB value="dc \{vdd\}"}
+C {devices/vsource.sym} -200 0 0 0 {name=VB value="dc \{vbias\}"}
 C {devices/lab_pin.sym} -200 -30 0 0 {name=l8 lab=vb}
 C {devices/lab_pin.sym} -200 30 0 0 {name=l9 lab=0}
 C {devices/vsource.sym} -100 150 0 0 {name=VT value="dc CACE\{vtune\}"}
@@ -28,6 +28,7 @@ C {devices/code_shown.sym} -420 250 0 0 {name=BENCH only_toplevel=true value="
 .include CACE\{ubrio_build\}/corners/CACE\{corner\}.spice
 .include CACE\{DUT_path\}
 .include CACE\{ubrio_models\}/ubrio_inductor.lib
+.param vbias = \{vdd*CACE\{vb_ratio\}\}
 .control
 set width=250
 set noaskquit
@@ -117,7 +118,15 @@ end
 if $elem_ok = 0
   echo ELEMENT-Q FAILED: varactors must be instances M1..M4 and MIMs C1..C4 of the tank (check = $&l_check, bvar/bcap = $&bvar / $&bcap)
 end
-let ql = -bl/gl
+* the spiral's own (substrate, inter-turn) capacitance stores electric energy that belongs to the capacitive
+* side at resonance: split Y_L = G_L + j(w Cs - 1/(w L)) from B at f_res and 1.25 f_res (two-point fit);
+* QL = (1/(w L))/G_L, and Cs joins the capacitive branch (|Im Y_L|/Re Y_L alone under-reads the tank Q)
+let wr = 2*pi*f_res_hz
+let cself = (bl_top*1.25 - bl)/(0.5625*wr)
+let bl_int = wr*cself - bl
+let ql = bl_int/gl
+let ql_raw = -bl/gl
+let bcap = bcap + wr*cself
 let qcap = bcap/gcap
 let qvar = 0
 if bvar > 0
@@ -150,7 +159,7 @@ end
 let ctank_f = bcap/(2*pi*f_res_hz)
 let ltank_h = 1/(2*pi*f_res_hz*bcap)
 echo RESULT vtune=CACE\{vtune\} f_res=$&f_res_hz Rp=$&rp_ohm Qbw=$&q_bw Qphase=$&q_phase agree%=$&q_agree_pct
-echo RESULT QL=$&ql Qvar=$&qvar Qmim=$&qmim Qcap=$&qcap Qpred=$&q_pred err%=$&q_pred_err_pct
+echo RESULT QL=$&ql (|ImY|/ReY $&ql_raw, spiral self-C $&cself F) Qvar=$&qvar Qmim=$&qmim Qcap=$&qcap Qpred=$&q_pred err%=$&q_pred_err_pct
 echo RESULT inductor-only check 1.25*B(1.25f)/B(f)=$&l_check must exceed 0.9
 echo RESULT loss shares L=$&share_l_pct var=$&share_var_pct mim=$&share_mim_pct limiter(1=L,2=var,3=mim)=$&limiter
 set elem = ( $&ql $&qvar $&qmim $&qcap $&q_pred $&q_pred_err_pct $&share_l_pct $&share_var_pct $&share_mim_pct $&limiter )

@@ -1,6 +1,7 @@
 """CACE postprocess for lab 2's start-up sweep: margin per tail current and the current where start-up is lost.
 
-The bench's one .data line holds r_tank, l_tank, then pairs ib_NN (A), rz_NN (Re Zin at 5 GHz, ohm).
+The bench's one .data line holds triples ib_NN (A), rz_NN, iz_NN (Re, Im Zin at 5 GHz, ohm); the tank loss is
+lab 1's measured Rp (condition rp_tank), seen in series with the port: R = (2/Rp)|Zin|^2.
 """
 import math
 import re
@@ -21,20 +22,20 @@ def _first(value):
     return float(value[0] if isinstance(value, (list, tuple)) else value)
 
 
-def sweep_points(values) -> tuple[list[float], list[float]]:
-    """(tail currents, Re Zin) from the ib_NN / rz_NN columns, in column order."""
+def sweep_points(values) -> tuple[list[float], list[complex]]:
+    """(tail currents, Zin) from the ib_NN / rz_NN / iz_NN columns, in column order."""
     keys = sorted(k for k in values if re.fullmatch(r"ib_\d+", k))
     ibias = [_first(values[k]) for k in keys]
-    re_zin = [_first(values["rz_" + k[3:]]) for k in keys]
-    return ibias, re_zin
+    zin = [complex(_first(values["rz_" + k[3:]]), _first(values["iz_" + k[3:]])) for k in keys]
+    return ibias, zin
 
 
 def postprocess(values, conditions):
-    ibias, re_zin = sweep_points(values)
+    ibias, zin = sweep_points(values)
     if len(ibias) < MIN_POINTS:
         raise ValueError(f"{len(ibias)} bias points in the sweep, the lab asks for at least {MIN_POINTS}")
-    r_tank = _first(values["r_tank"])
-    margin = [mn.startup_margin(r, r_tank) for r in re_zin]
+    rp = _first(conditions["rp_tank"])
+    margin = [mn.startup_margin(z.real, mn.tank_series_loss_ohm(rp, z)) for z in zin]
     i_start = mn.crossing_current_a(ibias, margin)
     table = ", ".join(f"{i * 1e3:.3g} mA: {m:.3g}" for i, m in sorted(zip(ibias, margin)))
     if math.isnan(i_start):

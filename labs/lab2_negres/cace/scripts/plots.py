@@ -8,6 +8,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
+import yaml  # noqa: E402
 
 try:  # the shared pure functions: installed package, else the repo's src/ (scripts run from a copy under CACE)
     from ubrio import measure_negres as mn
@@ -51,21 +52,22 @@ def make_plots(run_dir, out_dir) -> list[Path]:
         plt.close(fig)
 
     sweeps = sorted(p for p in run_dir.rglob("*_sweep.txt") if "startup_current" in p.parts)
+    # lab 1's tank Rp, the condition the benches used (datasheet default)
+    sheet = yaml.safe_load((Path(__file__).resolve().parents[1] / "negres.yaml").read_text())
+    rp_tank = float(sheet["default_conditions"]["rp_tank"]["typical"])
     if sweeps:
         fig, ax = plt.subplots(figsize=(7, 4.5))
         for path in sweeps:
-            data = path.with_name(path.name.replace("_sweep.txt", ".data"))
-            if not data.is_file():
-                continue
-            r_tank = float(data.read_text().split()[0])
             d = np.atleast_2d(np.loadtxt(path))
             order = np.argsort(d[:, 0])
-            ib, margin = d[order, 0], np.array([mn.startup_margin(r, r_tank) for r in d[order, 1]])
+            ib = d[order, 0]
+            zin = d[order, 1] + 1j * d[order, 2]
+            margin = np.array([mn.startup_margin(z.real, mn.tank_series_loss_ohm(rp_tank, z)) for z in zin])
             i_start = mn.crossing_current_a(ib, margin)
             ax.semilogx(ib * 1e3, margin, "o-", label=f"{_corner(path.parent)}: start-up lost below {i_start * 1e3:.3g} mA")
         ax.axhline(1.0, color="k", lw=0.8)
         ax.set_xlabel("tail current (mA)")
-        ax.set_ylabel("margin = -Re{Zin(5 GHz)} / R_tank")
+        ax.set_ylabel("margin = -Re{Yin(5 GHz)} Rp/2 (Rp: lab 1 tank)")
         ax.grid(True, which="both", alpha=0.3)
         ax.legend(fontsize=8)
         ax.set_title("negres: start-up margin vs tail current")

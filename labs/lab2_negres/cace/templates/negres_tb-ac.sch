@@ -5,10 +5,10 @@ V {}
 S {}
 E {}
 T {Lab 2 bench (ac): Zin at the tank port G (1 A .ac into G), gm, C1eff, C2eff, tank loss at 5 GHz.
-Gate DC bias = vdd through an ideal 1 H choke (stands for the tank inductor's centre tap).
-The tail Ib is an ideal sink (stands for one side's mirror: no AC ground at IBIAS).
-Tank loss: the kit inductor3 (our pi model) alone, driven differentially with LC grounded:
-half-circuit series loss R = Re(Zdiff)/2 at 5 GHz (varactor loss not counted).} -620 200 0 0 0.25 0.25 {}
+Gate DC bias = vg_ratio*vdd (the VCO core gate = inductor centre-tap level) through an ideal 1 H choke (stands for the tank
+inductor's centre tap). The tail Ib is an ideal sink (stands for one side's mirror: no AC ground at IBIAS).
+Tank loss: lab 1's measured tank (condition rp_tank = its lowest differential Rp, varactors included);
+the script turns it into the series loss at the port, R = (2/Rp)|Zin|^2.} -620 200 0 0 0.25 0.25 {}
 C {negres.sym} 0 0 0 0 {name=x1}
 C {devices/lab_pin.sym} -80 0 0 0 {name=l1 lab=g}
 C {devices/lab_pin.sym} 0 -60 0 0 {name=l2 lab=vdd_dut}
@@ -21,7 +21,7 @@ C {devices/lab_pin.sym} -600 -70 0 0 {name=l7 lab=GND}
 C {devices/vsource.sym} -500 -100 0 0 {name=Vmeas value=0}
 C {devices/lab_pin.sym} -500 -130 0 0 {name=l8 lab=vdd}
 C {devices/lab_pin.sym} -500 -70 0 0 {name=l9 lab=vdd_dut}
-C {devices/vsource.sym} -400 -100 0 0 {name=Vgb value=\{vdd\}}
+C {devices/vsource.sym} -400 -100 0 0 {name=Vgb value=\{vgbias\}}
 C {devices/lab_pin.sym} -400 -130 0 0 {name=l10 lab=gbias}
 C {devices/lab_pin.sym} -400 -70 0 0 {name=l11 lab=GND}
 C {devices/ind.sym} -300 -100 0 0 {name=Lbias value=1 m=1}
@@ -33,22 +33,10 @@ C {devices/lab_pin.sym} -200 -70 0 0 {name=l15 lab=GND}
 C {devices/isource.sym} -100 -100 0 0 {name=Iin value="dc 0 ac 1"}
 C {devices/lab_pin.sym} -100 -130 0 0 {name=l16 lab=GND}
 C {devices/lab_pin.sym} -100 -70 0 0 {name=l17 lab=g}
-C {sg13g2_pr/inductor3.sym} 200 -100 0 0 {name=Ltank m=1 device=inductor3 spiceprefix=X
-w=CACE\{ind_w\} s=CACE\{ind_s\} d=CACE\{ind_d\} nr_r=CACE\{ind_nr\}}
-C {devices/lab_pin.sym} 200 -130 0 0 {name=l18 lab=la}
-C {devices/lab_pin.sym} 160 -100 0 0 {name=l19 lab=GND}
-C {devices/lab_pin.sym} 200 -70 0 0 {name=l20 lab=lb}
-C {devices/lab_pin.sym} 230 -70 0 0 {name=l21 lab=sub!}
-C {devices/isource.sym} 300 -100 0 0 {name=Iindp value="dc 0 ac 1"}
-C {devices/lab_pin.sym} 300 -130 0 0 {name=l22 lab=GND}
-C {devices/lab_pin.sym} 300 -70 0 0 {name=l23 lab=la}
-C {devices/isource.sym} 400 -100 0 0 {name=Iindn value="dc 0 ac 1"}
-C {devices/lab_pin.sym} 400 -130 0 0 {name=l24 lab=lb}
-C {devices/lab_pin.sym} 400 -70 0 0 {name=l25 lab=GND}
 C {devices/code_shown.sym} -620 340 0 0 {name=BENCH only_toplevel=true value="
 .include CACE\{ubrio_build\}/corners/CACE\{corner\}.spice
 .include CACE\{DUT_path\}
-.include CACE\{ubrio_models\}/ubrio_inductor.lib
+.param vgbias = \{vdd*CACE\{vg_ratio\}\}
 .control
 set width=200
 * gm: +-1 % step of the tail current (.dc); design-agnostic, needs only the source label S
@@ -69,15 +57,11 @@ let zi = imag(v(g))
 let c1e = imag(1/(v(g) - v(x1.s)))/w
 let c2e = imag((1 + i(vmeas))/v(x1.s))/w
 let zth = -gm_s/(w*w*c1e*c2e)
-let rl = 0.5*real(v(la) - v(lb))
-let ll = 0.5*imag(v(la) - v(lb))/w
 meas ac re_zin find zr at=5e9
 meas ac im_zin find zi at=5e9
 meas ac c1_eff find c1e at=5e9
 meas ac c2_eff find c2e at=5e9
-meas ac r_tank find rl at=5e9
-meas ac l_tank find ll at=5e9
 wrdata CACE\{simpath\}/CACE\{filename\}_CACE\{N\}_zin.txt zr zth
-echo $&re_zin $&im_zin $&gm_s $&c1_eff $&c2_eff $&r_tank $&l_tank > CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
+echo $&re_zin $&im_zin $&gm_s $&c1_eff $&c2_eff > CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
 .endc
 "}
