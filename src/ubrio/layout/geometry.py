@@ -320,12 +320,12 @@ def rppd(cv: Canvas, name: str, x: float, y: float, w: float, l: float, b: int,
     cell = kit.pcell(cv.ly, "rppd", {"w": kit.um(w), "l": kit.um(l), "b": str(int(b))})
     bb = cell.dbbox()
     pitch = column_pitch()
-    ox, oy = x + pitch - bb.left, y - bb.bottom
+    ox, oy = snap(x + 1.5 * pitch - bb.left), y - bb.bottom
     cv.inst(cell, ox, oy)
     pads = [b.moved(db.DVector(ox, oy)) for b in cv.shapes_of(cell, "m1")]
     pads.sort(key=lambda b: b.bottom)
     bot, top = pads[0], pads[-1]
-    xb = snap(ox + bb.left - pitch / 2 - 0.2)
+    xb = snap(top.center().x - pitch)        # one column left of the top pin: verticals never meet
     cv.stack("m1", "m2", snap(bot.center().x), snap(bot.center().y))
     h = vertical_width()
     cv.box("m2", db.DBox(xb - h / 2, bot.center().y - 0.15, bot.center().x + 0.145, bot.center().y + 0.15))
@@ -381,16 +381,32 @@ def _pin_boxes(cv: Canvas, cell: db.Cell, key: str) -> list[db.DBox]:
 
 
 # ---------------------------------------------------------------------------------- router
+def track_space(track_w: float, wanted: float = 0.0) -> float:
+    """Space between channel tracks: the kit minimum for the width, or more (less coupling C)."""
+    sp = rule("Mn_f") if track_w > rule("Mn_f_w") else rule("Mn_e") if track_w > rule("Mn_e_w") else rule("Mn_b")
+    return snap(max(sp, wanted))
+
+
 def route_tracks(cv: Canvas, pins: list[Pin], y0: float, track_w: float,
-                 order: list[str] | None = None) -> dict[str, db.DBox]:
+                 order: list[str] | None = None, space: float = 0.0) -> dict[str, db.DBox]:
     """One horizontal M2 track per net above y0; every pin reaches its net's track by a
     straight M3 vertical and a via2. Returns net -> track box."""
-    nets = order or sorted({p.net for p in pins})
+    nets = list(order or sorted({p.net for p in pins}))
     nets += sorted({p.net for p in pins} - set(nets))
-    sp = rule("Mn_f") if track_w > rule("Mn_f_w") else rule("Mn_e") if track_w > rule("Mn_e_w") else rule("Mn_b")
+    sp = track_space(track_w, space)
     pitch = snap(track_w + sp)
     wv = vertical_width()
     tracks: dict[str, db.DBox] = {}
+    # verticals of different nets must not touch (they share M3): check before drawing
+    yc_of = {net: snap(y0 + i * pitch + track_w / 2) for i, net in enumerate(nets)}
+    vert = [(p.net, db.DBox(p.pad.center().x - wv / 2, min(p.pad.bottom, yc_of[p.net] - wv / 2),
+                            p.pad.center().x + wv / 2, max(p.pad.top, yc_of[p.net] + wv / 2))) for p in pins]
+    m3_space = rule("Mn_b")
+    for i, (na, a) in enumerate(vert):
+        for nb, b in vert[i + 1:]:
+            if na != nb and a.enlarged(m3_space - 0.001, m3_space - 0.001).overlaps(b):
+                raise ValueError(f"router: M3 verticals of {na} and {nb} collide near x={a.center().x:.2f} um "
+                                 f"(y {a.bottom:.1f}..{a.top:.1f} / {b.bottom:.1f}..{b.top:.1f})")
     for i, net in enumerate(nets):
         xs = [p.pad.center().x for p in pins if p.net == net]
         if not xs:

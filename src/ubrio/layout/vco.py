@@ -27,6 +27,7 @@ class Options:
     ring_clearance: float = 1.5  # ring hole margin around the enclosed devices, um
     track_width: float = 2.0    # M2 channel track width, um
     vertical_width: float = 2.0  # M3 verticals/landing pads, um (via arrays fill them)
+    track_space: float = 2.0    # space between channel tracks, um (kit minimum 0.24: coupling C)
     device_gap: float = 2.0     # space between blocks in the row, um
     fault: str = ""             # "" | short_outp_outn | spacing_cut | no_guard_ring
 
@@ -67,6 +68,37 @@ def core_pair(block: Block) -> tuple[Device, Device] | None:
     return a, b
 
 
+def track_order(block: Block, pair: tuple[Device, Device] | None) -> list[str]:
+    """Channel track order, bottom to top: one half-circuit's nets (pair device G, S, D and the nets one
+    device away from them that the other half does not reach), the shared quiet nets (supplies,
+    bias, tuning), then the other half mirrored. The two tank nets end up far apart with AC-quiet
+    tracks between them: measured, adjacent tank/source tracks at minimum space lowered f by ~20 %.
+    The inductor's port nets go on top (LA, LC, LB: the centre tap between the two tank nets), right
+    under the ports, so no free gap is needed below the spiral's ports (the router checks it)."""
+    nets_all = list(dict.fromkeys(n for d in block.devices for k, n in d.nets.items() if k != "B"))
+    if not pair:
+        return list(block.pins) + sorted(set(nets_all) - set(block.pins))
+
+    def reach(start: list[str]) -> set[str]:
+        out = set(start)
+        for d in block.devices:
+            nets = {n for k, n in d.nets.items() if k != "B"}
+            if nets & set(start):
+                out |= nets
+        return out
+    a, b = pair
+    sa, sb = [a.nets[k] for k in "GSD"], [b.nets[k] for k in "GSD"]
+    ra, rb = reach(sa), reach(sb)
+    side_a = sa + sorted(ra - rb - set(sa))
+    side_b = sb + sorted(rb - ra - set(sb))
+    quiet = [n for n in block.pins if n not in side_a + side_b] + \
+        sorted(set(nets_all) - set(side_a) - set(side_b) - set(block.pins))
+    inds = block.of_kind("inductor3") + block.of_kind("inductor2")
+    top = [inds[0].nets[k] for k in ("LA", "LC", "LB") if k in inds[0].nets] if inds else []
+    rest = [n for n in side_a + quiet + side_b[::-1] if n not in top]
+    return rest + top
+
+
 def _nmos_total(d: Device) -> tuple[float, int]:
     """Draw m copies as one finger array: total width w*m, ng*m fingers (same devices)."""
     m = int(round(d.params.get("m", 1)))
@@ -85,6 +117,7 @@ def build(block: Block, opt: Options = Options()) -> VcoLayout:
     x = ring_in_x0 + opt.ring_clearance
     y = opt.ring_clearance
     pair = core_pair(block)
+    pair_devs = pair
     mos_devs = block.of_kind("nmos")
     for d in mos_devs:
         if d.nets["B"] not in SUBSTRATE:
@@ -133,9 +166,16 @@ def build(block: Block, opt: Options = Options()) -> VcoLayout:
             x = p.bbox.left - gap
     # ---- gap for the inductor ports, then capacitors
     ind = (block.of_kind("inductor3") + block.of_kind("inductor2"))[0]
-    ind_gap = 2 * 14.1 + 4 * g.column_pitch()          # keeps the port columns clear of device columns
-    x_gap0 = ring_box.right + gap
-    x = x_gap0 + ind_gap
+    # gap under the inductor ports: their span (read from the PCell) plus two free columns each side,
+    # so the port verticals never meet device verticals
+    probe = g.Canvas("probe")
+    ind_args = (ind.params["w"] * UM, ind.params["s"] * UM, ind.params["d"] * UM, int(round(ind.params["nr_r"])),
+                ind.nets)
+    port_x = [pn.pad.center().x for pn in g.inductor(probe, ind.name, 0.0, 0.0, *ind_args,
+                                                      centre_tap=ind.kind == "inductor3").pins]
+    # no gap is kept under the ports: their nets' tracks are the topmost (track_order), so the port
+    # verticals never reach down to where device verticals are (the router checks it)
+    x = ring_box.right + gap
     for d in block.of_kind("cmim"):
         for k in range(int(round(d.params.get("m", 1)))):      # m copies in parallel
             p = g.cmim(cv, f"{d.name}.{k}", x, ring_box.bottom, d.params["w"] * UM,
@@ -145,17 +185,18 @@ def build(block: Block, opt: Options = Options()) -> VcoLayout:
     # ---- channel
     pins = [pin for p in placed for pin in p.pins] + (ring.pins if ring else [])
     y_ch = snap(max(p.bbox.top for p in placed + ([ring] if ring else [])) + 2.0)
-    order = list(block.pins) + sorted({p.net for p in pins} - set(block.pins))
+    order = track_order(block, pair_devs)
     ind_nets = {n for k, n in ind.nets.items() if k != "B"}
     n_tracks = len({p.net for p in pins} | ind_nets)
-    pitch = opt.track_width + rule("Mn_e")
+    pitch = opt.track_width + g.track_space(opt.track_width, opt.track_space)
     y_ind = snap(y_ch + n_tracks * (pitch + 0.1) + 3.0)
-    ind_p = g.inductor(cv, ind.name, snap(x_gap0 + ind_gap / 2), y_ind, ind.params["w"] * UM,
-                       ind.params["s"] * UM, ind.params["d"] * UM, int(round(ind.params["nr_r"])),
-                       ind.nets, centre_tap=ind.kind == "inductor3")
+    row = [p.bbox for p in placed] + ([ring.bbox] if ring else [])
+    row_mid = (min(b.left for b in row) + max(b.right for b in row)) / 2
+    xc_ind = snap(row_mid - (max(port_x) + min(port_x)) / 2)
+    ind_p = g.inductor(cv, ind.name, xc_ind, y_ind, *ind_args, centre_tap=ind.kind == "inductor3")
     placed.append(ind_p)
     pins += ind_p.pins
-    tracks = g.route_tracks(cv, pins, y_ch, opt.track_width, order)
+    tracks = g.route_tracks(cv, pins, y_ch, opt.track_width, order, opt.track_space)
     for net in block.pins:
         if net not in tracks:
             raise ValueError(f"block pin {net} connects to no device")
