@@ -65,7 +65,7 @@ def run_datasheet(path: Path, block_dir: Path | None = None, out_dir: Path | Non
             folder = out_dir / param.name / str(index)
             reserved = dict(simpath=str(folder), filename=template.stem, N=index, ubrio_build=str(out_dir),
                             ubrio_models=str(env.REPO / "models"), PDK_ROOT=str(env.pdk_root()), PDK=env.KIT,
-                            DUT_name=ds.name, DUT_path=str(dut_path.resolve()))
+                            DUT_name=ds.name, DUT_path=str(dut_path.resolve()), block_dir=str(block_dir.resolve()))
             tasks.append((param, template, simulate.Run(index=index, conditions={**cond, **reserved}), folder))
 
     def one(task):
