@@ -212,9 +212,21 @@ def apply_fault(lay: VcoLayout, fault: str) -> None:
     cv = lay.canvas
     if fault == "short_outp_outn":
         a, b = lay.tracks["OUTP"], lay.tracks["OUTN"]
-        x = snap(max(a.left, b.left) + 0.6)
         lo, hi = (a, b) if a.bottom < b.bottom else (b, a)
         wv = g.vertical_width()
+        # the bridge must touch nothing but the two tracks: first x in their common span clear of M3
+        m3 = db.Region(cv.top.begin_shapes_rec(cv.li("m3")))
+        sp = rule("Mn_b") + 0.01
+        x = None
+        xs = max(a.left, b.left) + wv
+        while xs < min(a.right, b.right) - wv:
+            probe = db.DBox(xs - wv / 2 - sp, lo.center().y - wv / 2 - sp, xs + wv / 2 + sp, hi.center().y + wv / 2 + sp)
+            if (m3 & db.Region(probe.to_itype(cv.ly.dbu))).is_empty():
+                x = snap(xs)
+                break
+            xs += 0.5
+        if x is None:
+            raise ValueError("short_outp_outn: no free M3 column across the OUTP and OUTN tracks")
         cv.box("m3", db.DBox(x - wv / 2, lo.center().y - wv / 2, x + wv / 2, hi.center().y + wv / 2))
         for t in (lo, hi):
             cv.stack("m2", "m3", x, snap(t.center().y))
