@@ -11,12 +11,16 @@ the schematic: change a size in `vco.sch`, rebuild, re-check.
 ## Commands
 
     make gds            # build/lab5/vco.gds
-    make lab5-checks    # DRC, LVS, guard-ring rule, Magic RC extraction, area
+    make lab5-checks    # DRC, LVS, guard-ring rule, Magic extraction (RC and lumped), area
                         # -> build/lab5/results.txt: drc_errors= lvs_match= ring_ok= area_mm2= source=
+    make lab5-post      # lab-3 benches on the extracted VCO at typ/ff/ss (build/lab5/post/)
+    ubrio ref lab5      # all of it, judged: labs/lab5_layout/cace/vco_layout.yaml (points) with the
+                        # post-layout rows judged against lab 3's own limits (labs/lab3_vco/cace/vco.yaml)
+    ubrio faults lab5   # the three layout faults, each caught by its check
 
 Netlist source: `labs/lab3_vco/xschem/vco.sch`, netlisted with
-`xschem -n -s -q -x --rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/xschem/xschemrc --tcl 'set lvs_netlist 1'`;
-while that schematic does not exist, `tests/cases/lab5_vco_stub.cir` (same device kinds).
+`xschem -n -s -q -x --rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/xschem/xschemrc --tcl 'set lvs_netlist 1'`
+(and once more without `lvs_netlist`, to read `rfmode`, which the LVS netlist drops).
 `python -m ubrio.layout.flow checks --netlist F` runs the flow on any netlist.
 
 ## Where the code is
@@ -29,7 +33,10 @@ while that schematic does not exist, `tests/cases/lab5_vco_stub.cir` (same devic
 | `src/ubrio/layout/vco.py` | floor plan of the VCO, and the fault variants |
 | `src/ubrio/layout/checks.py` | kit DRC (`run_drc.py --no_density`) and LVS (`run_lvs.py --run_mode=deep`) |
 | `rules/guard_ring.py` | the layout rule script (KLayout Python) |
-| `src/ubrio/layout/pex.py` | Magic RC extraction of the core, inductor model re-attached -> `build/lab5/vco_pex.spice` |
+| `src/ubrio/layout/pex.py` | Magic extraction of the core, inductor model re-attached -> `build/lab5/vco_pex.spice` (RC), `vco_pex_c.spice` (lumped) |
+| `src/ubrio/layout/post.py` | lab-3 benches on an extracted netlist (or the schematic: `--pre`) |
+| `src/ubrio/layout/ref.py`, `labs/lab5_layout/flow.py` | `ubrio ref lab5`; `cace/vco_layout.yaml` lists the rows and points |
+| `src/ubrio/layout/lab_faults.py` | `ubrio faults lab5` |
 
 ## Choices you make, and how each one is checked
 
@@ -51,14 +58,18 @@ while that schematic does not exist, `tests/cases/lab5_vco_stub.cir` (same devic
    closed Metal1 loop) and the kit DRC latch-up rule LU.b (every N+ active within 20 um of a tie).
    The ring also defines how the substrate reaches VSS: LVS sees bulks and bodies on VSS.
 4. **Routing.** One Metal2 track per net in a channel above the devices, each device terminal
-   reaching its track by a straight Metal3 vertical. Track width (`track_width`) sets the series
-   resistance of the tank and supply nets. *Check:* DRC (spacing/width/enclosure/area), LVS
+   reaching its track by a straight Metal3 vertical with a via array. Track order: one
+   half-circuit's nets, the shared quiet nets (supplies, bias, Vtune), the other half mirrored,
+   and the inductor's port nets on top (LA, LC, LB), right under the ports. `track_width`,
+   `track_space` and `vertical_width` (default 2/2/2 um) trade series R against C; the router
+   refuses verticals of two nets that would touch. *Check:* DRC (spacing/width/enclosure/area), LVS
    (opens and shorts), and the extracted R/C in `vco_pex.spice`.
 5. **Passives.** MIM plates brought out on their own metals (bottom plate Metal5, top plate
    TopMetal1) to via stacks outside the plate; rppd with its two ends landing in different
    columns. *Check:* DRC, LVS (w, l compared).
-6. **Inductor placement.** The kit spiral sits above the channel, its ports extended away from the
-   keep-out and brought down by via stacks. *Check:* LVS extracts it as `inductor3` and compares
+6. **Inductor placement.** The kit spiral sits above the channel, centred on the row, its ports
+   extended away from the keep-out and brought down by via stacks. The generator warns when
+   `s`/`w` is below the PCell's declared `Smin`/`Wmin`. *Check:* LVS extracts it as `inductor3` and compares
    w, s, d, nr_r (5 % tolerance); area from the bounding box, inductor included (limit 0.25 mm²).
 7. **Pins.** Labels on the Metal2 text layer (10/25) with a pin shape (10/2): read by the LVS
    deck and by Magic. *Check:* LVS in strict port mode.
@@ -72,31 +83,75 @@ while that schematic does not exist, `tests/cases/lab5_vco_stub.cir` (same devic
   If the schematic leaves bulks on the kit global `sub!`, the flow compares with `sub!` named VSS
   and says so: the ring is what ties the substrate to VSS.
 - **Guard ring**: `python rules/guard_ring.py GDS vco` (or `klayout -b -r rules/guard_ring.py -rd gds=GDS -rd top=vco`).
-- **RC extraction**: Magic (`extresist`, `cthresh 0`) on the flattened layout *without the spiral*:
+- **Extraction**: Magic (`extresist`, `cthresh 0`) on the flattened layout *without the spiral*:
   Magic treats the kit inductor as non-electrical, so the spiral would extract as one net with
   LA shorted to LB. Our pi model (`models/ubrio_inductor.lib`, subckt `inductor3`) is attached at
   the nets of its ports in the wrapper subckt `vco` (same pins as the block) in
   `build/lab5/vco_pex.spice`. The port extensions and via stacks of the spiral *are* extracted.
-- **Faults** (each must be caught; `tests/test_layout_flow.py`): `short_outp_outn` (Metal3
-  bridge, LVS fails), `spacing_cut` (Metal1 sliver at half the minimum space in the core, DRC M1.b
+  On the extraction copy every routed net gets a label, so the core's ports include the tank nets.
+  Three stated edits of Magic's output: `rfmode=1` is put back on the MOS fingers whose schematic
+  device has it (the layout draws the same ng=1 fingers; rfmode selects the model's gate network);
+  nodes reached only by capacitors (the rppd bodies, the floating dummy poly: ~3.5 fF in all) are
+  removed by star-mesh elimination, exact for an uncharged node (ngspice stops on them otherwise);
+  a block pin that the layout shorts to another (Magic `equiv`) is tied to it by a named 0 V alias.
+  `vco_pex_c.spice` is the **lumped** variant: no wire R (`extresist` off) and parallel fingers with
+  the same nets folded into `m=` (ad/as/pd/ps averaged): it runs the lab-3 benches in minutes,
+  the RC netlist (1488 R, 147 devices) takes ~10-20 min per transient on this machine.
+- **Faults** (each must be caught; `ubrio faults lab5`, `tests/test_layout_flow.py`): `short_outp_outn`
+  (Metal3 bridge in an M3-free column: LVS fails, and the extracted faulty VCO does not start in the
+  lab-3 start-up bench), `spacing_cut` (Metal1 sliver at half the minimum space in the core, DRC M1.b
   fails), `no_guard_ring` (rule script fails). Build one with
   `vco.write_gds(netlist, out, vco.Options(fault="spacing_cut"))`.
 
-## Measured on the stub netlist (reference run, 8-core machine; `make lab5-checks`)
+## Measured on the real `vco.sch` (reference run, shared 8-core machine; `make lab5-checks`)
+
+Schematic snapshot: `labs/lab3_vco/xschem/vco.sch` sha1 `72dfef34` (working tree of 16 Dec, 03:52: CG
+Colpitts with AC-coupled varactors and a vb bias divider; lab 3 is still re-sizing it, the flow
+follows: it reads every size from the LVS netlist).
 
 | figure | value | limit |
 | --- | --- | --- |
-| DRC markers (full kit deck, `--no_density`) | 0 | 0 |
-| LVS (deep, strict ports) | match: 15 devices (1 inductor3, 4 cap_cmim, 6 sg13_lv_nmos, 4 rppd), no subcircuit left | match |
-| guard ring rule | pass: 1 closed ring, 46 gate areas inside, 0 outside, closed Metal1 loop, 1.5 um clearance | pass |
-| area (bounding box, inductor included) | 250.2 x 292.0 um = 0.0731 mm² | 0.25 mm² |
-| RC extraction of the core | 54 device instances, 681 R, 127 C | — |
-| run times | GDS 0.3 s, DRC 16-22 s, LVS 3-6 s, ring rule < 0.1 s, Magic 0.4 s | flow < 5 min |
+| DRC markers (full kit deck, `--no_density`) | **18, all TM2.b on the spiral's 45-degree segments** | 0 |
+| LVS (deep, strict ports) | match: 23 devices (1 inductor3, 7 cap_cmim, 8 rppd, 7 sg13_lv_nmos after parallel fingers are combined) | match |
+| guard ring rule | pass: 1 closed ring, 132 gate areas inside, 0 outside, closed Metal1 loop, 1.7 um clearance | pass |
+| area (bounding box, inductor included) | 385.5 x 466.5 um = 0.180 mm² | 0.25 mm² |
+| extraction | RC: 147 devices, 1488 R, 387 C; lumped: 150 C, fingers folded | — |
+| run times (loaded machine) | GDS 0.5-1 s, DRC 21-57 s, LVS 4-12 s, ring < 0.1 s, Magic 1-2 s per variant | flow < 5 min |
 
-The post-layout `vco` (typ corner, Vtune 0.6 V, Iref 200 uA into IREF) solves an operating
-point in ngspice: V(OUTP) = V(OUTN) = 1.1999 V, supply current 622 uA (stub sizes, not the lab-3 design).
-These figures are for `tests/cases/lab5_vco_stub.cir`; rerun `make lab5-checks` once
-`labs/lab3_vco/xschem/vco.sch` exists (the flow then netlists it and says `source=vco.sch`).
+**Why DRC is not 0.** `vco.sch` draws `inductor3` with `s=2u`; the kit PCell declares `Smin=2.1u`
+(`inductors_code.py`, `defineParamSpecs`). Measured on a lone PCell (w=10u d=180u nr_r=4): s=2u gives
+18 TM2.b markers (snapped diagonals at ~1.98 um), s=2.1u gives 0. With s=2.1u in a copy of the
+netlist the whole block is DRC 0, LVS match, ring pass, 0.134 mm² (earlier layout). The layout
+draws exactly what the schematic says (LVS compares s within 5 %); the fix belongs in `vco.sch`
+(s >= 2.1u, and the inductor model then re-checked in lab 3). The flow warns about it.
+`--no_density`: the density/fill rules (AFil.g, GFil.g, Mx.j, TM1.c, TM2.c) apply to a finished,
+filled tile, not to a block; every other rule of the kit deck runs.
+
+## Post-layout: lab-3 benches on the extracted VCO
+
+Pre- vs post-layout figures per corner, with margins: [docs/lab5_postlayout.md](../../docs/lab5_postlayout.md).
+In short: the layout **lowers the oscillation frequency by ~18-22 %** (typ: pre 4.67-5.35 GHz,
+post lumped 3.85-4.17 GHz), so `f_high >= 5 GHz` and `tuning range >= 10 %` fail post-layout at every
+corner, and the H2 bench (20 periods counted from 3.5 ns, sized for ~5 GHz) gets too few periods.
+Why: wiring capacitance on the tank side. Each tank net carries 90-120 fF of extracted C (gp 110 fF,
+of it 61 fF to substrate: M2 track ~500 um², M3 verticals ~930 um², MIM top-plate stacks), the
+varactor node vgp another ~90 fF through the 30x30 um coupling cap, and the source node sp ~115 fF
+through C1. The one-row floor plan spreads the block over ~380 um, so the tank nets are long.
+What was done: tracks of the two half-circuits kept apart with quiet nets between them (gp-gn
+coupling 33 fF -> 2.4 fF), port nets on top (no free gap under the ports: 0.209 -> 0.180 mm²),
+track space 2 um. Measured at typ (lumped): 2-um wires 3.85-4.17 GHz, 1-um wires 4.02-4.40 GHz:
+thinner wires alone cannot recover 18 %. The remedy is a compact floor plan (devices and caps
+under/around the spiral's ports, tank nets a few tens of um long) and, in lab 3, a tank with
+room for layout C (pre-layout f_high margin is 5-7 %).
+
+The full RC netlist (wire R kept) does **not** start in the lab-3 start-up bench at typ, Vtune 0.6 V
+(amplitude 0 at 25 ns; the lumped netlist starts in 9 ns). Its operating point shows why: the core
+current drops 3.47 -> 3.06 mA (-12 %) because the mirror's VSS return has resistance (IREF 535 -> 550
+mV, tail node tp 411 -> 369 mV): the tails' 1.7 mA each flow in the thin M2 strap bars and the VSS
+track while the diode MR's do not. Measured, not yet fixed: the tails and MR need a common, wide
+source strap (Kelvin) and wider strap bars. `ubrio ref lab5` therefore runs the post-layout rows on
+the lumped netlist (stated in `cace/vco_layout.yaml`), which misses exactly this effect.
+
 
 Not supported (the flow stops with a message): rppd with bends (`b>0`: the kit PCell with l=10u b=1
 extracts as l=11u, measured, so LVS fails on l), device kinds other than sg13_lv_nmos, cap_cmim,
