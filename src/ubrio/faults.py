@@ -49,7 +49,8 @@ FAULTS: dict[str, list[Fault]] = {
               scale("L1", 0.5, "d")),
         Fault("varactor width halved", "M1/M2 w halved: varactor swing halved, tuning range under 10 %",
               scale("M1", 0.5, "w") + scale("M2", 0.5, "w")),
-        Fault("C1 removed", "fixed cmim C1 cut out: band moves up, f_low above 5 GHz", (Edit("C1", "remove"),)),
+        Fault("fixed caps removed", "cmim C1/C2 cut out: band moves up, f_low above 5 GHz",
+              (Edit("C1", "remove"), Edit("C2", "remove"))),
     ],
     "lab2": [
         Fault("C2 removed", "source capacitor C2 cut out: no capacitive divider, no negative resistance",
