@@ -12,13 +12,14 @@ paths:
   root: ..
   schematic: xschem
 pins:
-  VDD: {description: supply 1.2 V (also the inductor centre tap, i.e. the gate bias), type: power, direction: inout, Vmin: 1.14, Vmax: 1.26}
+  VDD: {description: supply 1.2 V (also the inductor centre tap, i.e. the core gate bias; the varactor gates sit at an internal 2/3 VDD), type: power, direction: inout, Vmin: 1.14, Vmax: 1.26}
   VSS: {description: ground, type: ground, direction: inout}
   VTUNE: {description: tuning voltage on the varactors' source/drain, 0..1.2 V, type: signal, direction: input, Vmin: 0, Vmax: 1.2}
   IREF: {description: bias current input into the diode-connected mirror reference (200 uA nominal, mirror ratio 9 per side), type: signal, direction: input}
   OUTP: {description: output, drain of the positive-side common-gate device, type: signal, direction: output}
   OUTN: {description: output, drain of the negative-side common-gate device, type: signal, direction: output}
-# Naming contract: the start-up bench kicks the tank node x1.gp (gate of the positive-side device) by name.
+# Naming contract (benches probe these block-internal nodes by name): gp/gn = tank = core gates (start-up kick into x1.gp),
+# sp/sn = core sources, tp/tn = tail drains, vgp/vgn = varactor gates (the oxide row reads them).
 default_conditions:
   corner:
     display: Corner
@@ -126,7 +127,7 @@ parameters:
         variables: [f_vt0_hz, f_vt1p2_hz, f_low_hz, f_high_hz, f_centre_hz, tuning_pct, kvco_hz_per_v]
   swing:
     display: Output swing
-    description: Settled differential and single-ended peak-to-peak at OUTP/OUTN
+    description: Settled differential and single-ended peak-to-peak at OUTP/OUTN, and the peak voltage across every thin gate oxide (5-8 ns window)
     points: 2
     spec:
       swing_diff_vpp:
@@ -134,11 +135,6 @@ parameters:
         unit: V
         spec_row: swing_diff_vpp
         minimum: {value: 0.4}
-      swing_diff_max_vpp:
-        display: Differential swing, upper bound
-        unit: V
-        spec_row: swing_diff_max_vpp
-        maximum: {value: 2.4}
       swing_se_vpp:
         display: Single-ended swing (OUTP)
         unit: V
@@ -151,14 +147,17 @@ parameters:
         display: Mean VDD current
         unit: A
         typical: {value: any}
+      peak_oxide_v:
+        display: Peak thin-oxide voltage (varactor G to S=D, core Vgs/Vgd, tails)
+        unit: V
+        spec_row: peak_oxide_v
+        maximum: {value: 1.65}
     tool:
       ngspice:
         template: vco_tb-swing.sch
         format: ascii
         suffix: .data
-        variables: [swing_diff_vpp, swing_se_vpp, f_osc_hz, idd_osc_a]
-        script: swing_max.py
-        script_variables: [swing_diff_max_vpp]
+        variables: [swing_diff_vpp, swing_se_vpp, f_osc_hz, idd_osc_a, peak_oxide_v]
     conditions:
       vtune:
         enumerate: [0, 0.6, 1.2]
@@ -180,7 +179,7 @@ parameters:
         template: vco_tb-swing.sch
         format: ascii
         suffix: .data
-        variables: [swing_diff_vpp, null, null, idd_osc_a]
+        variables: [swing_diff_vpp, null, null, idd_osc_a, null]
     conditions:
       corner:
         enumerate: [typ]

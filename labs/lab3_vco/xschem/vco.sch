@@ -15,9 +15,9 @@ C {devices/lab_pin.sym} 0 -430 0 0 {name=l1 lab=gp}
 C {devices/lab_pin.sym} -40 -400 0 0 {name=l2 lab=VDD}
 C {devices/lab_pin.sym} 0 -370 0 0 {name=l3 lab=gn}
 C {devices/lab_pin.sym} 30 -370 0 0 {name=l4 lab=sub!}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} -300 -250 0 0 {name=MVp l=0.3e-6 w=2e-6 ng=1 m=15 rfmode=1 model=sg13_lv_nmos lvs_model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} -300 -250 0 0 {name=MVp l=0.3e-6 w=2e-6 ng=1 m=17 rfmode=1 model=sg13_lv_nmos lvs_model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -280 -280 0 0 {name=l5 lab=VTUNE}
-C {devices/lab_pin.sym} -320 -250 0 0 {name=l6 lab=gp}
+C {devices/lab_pin.sym} -320 -250 0 0 {name=l6 lab=vgp}
 C {devices/lab_pin.sym} -280 -220 0 0 {name=l7 lab=VTUNE}
 C {devices/lab_pin.sym} -280 -250 0 0 {name=l8 lab=VSS}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} -300 -100 0 0 {name=Mp l=0.13e-6 w=2e-6 ng=1 m=30 rfmode=1 model=sg13_lv_nmos lvs_model=sg13_lv_nmos spiceprefix=X}
@@ -42,9 +42,9 @@ C {devices/lab_pin.sym} -280 170 0 0 {name=l21 lab=tp}
 C {devices/lab_pin.sym} -320 200 0 0 {name=l22 lab=IREF}
 C {devices/lab_pin.sym} -280 230 0 0 {name=l23 lab=VSS}
 C {devices/lab_pin.sym} -280 200 0 0 {name=l24 lab=VSS}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 300 -250 0 0 {name=MVn l=0.3e-6 w=2e-6 ng=1 m=15 rfmode=1 model=sg13_lv_nmos lvs_model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 300 -250 0 0 {name=MVn l=0.3e-6 w=2e-6 ng=1 m=17 rfmode=1 model=sg13_lv_nmos lvs_model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 320 -280 0 0 {name=l25 lab=VTUNE}
-C {devices/lab_pin.sym} 280 -250 0 0 {name=l26 lab=gn}
+C {devices/lab_pin.sym} 280 -250 0 0 {name=l26 lab=vgn}
 C {devices/lab_pin.sym} 320 -220 0 0 {name=l27 lab=VTUNE}
 C {devices/lab_pin.sym} 320 -250 0 0 {name=l28 lab=VSS}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 300 -100 0 0 {name=Mn l=0.13e-6 w=2e-6 ng=1 m=30 rfmode=1 model=sg13_lv_nmos lvs_model=sg13_lv_nmos spiceprefix=X}
@@ -74,4 +74,25 @@ C {devices/lab_pin.sym} 20 170 0 0 {name=l45 lab=IREF}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l46 lab=IREF}
 C {devices/lab_pin.sym} 20 230 0 0 {name=l47 lab=VSS}
 C {devices/lab_pin.sym} 20 200 0 0 {name=l48 lab=VSS}
-T {Differential common-gate Colpitts VCO (reference, lab 3). Tank at the gates (inductor3, CT at VDD), C1 g-s / C2 s-gnd divider, rppd degeneration to per-side mirror tails, rppd drain loads; OUTP/OUTN at the drains.} -600 -520 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} -450 -250 0 0 {name=CCp model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} -450 -280 0 0 {name=l49 lab=gp}
+C {devices/lab_pin.sym} -450 -220 0 0 {name=l50 lab=vgp}
+C {sg13g2_pr/cap_cmim.sym} 150 -250 0 0 {name=CCn model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 150 -280 0 0 {name=l51 lab=gn}
+C {devices/lab_pin.sym} 150 -220 0 0 {name=l52 lab=vgn}
+C {sg13g2_pr/rppd.sym} -600 -100 0 0 {name=RGp w=1e-6 l=60e-6 model=rppd body=sub! spiceprefix=X b=0 m=1 value=15.5k}
+C {devices/lab_pin.sym} -600 -130 0 0 {name=l53 lab=vb}
+C {devices/lab_pin.sym} -600 -70 0 0 {name=l54 lab=vgp}
+C {sg13g2_pr/rppd.sym} 600 -100 0 0 {name=RGn w=1e-6 l=60e-6 model=rppd body=sub! spiceprefix=X b=0 m=1 value=15.5k}
+C {devices/lab_pin.sym} 600 -130 0 0 {name=l55 lab=vb}
+C {devices/lab_pin.sym} 600 -70 0 0 {name=l56 lab=vgn}
+C {sg13g2_pr/rppd.sym} 200 -450 0 0 {name=RB1 w=1e-6 l=30e-6 model=rppd body=sub! spiceprefix=X b=0 m=1 value=7.78k}
+C {devices/lab_pin.sym} 200 -480 0 0 {name=l57 lab=VDD}
+C {devices/lab_pin.sym} 200 -420 0 0 {name=l58 lab=vb}
+C {sg13g2_pr/rppd.sym} 300 -450 0 0 {name=RB2 w=1e-6 l=60e-6 model=rppd body=sub! spiceprefix=X b=0 m=1 value=15.5k}
+C {devices/lab_pin.sym} 300 -480 0 0 {name=l59 lab=vb}
+C {devices/lab_pin.sym} 300 -420 0 0 {name=l60 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 400 -450 0 0 {name=CB model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 400 -480 0 0 {name=l61 lab=vb}
+C {devices/lab_pin.sym} 400 -420 0 0 {name=l62 lab=VSS}
+T {Differential common-gate Colpitts VCO (reference, lab 3). Tank at the gates (inductor3, CT at VDD), varactors AC-coupled (CCp/CCn) with their gates biased at vb = 2/3 VDD (RB1/RB2 divider, CB decoupling, RGp/RGn feeds) so the varactor oxide sees at most vb + swing, C1 g-s / C2 s-gnd divider, rppd degeneration to per-side mirror tails, rppd drain loads; OUTP/OUTN at the drains.} -600 -520 0 0 0.3 0.3 {}
