@@ -121,13 +121,13 @@ def _violations(results):
 
 
 def test_good_case_passes(tmp_build):
-    results = runner.run_datasheet(SHEET, block_dir=CASES / "lab1_good", out_dir=tmp_build / "good")
+    results = runner.run_datasheet(SHEET, block_dir=CASES / "lab1_good", out_dir=tmp_build / "good", timeout=900)
     assert _violations(results) == []
 
 
 def test_bad_case_fails_on_frequency(tmp_build):
     results = runner.run_datasheet(SHEET, block_dir=CASES / "lab1_bad", out_dir=tmp_build / "bad",
-                                   overrides={"corner": ["typ"]}, only=["tuning"])
+                                   overrides={"corner": ["typ"]}, only=["tuning"], timeout=900)
     bad = _violations(results)
     assert ("tuning", "f_low_hz") in {(b[0], b[1]) for b in bad}
     assert results["tuning"][0].values["f_low_hz"] > 10e9  # ~0.86 nH: far above 5 GHz

@@ -43,7 +43,7 @@ default_conditions:
 parameters:
   tuning:
     display: Tuning range of the tank alone
-    description: oscillation frequency of the tank driven by an ideal van der Pol conductance at the VCO's amplitude, Vtune 0..1.2 V in 50 mV steps, inside one deck; small-signal f_res reported beside it
+    description: oscillation frequency of the tank driven by an ideal van der Pol conductance at the VCO's amplitude, Vtune 0..1.2 V in 0.1 V steps, inside one deck; small-signal f_res (50 mV steps) reported beside it
     points: 4
     spec:
       f_low_hz:

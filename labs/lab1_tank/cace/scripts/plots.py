@@ -53,7 +53,7 @@ def _ac_runs(run_dir: Path) -> list[dict]:
 
 def _plot_z_family(runs: list[dict], out: Path) -> Path:
     corners = sorted({r["corner"] for r in runs})
-    fig, axes = plt.subplots(2, len(corners), figsize=(5 * len(corners), 7), squeeze=False, sharex=True)
+    fig, axes = plt.subplots(2, len(corners), figsize=(4 * len(corners), 5.5), squeeze=False, sharex=True)
     for j, corner in enumerate(corners):
         mine = sorted((r for r in runs if r["corner"] == corner and "f" in r), key=lambda r: r["vtune"])
         cmap = plt.get_cmap("viridis", max(len(mine), 2))
@@ -69,7 +69,7 @@ def _plot_z_family(runs: list[dict], out: Path) -> Path:
             ax.grid(alpha=0.3)
     fig.tight_layout()
     path = out / "lab1_z_family.png"
-    fig.savefig(path, dpi=110)
+    fig.savefig(path, dpi=80)  # committed: keep it under 200 kB
     plt.close(fig)
     return path
 
@@ -116,13 +116,18 @@ def _plot_tuning(run_dir: Path, out: Path) -> Path | None:
     for f in files:
         corner, _ = _conditions(f.parent)
         d = np.loadtxt(f, skiprows=1, ndmin=2)
-        ax.plot(d[:, 0], d[:, 1] / 1e9, ".-", color=CORNER_COLOURS.get(corner, "k"), label=corner)
+        col = CORNER_COLOURS.get(corner, "k")
+        ax.plot(d[:, 0], d[:, 1] / 1e9, ".-", color=col, label=f"{corner}: at the VCO amplitude (judged)")
+        ss = f.with_name(f.name.replace("_fres.txt", "_fres_ss.txt"))
+        if ss.is_file():
+            e = np.loadtxt(ss, skiprows=1, ndmin=2)
+            ax.plot(e[:, 0], e[:, 1] / 1e9, ":", color=col, label=f"{corner}: small signal (report)")
     ax.axhline(5.0, color="k", lw=0.8, ls="--")
     ax.set_xlabel("Vtune (V)")
-    ax.set_ylabel("f_res (GHz)")
-    ax.set_title("tank f_res, 50 mV steps")
+    ax.set_ylabel("f (GHz)")
+    ax.set_title("tank frequency: large signal 0.1 V, small signal 50 mV steps")
     ax.grid(alpha=0.3)
-    ax.legend()
+    ax.legend(fontsize=7)
     fig.tight_layout()
     path = out / "lab1_fres_vs_vtune.png"
     fig.savefig(path, dpi=110)

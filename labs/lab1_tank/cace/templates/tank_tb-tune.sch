@@ -4,11 +4,11 @@ K {}
 V {}
 S {}
 E {}
-T {tank_tb-tune: the tank's frequency over Vtune 0..1.2 V in 50 mV steps (one deck, one corner), at the amplitude
-the VCO runs at (judged) and small-signal (reported).
+T {tank_tb-tune: the tank's frequency over Vtune 0..1.2 V (one deck, one corner): at the amplitude the VCO runs at
+in 0.1 V steps (judged; the lab-3 tuning bench's steps) and small-signal in 50 mV steps (reported).
 Large signal: an ideal van der Pol conductance across P-N (bench only, Bneg: i = g v (1 - v^2/A^2), g = 3 mS)
 makes the tank oscillate at a differential amplitude ~ A sqrt(1 - G_tank/g), A = condition vamp; a 1 mA x 100 ps
-kick starts it; f = 9 periods (rising zero crossings of V(P)-V(N)) after 2.5 ns of a 5 ns transient.
+kick starts it; f = 9 periods (rising zero crossings of V(P)-V(N)) after 2 ns of a 4.2 ns transient (2 ps steps).
 The negative conductance adds no capacitance, so f is the tank's own, with the varactor C averaged over the
 swing as in the VCO. Small signal (Bneg off): f_res = phase of Z_diff through zero (.ac, 1 A into P-N),
 Rp = peak |Z_diff|; rp_min_ohm (lowest over the 50 mV steps) is the tank loss lab 2 takes.
@@ -42,12 +42,14 @@ Ikick p n pulse(0 1m 0.1n 10p 10p 100p 1)
 set width=250
 set noaskquit
 let nstep = 25
-let fvec = vector(nstep)
+let nls = 13
+let fvec = vector(nls)
 let svec = vector(nstep)
-let avec = vector(nstep)
+let avec = vector(nls)
 let rvec = vector(nstep)
 let nbad = 0
-echo vtune_v f_osc_hz f_res_smallsignal_hz amp_diff_v rp_ohm > CACE\{simpath\}/CACE\{filename\}_CACE\{N\}_fres.txt
+echo vtune_v f_res_smallsignal_hz rp_ohm > CACE\{simpath\}/CACE\{filename\}_CACE\{N\}_fres_ss.txt
+echo vtune_v f_osc_hz amp_diff_v > CACE\{simpath\}/CACE\{filename\}_CACE\{N\}_fres.txt
 let k = 0
 while k < nstep
   let vtv = 0.05*k
@@ -62,32 +64,37 @@ while k < nstep
   let zmag = abs(v(p) - v(n))
   let rpk = vecmax(zmag)
   set rps = $&rpk
-  alter ven dc=1
-  tran 1p 5n
-  let vd = v(p) - v(n)
-  let t1 = 0
-  let t2 = 0
-  let vmx = 0
-  meas tran t1 when vd=0 rise=1 td=2.5n
-  meas tran t2 when vd=0 rise=10 td=2.5n
-  meas tran vmx max vd from=2.5n to=5n
-  let fo = 0
-  if t2 > t1
-    let fo = 9/(t2 - t1)
-  end
-  set fos = $&fo
-  set vms = $&vmx
-  echo $vts $fos $frs $vms $rps >> CACE\{simpath\}/CACE\{filename\}_CACE\{N\}_fres.txt
+  echo $vts $frs $rps >> CACE\{simpath\}/CACE\{filename\}_CACE\{N\}_fres_ss.txt
   setplot const
-  let fvec[k] = $fos
   let svec[k] = $frs
-  let avec[k] = $vms
   let rvec[k] = $rps
-  if fvec[k] = 0
-    let nbad = nbad + 1
-  end
   if svec[k] = 0
     let nbad = nbad + 1
+  end
+  let kh = floor(k/2)
+  if 2*kh = k
+    alter ven dc=1
+    tran 2p 4.2n
+    let vd = v(p) - v(n)
+    let t1 = 0
+    let t2 = 0
+    let vmx = 0
+    meas tran t1 when vd=0 rise=1 td=2n
+    meas tran t2 when vd=0 rise=10 td=2n
+    meas tran vmx max vd from=2n to=4.2n
+    let fo = 0
+    if t2 > t1
+      let fo = 9/(t2 - t1)
+    end
+    set fos = $&fo
+    set vms = $&vmx
+    echo $vts $fos $vms >> CACE\{simpath\}/CACE\{filename\}_CACE\{N\}_fres.txt
+    setplot const
+    let fvec[kh] = $fos
+    let avec[kh] = $vms
+    if fvec[kh] = 0
+      let nbad = nbad + 1
+    end
   end
   let k = k + 1
 end
@@ -98,9 +105,9 @@ else
   let f_low_hz = vecmin(fvec)
   let f_high_hz = vecmax(fvec)
   let tuning_pct = 200*(f_high_hz - f_low_hz)/(f_high_hz + f_low_hz)
-  let dfv = abs(fvec[1,nstep-1] - fvec[0,nstep-2])/0.05
+  let dfv = abs(fvec[1,nls-1] - fvec[0,nls-2])/0.1
   let ktank_hz_per_v = vecmax(dfv)
-  let f_mid_hz = fvec[12]
+  let f_mid_hz = fvec[6]
   let amp_min_v = vecmin(avec)
   let amp_max_v = vecmax(avec)
   let fss_low_hz = vecmin(svec)

@@ -33,30 +33,54 @@ The pin order of the symbol must be the reference's (P, N, VB, VTUNE, VSS; `docs
 Folder to hand in: `work/teamN/lab1/` holding `tank.sch` and `tank.sym`. Check it with
 `ubrio check lab1 work/teamN/lab1` (it screens the files, then runs the datasheet at typ, ff, ss).
 
-## Reference (`xschem/tank.sch`)
+## Reference (`xschem/tank.sch`): the lab-3 VCO's own tank
 
 | element | size | why |
 |---|---|---|
-| L1 | `inductor3` w = 6 µm, s = 2 µm, d = 150 µm, 4 turns | the lab-3 geometry (`docs/design_vco.md`); project model (`docs/inductor.md`): 5.25–5.32 nH at f_res, Q 13.5–14.2 |
-| M1, M2 | `sg13_lv_nmos` L = 0.3 µm, 7 × 2 µm (`ng=1 m=7`) | the lab-3 varactor length, fewer fingers |
-| M3, M4 | `sg13_lv_nmos` L = 0.13 µm, 20 × 2 µm (`ng=1 m=20`) | second length, see below |
-| C1 | `cap_cmim` 9.5 × 9.5 µm | fixed C that puts the band on 5 GHz; in the VCO the core's C1/C2 divider and device capacitance take this place |
+| L1 | `inductor3` w = 10 µm, s = 2 µm, d = 180 µm, 4 turns | the VCO's L1 (`labs/lab3_vco/xschem/vco.sch`, `docs/design_vco.md`); project model (`docs/inductor.md`): 6.48 nH differential at 5 GHz (\|Im Y\|), 5.88 nH with the spiral's own capacitance taken out (below) |
+| M1, M2 | `sg13_lv_nmos` L = 0.3 µm, 15 × 2 µm (`ng=1 m=15`, `rfmode=1`) | the VCO's varactors MVp/MVn |
+| C1, C2 | `cap_cmim` 11.5 × 11.5 µm (200 fF at typ), P → VSS and N → VSS | the capacitance the VCO's active half circuit presents at its gate (below) |
 
-Why two channel lengths: the inversion-mode C–V is abrupt (most of the change within ~0.2 V, measured
-v20–v80 = 0.16–0.29 V); the C step of L = 0.13 µm lies ~0.1 V below that of L = 0.3–0.5 µm
-(ff: v50 0.73 V vs 0.82–0.85 V). Two pairs spread the step, so a range above 10 % at ss stays under
-3 GHz/V at ff. With one length (lab-3's `l=0.3u m=14`, C1 8 × 8 µm) the tank alone measured 17 % range but a peak
-of 5.0 (typ) / 6.6 (ff) GHz/V.
+VB, the centre tap, is the tank's DC level: the VCO's varactor-gate level. The benches drive it with
+VB = `vb_ratio`·vdd (datasheet condition, 1.0 = the VCO of `docs/design_vco.md` with its centre tap at VDD).
+
+**The C1/C2 stand-in.** In the VCO each gate (tank node) sees the core device's C1 (11 × 11 µm, gate–source)
+in series with C2 (17 × 17 µm, source–ground), each with the device's own Cgs, Csb beside it. Lab 2 measures
+exactly those on the same half circuit at 1.8 mA: C1eff = 365 fF, C2eff = 449 fF (typ), so the gate sees
+C1eff·C2eff/(C1eff + C2eff) = 201 fF (ff 191 fF, ss 212 fF). One cmim per side to VSS of that value
+(11.5 × 11.5 µm reads 200 fF in `.ac` at 5 GHz, typ) replaces the divider; it is lossless, because the divider's
+loss and negative resistance belong to lab 2. The drawn divider alone (without the device) would give only
+129 fF and put the band ~10 % too high.
 
 ## What is measured (benches in `cace/templates/`)
 
 Both benches drive the tank with ideal sources only: `I1` = 1 A (AC) differentially from N into P, so
 V(P) − V(N) is Z_diff in ohm; `VB` = vdd, `VTUNE` and `VSS` are AC ground.
 
-`tank_tb-tune.sch` (parameter `tuning`, one deck per corner): Vtune 0 … 1.2 V in 50 mV steps (`alter`),
-`.ac` 1–20 GHz (3001 points); **f_res** = where the phase of Z_diff falls through zero. Reports the lowest and
-highest f_res, **tuning range** (fmax − fmin)/((fmax + fmin)/2), and the **peak |df_res/dVtune|** between
-neighbouring 50 mV steps. Writes the f_res(Vtune) table to `<run>/…_fres.txt`.
+`tank_tb-tune.sch` (parameter `tuning`, one deck per corner): Vtune 0 … 1.2 V (`alter`), large signal in
+0.1 V steps (the lab-3 tuning bench's steps), small signal in 50 mV steps:
+- **large signal (judged)**: an ideal van der Pol conductance across P–N, i = g·v·(1 − v²/A²) with g = 3 mS
+  and A = `vamp` = 1.2 V, makes the tank oscillate at a differential amplitude ≈ A·√(1 − G_tank/g)
+  (measured 1.26–1.31 V peak: the VCO's 2.4–2.75 Vpp at its gates, `docs/design_vco.md`); a 1 mA × 100 ps kick
+  starts it; **f** = 9 periods of V(P) − V(N) after 2 ns of a 4.2 ns transient (2 ps steps). The bench element adds no
+  capacitance, so f is the tank's own, with the varactor's C averaged over the swing as in the VCO;
+- **small signal (reported)**: `.ac` 1–20 GHz (3001 points), f_res where the phase of Z_diff falls through zero,
+  Rp = peak |Z_diff|.
+Reports the lowest and highest f, **tuning range** (fmax − fmin)/((fmax + fmin)/2), the **peak |df/dVtune|**
+between neighbouring steps, f at 0.6 V, the amplitude range, the same three small-signal figures and the
+**lowest Rp** over the steps (lab 2 takes it as the tank loss). A step where the tank does not oscillate or has
+no resonance writes no figures (failure with the log). Tables per step in `<run>/…_fres.txt` (large signal)
+and `<run>/…_fres_ss.txt` (small signal).
+
+Why large signal: an inversion-mode varactor's C–V is abrupt (most of its change within ~0.2 V). A small
+probe sees that slope: on this tank 3.4 (ss) – 5.6 (ff) GHz/V peak, although the VCO built on it measures a
+peak Kvco of 1.07–1.28 GHz/V (`docs/design_vco.md`) — the tank swings ±0.6 V per side, so the varactor's C is
+averaged over a large part of its C–V and the slope flattens. The large-signal bench reproduces the VCO:
+4.626–5.315 GHz and 13.87 % at typ against the VCO's 4.640–5.324 GHz and 13.71 %. So the four spec rows
+(`f_low_hz`, `f_high_hz`, `tuning_range_pct`, `kvco_peak_hz_per_v`), which are properties of the oscillator,
+are judged on the tank at the amplitude it oscillates at; the small-signal figures are reported beside them.
+(The earlier reference used two varactor lengths to keep the *small-signal* slope under 3 GHz/V; the VCO
+uses one length, and so does this tank.)
 
 `tank_tb-ac.sch` (parameters `tank_q` and `q_budget`, one deck per corner and Vtune 0, 0.2 … 1.2 V):
 1. coarse `.ac` 1–20 GHz to find the resonance, then 1201 points over ±30 % around it;
@@ -65,8 +89,12 @@ neighbouring 50 mV steps. Writes the f_res(Vtune) table to `<run>/…_fres.txt`.
    |Z| and phase go to `<run>/…_z.txt` for the plots;
 3. the same sweep with the varactors switched off (`alter` of M1…M4 to a vanishing `mult`): inductor + MIM;
 4. again with the MIMs off (C1…C4 to vanishing w, l): the inductor alone between the same ideal sources.
-   Differences of the three admittances at f_res give each element's admittance:
-   **QL** = |Im Y_L|/Re Y_L, **Qvar** (both varactor pairs), **Qmim**, **Qcap** (varactors + MIM);
+   Differences of the three admittances at f_res give each element's admittance. The spiral carries its own
+   capacitance (substrate and inter-turn, in the pi model): Y_L = G_L + j(ωCs − 1/(ωL)) is split by a two-point
+   fit of Im Y_L at f_res and 1.25 f_res, and Cs is counted on the capacitive side, where its stored energy is
+   at resonance. **QL** = (1/(ωL))/G_L (18.2–18.4 here; |Im Y_L|/Re Y_L reads 15.7–16.5, the figure quoted in
+   `docs/design_vco.md`), **Qvar** (both varactor pairs), **Qmim**, **Qcap** (varactors + MIM + Cs);
+   without the split the prediction below read 10–15 % under the measured Q on this larger spiral;
    a check that what is left in step 4 is an inductor (ω·B constant within 10 % up to 1.25 f_res; the
    reference reads 0.97) guards against capacitors that escaped the naming contract;
 5. the prediction **1/Q_pred = 1/QL + 1/Qcap** (losses add in parallel at resonance) against Q_bw, and the
@@ -84,11 +112,11 @@ phase families over Vtune per corner; Q_bw, Q_pred, QL, Qvaractor vs Vtune; f_re
 
 | parameter | figure | limit | reason |
 |---|---|---|---|
-| tuning | lowest f_res | ≤ 5.0 GHz | spec row `f_low_hz`: 5.0 GHz inside the range at every corner |
-| tuning | highest f_res | ≥ 5.0 GHz | spec row `f_high_hz` |
-| tuning | tuning range | ≥ 10 % | spec row `tuning_range_pct` |
-| tuning | peak df_res/dVtune | ≤ 3 GHz/V | spec row `kvco_peak_hz_per_v`: the core adds only (fixed) capacitance, which dilutes df/dV, so the tank's own slope bounds the VCO's Kvco |
-| tank_q | Q_bw, Q_phase | ≥ 10.1 | Leeson, L(1 MHz) = 10 log[(2FkT/Ps)(f0/(2Q·1 MHz))²] ≤ −102 dBc/Hz (spec row `phase_noise_dbc_hz`) with F = 10 dB (the lab-3 guess for a Colpitts, `docs/design_vco.md`), T = 358 K (ss, 85 °C), f0 = 5 GHz, Ps = V²/(2Rp) at the Rp floor below (1293 Ω) and a differential tank amplitude V = 0.5 V peak (half of lab 3's provisional 1.05 V): Ps = 96.7 µW → Q ≥ 10.1 |
+| tuning | lowest f (large signal) | ≤ 5.0 GHz | spec row `f_low_hz`: 5.0 GHz inside the range at every corner |
+| tuning | highest f (large signal) | ≥ 5.0 GHz | spec row `f_high_hz` |
+| tuning | tuning range (large signal) | ≥ 10 % | spec row `tuning_range_pct` |
+| tuning | peak df/dVtune (large signal) | ≤ 3 GHz/V | spec row `kvco_peak_hz_per_v`, on the tank at the amplitude it oscillates at (above: the small-signal slope of the same tank is 3–5× the VCO's measured Kvco and is only reported). The stand-in cmim is the core's capacitance; the VCO's bias-dependent part of it dilutes df/dV further |
+| tank_q | Q_bw, Q_phase | ≥ 10.1 | Leeson, L(1 MHz) = 10 log[(2FkT/Ps)(f0/(2Q·1 MHz))²] ≤ −102 dBc/Hz (spec row `phase_noise_dbc_hz`) with F = 10 dB (the lab-3 guess for a Colpitts, `docs/design_vco.md`), T = 358 K (ss, 85 °C), f0 = 5 GHz, Ps = V²/(2Rp) at the Rp floor below (1293 Ω) and a differential tank amplitude V = 0.5 V peak (half of the 1.05 V first assumed for lab 3; lab 3 now measures 1.2–1.4 V and this tank's large-signal bench 1.26–1.31 V, which would allow a lower Q: the stricter floor is kept): Ps = 96.7 µW → Q ≥ 10.1 |
 | tank_q | Rp | ≥ 1293 Ω | start-up: the common-gate Colpitts half gives at most −G = gm/8 (C1 = C2, ω(C1 + C2) = gm, from −Re Y = ω²C1C2gm/(gm² + ω²(C1 + C2)²), `docs/design_vco.md`); gm = 9.28 /V × 2 mA (gm/Id at the op point of `/work/shared/notes/toolchain.md`, half of the 4 mA core budget, spec row `core_current_a`) = 18.6 mS → 2.32 mS per half. A half sees 2/Rp; loop gain G·Rp/2 ≥ 1.5 (start-up margin over corners) → Rp ≥ 3/2.32 mS = 1293 Ω |
 | tank_q | Q methods disagree | ≤ 10 % | both are exact only for frequency-independent loss; a series-R inductor makes G ∝ 1/f² near f0 and skews the −3 dB points. On a lossy L-C with QL = 20, QC = 40 the two agree to 3 % (test); 10 % catches a broken measurement (a sweep that misses a −3 dB point, a second resonance) without failing a correct tank |
 | q_budget | 1/Q_pred vs Q_bw | ≤ 10 % | the element split is taken at f_res only while Q_bw integrates over the bandwidth; same reasoning and tolerance |

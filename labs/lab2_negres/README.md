@@ -25,7 +25,7 @@ The pin order of the symbol is free; the pin names are not.
 Reference sizes (`xschem/negres.sch`): one half of the lab-3 VCO as in `docs/design_vco.md` (sizes
 table): M1 sg13_lv_nmos W = 30 x 2 um, L = 0.13 um (`ng=1 m=30`, `rfmode=1` through the kit's
 `sg13_lv_rf_nmos` symbol with `model=sg13_lv_nmos`, so gate resistance and NQS are modelled per finger;
-the LVS model stays sg13_lv_nmos), C1 cmim 11 x 11 um, C2 cmim 16 x 16 um, RE rppd 4 x 0.6 um (56 ohm),
+the LVS model stays sg13_lv_nmos), C1 cmim 11 x 11 um, C2 cmim 17 x 17 um, RE rppd 4 x 0.6 um (56 ohm),
 RD rppd 4 x 1.5 um (115 ohm); nominal tail 1.8 mA (the VCO's mirror: 9 x 200 uA).
 
 Folder to hand in: `work/teamN/lab2/` holding `negres.sch` and `negres.sym`. Check it with
@@ -41,19 +41,23 @@ Folder to hand in: `work/teamN/lab2/` holding `negres.sch` and `negres.sym`. Che
 - **C1eff** = Im{I_in/(v(g) − v(s))}/ω: C1 plus the device's Cgs (and overlap), from the admittance.
 - **C2eff** = Im{I_to_ground/v(s)}/ω, with I_to_ground = I_in + I(VDD): C2 plus Csb.
 - **theory** = −gm/(ω² C1eff C2eff) and **theory_ratio** = Re{Zin}/theory.
-- **R_tank**: the series loss the negative resistance must cancel, taken from **the inductor model's
-  series loss** (our pi model, `models/ubrio_inductor.lib`, docs/inductor.md): the lab-3 VCO's `inductor3`
-  (w 6 um, s 2 um, d 150 um, 4 turns, docs/design_vco.md; datasheet conditions `ind_*`) alone in the bench, driven
-  differentially with its centre tap grounded; half-circuit series loss R_tank = Re{Z_diff}/2 at 5 GHz.
-  The varactor's loss is *not* counted (at 5 GHz the tank Q is inductor-limited, as the reference's
-  4 GHz design, line 30), and the varactor's capacitance beside the port is absent too (it shunts the
-  port and divides its negative resistance down: lab 3 measures the whole tank). So this margin is an
-  upper bound for the half circuit alone: keep it well above 1.
-- **margin** = −Re{Zin}/R_tank (negative when the port is not negative at all).
+- **Tank loss, from lab 1's measured tank** (datasheet condition `rp_tank` = 2270 ohm): the lowest
+  differential Rp of the lab-1 reference — which *is* the VCO's tank: inductor3 10/2/180 um 4 turns,
+  varactors l = 0.3 um 15 x 2 um, so **the varactor's loss is included** — over Vtune 0 … 1.2 V in 50 mV steps
+  and over typ/ff/ss (lab 1 `tuning`, figure `rp_min_ohm`: typ 2330, ff 2273, ss 2328 ohm; the minimum sits in
+  the varactor's C–V transition, f_res ≈ 5.0–5.3 GHz, where the tank Q is lowest, 12.1–13.4).
+  At resonance the differential tank loads each half, to its AC-ground centre tap, with G = 2/Rp = 0.88 mS in
+  parallel with the port. In series with the port impedance Zin that conductance reads
+  **R_tank = (2/Rp)·|Zin|²** (20–28 ohm at 1.8 mA), so
+- **margin** = −Re{Zin}/R_tank = −Re{1/Zin}·Rp/2 exactly: the loop gain of the parallel picture
+  (`ubrio.measure_negres.tank_series_loss_ohm`), negative when the port is not negative at all.
+  It is the half circuit's loop gain against the *whole* tank at its worst Vtune and corner: the earlier
+  version of this lab took the inductor's series loss alone (5.96 ohm) and read ~10, which ignored the varactor
+  loss and the active capacitance at the port; `docs/design_vco.md` computes 2.15–3.89 on the full VCO tank.
 
 `negres_tb-sweep.sch` — one deck per corner sweeps the tail current over the condition
 `ibias_sweep` (10 points, 20 uA – 3 mA, on the one .data line as ib_NN/rz_NN pairs) with `alter`, Re{Zin}(5 GHz) per point, then
-`scripts/negres_startup.py` gives the margin at each current and the **current where start-up is
+`scripts/negres_startup.py` gives the margin at each current (the bench writes Re and Im Zin) and the **current where start-up is
 lost** (margin = 1, linear interpolation; `ubrio.measure_negres.crossing_current_a`).
 Parameter `margin_vs_ibias` runs the ac bench at the same 10 currents (one run each, all figures).
 
@@ -94,31 +98,52 @@ loaded far more than body effect and gds explain (e.g. degeneration to an AC gro
 |------------------|-------------------------------------------|------------------|--------|
 | zin_5ghz         | Re{Zin} at 5 GHz, 1.8 mA                  | ≤ −20 ohm        | 4 (all three rows) |
 |                  | Re{Zin} / (−gm/(ω² C1eff C2eff))          | 0.45 … 1.0       |        |
-|                  | margin −Re{Zin}/R_tank at 1.8 mA          | ≥ 3              |        |
+|                  | margin −Re{Zin}/R_tank at 1.8 mA          | ≥ 2.0            |        |
 |                  | gm, C1eff, C2eff, theory, R_tank          | reported         |        |
 | margin_vs_ibias  | Re{Zin}, margin, gm at 10 tail currents   | reported         | 0      |
 | startup_current  | tail current where the margin falls to 1  | ≤ 0.5 mA         | 5      |
 
+The margin limit 2.0 (re-derived for the whole-tank loss; it was 3 against the inductor alone):
+- start-up time: with loop gain m the envelope grows as exp(σt), σ = (m − 1)ω/(2Q) (parallel tank, net negative
+  conductance (m − 1)G over 2C, and ωC/G = Q). Growing from thermal noise, √(kT/C) ≈ 0.11 mV (358 K, C ≈ 0.4 pF
+  per side) to the amplitude lab 1 measures at the VCO's drive (1.26 V differential peak, 0.63 V per side),
+  ln(0.63/1.1e-4) = 8.7 e-folds, inside the spec's start-up row (≤ 20 ns) with the highest tank Q of lab 1
+  (17.5) at the lowest frequency (4.56 GHz) needs m ≥ 1 + 2·17.5·8.7/(2π·4.56 GHz·20 ns) = 1.53;
+- the tank loss is a model (the project's inductor pi model gives the Q; `docs/design_vco.md` discusses a
+  silicon Q near 12 instead of 16): a factor 1.3 on the loss (tank Q 23 % below the model) → 1.53 × 1.3 = 2.0.
+This is a small-signal figure at 5 GHz against the tank's worst Rp (conservative).
+
 The 0.5 mA limit: start-up must survive a tail current 3.6x below the 1.8 mA design point (mirror
 error, corner, a weaker tank). A design whose margin never reaches 1 inside the sweep gets a
 "does not start" failure; one whose margin stays above 1 down to 20 uA is asked to extend the sweep.
+Consistency with lab 3 (the VCO of `labs/lab3_vco` as committed at fd2f212: same devices, its
+`vco_tb-swing` bench at Vtune 0.6 V, 8 ns transient, IREF stepped 30–100 uA, run privately into /tmp): the
+differential output swing falls as IREF drops (typ 0.62/0.55/0.42/0.30/0.13/0.05 Vpp at 100/80/60/50/40/30 uA);
+extrapolating swing² to zero, oscillation stops near IREF ≈ 38 uA typ, ≈ 47 uA ss, ≈ 28 uA ff, i.e. a tail of
+≈ 0.34 / 0.42 / 0.25 mA per side (mirror ratio 9). Lab 2 puts the start-up loss at 0.40 / 0.43 / 0.35 mA:
+within 15 % at typ and ss and conservative (higher) at ff. (Near threshold 8 ns is short for a steady state:
+these lab-3 numbers are an estimate, not a sign-off.)
 
-## Reference figures (schematic, `models/ubrio_inductor.lib` of this session, measured with the runner)
+## Reference figures (schematic, measured with the runner, `ubrio ref lab2`; Rp from lab 1 = 2270 ohm)
 
-| figure                          | typ          | ff           | ss           |
-|---------------------------------|--------------|--------------|--------------|
-| Re{Zin}(5 GHz), 1.8 mA          | −62.4 ohm    | −74.0 ohm    | −52.3 ohm    |
-| gm (tail step)                  | 16.3 mS      | 17.4 mS      | 15.2 mS      |
-| C1eff / C2eff                   | 368 / 401 fF | 362 / 364 fF | 377 / 437 fF |
-| −gm/(ω²C1effC2eff)              | −112 ohm     | −134 ohm     | −93.5 ohm    |
-| ratio                           | 0.557        | 0.553        | 0.559        |
-| R_tank (half, 5 GHz)            | 5.96 ohm     | 5.96 ohm     | 5.96 ohm     |
-| margin at 1.8 mA                | 10.5         | 12.4         | 8.8          |
-| start-up lost below (margin 1)  | 82 uA        | 68 uA        | 96 uA        |
+| figure                          | typ          | ff           | ss           | limit |
+|---------------------------------|--------------|--------------|--------------|-------|
+| Re{Zin}(5 GHz), 1.8 mA          | −57.4 ohm    | −68.5 ohm    | −47.8 ohm    | ≤ −20 ohm |
+| gm (tail step)                  | 16.3 mS      | 17.4 mS      | 15.2 mS      | report |
+| C1eff / C2eff                   | 365 / 449 fF | 358 / 408 fF | 375 / 488 fF | report |
+| −gm/(ω²C1effC2eff)              | −101 ohm     | −121 ohm     | −84.0 ohm    | report |
+| ratio                           | 0.569        | 0.568        | 0.569        | 0.45 … 1.0 |
+| R_tank = (2/Rp)·\|Zin\|², 1.8 mA | 23.8 ohm     | 28.2 ohm     | 20.2 ohm     | report |
+| margin at 1.8 mA                | 2.41         | 2.43         | 2.37         | ≥ 2.0 |
+| largest margin in the sweep     | 2.63         | 2.56         | 2.62         | report |
+| start-up lost below (margin 1)  | 399 uA       | 353 uA       | 432 uA       | ≤ 0.5 mA |
 
-R_tank is the same at every corner: the inductor model has no corners. Team cases: `lab2_good`
-(m=34, C2 18 x 18 um) passes 9/9 (ratio 0.55-0.56, start-up lost below 95-141 uA); `lab2_bad`
-(C2 left out) gets 0/9: Re{Zin} = +77..+88 ohm, "never reaches 1: the block does not start".
+The active capacitance at the port, C1eff·C2eff/(C1eff + C2eff) = 201 fF (typ; ff 191, ss 212 fF), is the
+fixed capacitance lab 1's reference tank carries per side (cmim 11.5 x 11.5 um) in place of this half circuit.
+
+Team cases: `lab2_good` (m=34, C2 18 x 18 um) passes 9/9 (ratio 0.55-0.56, margin 2.45-2.58, start-up lost
+below 365-451 uA); `lab2_bad` (C2 left out) gets 0/9: Re{Zin} = +77..+88 ohm, "never reaches 1: the block does
+not start".
 
 ## Files
 
