@@ -78,9 +78,9 @@ costs no points.
 |---|---|---|---|
 | tiny_rc (test) | C1 quarter area | C1 w, l x0.5 | f3db (3.7 GHz > 1 GHz) |
 | tiny_rc (test) | R1 removed | R1 removed | f3db, tau_s (no -3 dB point) |
-| lab1 | L1 d halved | L1 d x0.5 | see the run record below |
-| lab1 | varactor width halved | M1, M2 w x0.5 | see below |
-| lab1 | C1 removed | C1 removed | see below |
+| lab1 | L1 d halved | L1 d x0.5 | f_low_hz (4/10 lost) |
+| lab1 | varactor width halved | M1, M2 w x0.5 | f_low_hz, tuning_pct, q_budget rows (6/10 lost) |
+| lab1 | fixed caps removed | C1, C2 removed | f_low_hz, ktank, tank_q, q_budget rows (10/10 lost) |
 | lab2 | C2 removed | C2 removed | re_zin, theory_ratio, margin, i_startup, margin_max (9/9 points lost) |
 | lab2 | M1 m quartered | M1 m x0.25 | i_startup, margin_max (5/9 points lost) |
 | lab3 | C1 cut to a quarter | C1p, C1n w, l x0.5 | f_low_hz (3/13 lost, typ) |
@@ -97,11 +97,10 @@ costs no points.
 - lab2, typ/ff/ss: reference 9/9; C2 removed 9/9 lost; M1 m quartered 5/9 lost. Tried and dropped:
   C1 w,l halved and C1 removed cost NO points (the block still meets every lab2 row; M1's own
   gate-source capacitance, m=8 x 5 um, stands in for C1), so they are not faults of this datasheet.
-- lab1, typ/ff/ss (reference still being drawn): the reference itself scored 6/10 (tuning rows
-  f_low_hz, tuning_pct, ktank_hz_per_v fail); L1 d halved and C1 removed each cost the remaining 6 points;
-  varactor width halved cost nothing because the rows it breaks already fail on the reference. Rerun
-  `ubrio faults lab1` once the reference passes. (This run predates commit 7fa13b0, which made
-  spec.py read `5.0e9` as a number; it coerced those in a throwaway script.)
+- lab1, typ/ff/ss (reference of commit c923db5, one cmim per side): reference 10/10; L1 d halved 4/10
+  lost, varactor width halved 6/10, fixed caps removed 10/10: all caught (`ubrio faults lab1`, 15 min
+  wall under a load average of ~30). An earlier run on the previous reference (which then failed its
+  own tuning rows) could not judge the varactor fault: faults are only meaningful on a passing reference.
 
 ## Tests
 
