@@ -94,7 +94,7 @@ costs no points.
   13/13; all three faults caught. C1 cut to a quarter was expected to stop start-up; measured, the
   oscillator still starts at typ and the fault is caught by the band moving up (f_low above 5 GHz).
   Not yet run at ff/ss.
-- lab2, typ/ff/ss: reference 9/9; C2 removed 9/9 lost; M1 m quartered 5/9 lost. Tried and dropped:
+- lab2, typ/ff/ss (reference before c923db5 changed C2; rerun `ubrio faults lab2`): reference 9/9; C2 removed 9/9 lost; M1 m quartered 5/9 lost. Tried and dropped:
   C1 w,l halved and C1 removed cost NO points (the block still meets every lab2 row; M1's own
   gate-source capacitance, m=8 x 5 um, stands in for C1), so they are not faults of this datasheet.
 - lab1, typ/ff/ss (reference of commit c923db5, one cmim per side): reference 10/10; L1 d halved 4/10
