@@ -37,9 +37,9 @@ def run_datasheet(path: Path, block_dir: Path | None = None, out_dir: Path | Non
     dut_netlist: simulate this netlist of the block instead of the schematic's (e.g. the extracted layout).
     Returns {parameter name: [Run, ...]}; failures are inside the runs, never raised.
     """
-    ds = datasheet.load(path)
-    block_dir = Path(block_dir) if block_dir else ds.root.parent / "xschem"
-    out_dir = Path(out_dir) if out_dir else env.build_dir() / "runs" / ds.name
+    ds = datasheet.load(Path(path).resolve())  # tools run in other folders: every path absolute
+    block_dir = Path(block_dir).resolve() if block_dir else ds.root.parent / "xschem"
+    out_dir = Path(out_dir).resolve() if out_dir else env.build_dir() / "runs" / ds.name
     if out_dir.exists():
         shutil.rmtree(out_dir)  # rerunning reuses nothing stale
     out_dir.mkdir(parents=True)
