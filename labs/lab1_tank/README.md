@@ -125,31 +125,42 @@ Element Qs, loss shares, limiter, tank C and L are reported (no limit). Scoring:
 `tank_q` 4, `q_budget` 2; a parameter earns its points only when every figure of it passes at every
 corner (typ, ff, ss) and every Vtune step.
 
-## Reference figures (measured, `ubrio ref lab1`; 7 Vtune steps x typ/ff/ss)
+## Reference figures (measured, `ubrio ref lab1`; VB = vdd; 7 Vtune steps for tank_q/q_budget, x typ/ff/ss)
 
 | figure | typ | ff | ss | limit |
 |---|---|---|---|---|
-| f_res lowest / highest | 4.662 / 5.279 GHz | 4.756 / 5.463 GHz | 4.570 / 5.109 GHz | ≤ 5.0 / ≥ 5.0 GHz |
-| tuning range | 12.41 % | 13.83 % | 11.16 % | ≥ 10 % |
-| peak df/dVtune | 2.03 GHz/V | 2.76 GHz/V | 1.65 GHz/V | ≤ 3 GHz/V |
-| Q_bw (over Vtune) | 12.42–14.25 | 12.02–14.35 | 12.34–14.14 | ≥ 10.1 |
-| Q_phase | 12.40–14.22 | 12.00–14.32 | 12.32–14.11 | ≥ 10.1 |
-| Q methods disagree | 0.17–0.20 % | 0.17–0.19 % | 0.18–0.20 % | ≤ 10 % |
-| Rp | 1.90–2.39 kΩ | 1.92–2.49 kΩ | 1.86–2.30 kΩ | ≥ 1293 Ω |
-| QL (inductor) | 13.6–14.1 | 13.7–14.2 | 13.5–13.9 | report |
-| Qvar (varactors) | 23.8–88.2 | 20.9–83.9 | 25.9–92.6 | report |
-| Q_pred vs Q_bw | 3.4–4.7 % | 3.6–5.1 % | 3.3–4.3 % | ≤ 10 % |
-| inductor share of loss | 87–97 % | 82–96 % | 87–97 % | report |
+| f lowest / highest (large signal, 1.26–1.31 V diff. peak) | 4.625 / 5.314 GHz | 4.692 / 5.394 GHz | 4.557 / 5.210 GHz | ≤ 5.0 / ≥ 5.0 GHz |
+| tuning range (large signal) | 13.86 % | 13.91 % | 13.37 % | ≥ 10 % |
+| peak df/dVtune (large signal, 0.1 V steps) | 0.87 GHz/V | 1.02 GHz/V | 0.75 GHz/V | ≤ 3 GHz/V |
+| lab-3 VCO, same devices (`docs/design_vco.md`) | 4.640 / 5.324 GHz, 13.71 %, 1.16 GHz/V | 4.662 / 5.363, 13.98 %, 1.28 | 4.610 / 5.274, 13.44 %, 1.07 | (comparison) |
+| f_res lowest / highest (small signal) | 4.679 / 5.516 GHz | 4.750 / 5.701 GHz | 4.607 / 5.345 GHz | report |
+| peak df_res/dVtune (small signal, 50 mV) | 4.23 GHz/V | 5.59 GHz/V | 3.39 GHz/V | report |
+| Q_bw (over Vtune) | 13.09–17.40 | 12.10–17.29 | 13.38–17.48 | ≥ 10.1 |
+| Q_phase | 13.07–17.39 | 12.08–17.28 | 13.36–17.47 | ≥ 10.1 |
+| Q methods disagree | 0.06–0.12 % | 0.06–0.20 % | 0.06–0.13 % | ≤ 10 % |
+| Rp (7 steps) | 2.49–3.55 kΩ | 2.27–3.65 kΩ | 2.38–3.46 kΩ | ≥ 1293 Ω |
+| lowest Rp, 50 mV steps (lab 2's tank loss) | 2.330 kΩ | 2.273 kΩ | 2.328 kΩ | report |
+| QL (inductor, self-C split off) | 18.27–18.39 | 18.29–18.39 | 18.24–18.39 | report |
+| Qvar (varactors) | 10.8–55.6 | 12.5–54.5 | 15.7–56.8 | report |
+| Q_pred vs Q_bw | 0.10–0.54 % | 0.11–0.33 % | 0.10–0.28 % | ≤ 10 % |
+| inductor share of loss | 72–95 % | 66–94 % | 73–95 % | report |
 
 Verdict: **the inductor limits the tank Q** at every corner and Vtune (limiter = 1); the varactors matter
-most in their C–V transition (Vtune ≈ 0.6–0.8 V), where their Q drops to ~21–26 and their loss share
-rises to 13–18 %. The prediction from QL and Qcap is within 3–5 % of the measured tank Q and always
-slightly below it.
+most in their C–V transition (Vtune ≈ 0.7–0.8 V at VB = vdd), where their Q drops to 11–16 and their loss share
+rises to 27–34 %; there the tank Q is lowest (12.1 ff) and so is Rp (2.27 kΩ), which is what lab 2 must beat.
+
+Tank DC level: the benches take VB = `vb_ratio`·vdd. The lab-3 VCO is being changed to bias its varactor
+gates below VDD for oxide reliability (varactors AC-coupled); the C–V then sits at a different Vtune. Run
+the lab with `--set vb_ratio=…` to follow it. Checked on a variant of this tank drawn like the working copy of
+that change (varactors m = 17 behind 30 × 30 µm cmim coupling caps, 15.5 kΩ rppd gate feeds, vb_ratio 0.667,
+not committed): typ 4.658–5.349 GHz, 13.8 %, 0.83 GHz/V; ss 4.591–5.190 GHz, 12.3 %, 0.73 GHz/V; tank Q ≥ 12.0
+(ff not finished within the run time limit on the loaded machine).
 
 Test cases: `tests/cases/lab1_good/` (inductor3 w = 8 µm, s = 3 µm, d = 120 µm, 4 turns; M1/M2 L = 0.5 µm
-4 × 2 µm; M3/M4 L = 0.13 µm 24 × 2 µm; C1 10 × 10 µm) passes everything; `tests/cases/lab1_bad/` (the
-reference with a tiny inductor, d = 100 µm, 2 turns, ~0.86 nH) resonates at 11.3–13.6 GHz and loses the
-`tuning` points.
+4 × 2 µm; M3/M4 L = 0.13 µm 24 × 2 µm; C1 10 × 10 µm across P–N) passes every row at typ/ff/ss;
+`tests/cases/lab1_bad/` (a tiny inductor, d = 100 µm, 2 turns, ~0.86 nH) oscillates at 11.5 GHz and above
+(typ) and loses the `tuning` points. Both verdicts are asserted in `tests/test_measure_tank.py`; the reference
+itself runs through the datasheet in `tests/test_labs.py`.
 
 Reproduce: `export PDK_ROOT=/opt/pdk PDK=ihp-sg13g2; PYTHONPATH=src .venv/bin/python -m ubrio.cli ref lab1`
-(about 12 s on 4 cores), `… check lab1 tests/cases/lab1_good`, `pytest tests/test_measure_tank.py`.
+(about 30 s with `--jobs 3` on a loaded machine), `… check lab1 tests/cases/lab1_good`, `pytest tests/test_measure_tank.py`.
