@@ -4,7 +4,7 @@
 * change corners/typ.spice to ff/ss for the other corners.
 .include corners/typ.spice
 .include ubrio_inductor.lib
-.param wm=30 nvar=15 lvar=0.3u c1w=11u c2w=17u mt=18 mr=2 vt=0
+.param wm=30 nvar=17 lvar=0.3u c1w=11u c2w=17u mt=18 mr=2 vt=0
 vdd vdd 0 {vdd}
 vtune vtune 0 {vt}
 iref vdd iref 200u
@@ -26,14 +26,25 @@ XMtn tn iref 0 0 sg13_lv_nmos w=4u l=0.3u ng=1 m={mt}
 vtp kp 0 dc {vdd} ac 0.5
 vtn kn 0 dc {vdd} ac 0.5 180
 XL kp vdd kn sub! inductor3 w=10u s=2u d=180u nr_r=4
-XVp vtune kp vtune 0 sg13_lv_nmos w=2u l={lvar} ng=1 m={nvar} rfmode=1
-XVn vtune kn vtune 0 sg13_lv_nmos w=2u l={lvar} ng=1 m={nvar} rfmode=1
+* varactor branch: AC coupling cap, gate fed from vb = 2/3 VDD (RB1/RB2, CB) through RG
+XRB1 vdd vb sub! rppd w=1u l=30u b=0 m=1
+XRB2 vb 0 sub! rppd w=1u l=60u b=0 m=1
+XCB vb 0 cap_cmim w=20u l=20u
+XCCp kp vgp cap_cmim w=30u l=30u
+XCCn kn vgn cap_cmim w=30u l=30u
+XRGp vb vgp sub! rppd w=1u l=60u b=0 m=1
+XRGn vb vgn sub! rppd w=1u l=60u b=0 m=1
+XVp vtune vgp vtune 0 sg13_lv_nmos w=2u l={lvar} ng=1 m={nvar} rfmode=1
+XVn vtune vgn vtune 0 sg13_lv_nmos w=2u l={lvar} ng=1 m={nvar} rfmode=1
 * passive parts alone for the Q budget
 vlp lp 0 dc {vdd} ac 0.5
 vln ln 0 dc {vdd} ac 0.5 180
 XL2 lp vdd ln sub! inductor3 w=10u s=2u d=180u nr_r=4
+* varactor branch alone (coupling cap + bias feed + varactor) for its Q and C
 vvp vp 0 dc {vdd} ac 1
-XV2 vtune vp vtune 0 sg13_lv_nmos w=2u l={lvar} ng=1 m={nvar} rfmode=1
+XCC2 vp vq cap_cmim w=30u l=30u
+XRG2 vb vq sub! rppd w=1u l=60u b=0 m=1
+XV2 vtune vq vtune 0 sg13_lv_nmos w=2u l={lvar} ng=1 m={nvar} rfmode=1
 .control
 set width=200
 op

@@ -67,6 +67,7 @@ if okv > 0
   let h2_se_dbc = db(mag(vsl[40])/mag(vsl[20]))
   let h3_diff_dbc = db(mag(vdl[60])/mag(vdl[20]))
   echo RESULT f=$&f_osc_hz h2_se=$&h2_se_dbc h2_diff=$&h2_diff_dbc h3_diff=$&h3_diff_dbc vpp=$vpps
+  wrdata CACE\{simpath\}/CACE\{filename\}_CACE\{N\}_spec.txt mag(vdl) mag(vsl)
   echo $&h2_diff_dbc $&h2_se_dbc $&f_osc_hz $vpps $&h3_diff_dbc > CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
 end
 .endc

@@ -10,7 +10,8 @@ CMOS form of the common-base differential Colpitts of
 `/work/shared/references/voinigescu2000_sige_hbt_vco_20_30ghz.txt` lines 19-33 (tank at the control
 electrode, isolated from the output load; emitter/source degeneration for harmonics and up-converted noise).
 Per side: sg13_lv_nmos in common gate, gate on the tank; tank = kit `inductor3` (centre tap to VDD, so the
-gates sit at VDD) + inversion-mode MOS varactor (gate on tank, S=D on VTUNE, bulk VSS) + the C1/C2 divider;
+gates sit at VDD) + inversion-mode MOS varactor, AC-coupled to the tank (cap_cmim CCp/CCn; varactor gate node
+vgp/vgn biased at vb = 2/3 VDD through rppd RGp/RGn; S=D on VTUNE, bulk VSS) + the C1/C2 divider;
 C1 gate-source and C2 source-ground (cap_cmim; Cgs, Csb and the tail drain add to them); rppd degeneration
 from each source to its own tail NMOS (mirror from IREF, diode-connected reference inside the block);
 rppd drain loads to VDD, OUTP/OUTN at the drains: the device buffers the tank from the output load, as in the
@@ -24,7 +25,11 @@ divider.
 | --- | --- | --- |
 | inductor | L1 | inductor3 w=10u s=2u d=180u nr_r=4 (6.5 nH differential, model) |
 | common-gate NMOS | Mp, Mn | sg13_lv_nmos w=2u l=0.13u ng=1 m=30 (60 um), rfmode=1 |
-| varactor | MVp, MVn | sg13_lv_nmos w=2u l=0.3u ng=1 m=15, rfmode=1, S=D=VTUNE |
+| varactor | MVp, MVn | sg13_lv_nmos w=2u l=0.3u ng=1 m=17, rfmode=1, S=D=VTUNE, gate on vgp/vgn |
+| varactor coupling | CCp, CCn | cap_cmim 30 x 30 um (1.36 pF), tank gp/gn to vgp/vgn |
+| varactor gate feed | RGp, RGn | rppd w=1u l=60u (15.5 kohm, simulated), vb to vgp/vgn |
+| varactor bias divider | RB1 (VDD-vb), RB2 (vb-VSS) | rppd w=1u l=30u (7.78 kohm) / w=1u l=60u (15.5 kohm): vb = 0.666 VDD, 51 uA at typ (counted in the core current) |
+| vb decoupling | CB | cap_cmim 20 x 20 um |
 | C1 (gate-source) | C1p, C1n | cap_cmim 11 x 11 um |
 | C2 (source-ground) | C2p, C2n | cap_cmim 17 x 17 um |
 | degeneration | RDp, RDn | rppd w=4u l=0.6u (56.5 ohm, kit formula) |
@@ -40,36 +45,87 @@ Fingers are modelled ng=1 m=N (the fixed rfmode gate resistance per instance oth
 - Inductor3 geometry scan (model, differential Z at 5 GHz): 4 turns d=150..180u w=6..12u give 5.1-6.5 nH,
   Q 15-21; w=10u d=180u nr_r=4: 6.48 nH, Q 19.7 (2 turns d=250u: 2.4 nH, Q 18).
 - Tank C per side at 5 GHz with Lhalf = 3.24 nH: 1/(w^2 Lhalf) = 313 fF (hand).
-- Varactor (w=2u l=0.3u x15 at Vgate=VDD, .ac at f0): 146-162 fF at Vtune 0, 42-45 fF at Vtune 1.2 (ratio 3.5);
-  Q 36-38 (Vtune 0), 15.5-27 (Vtune 0.6, the C-V transition), 55-56 (Vtune 1.2).
-  Per finger (l=0.13/0.2/0.3/0.5u): C ratio 2.0/2.7/3.5/4.8, worst Q 52/26/11/4: l=0.3u is the compromise.
-- Active half-circuit (divider + device, Y at the gate, `spice/vco_loopgain.spice`): C 175-217 fF,
+- Varactor branch (CC 30x30 um in series with w=2u l=0.3u x17, gate fed from vb through RG; .ac at f0, small signal,
+  `spice/vco_loopgain.spice`): 145-158 fF at Vtune 0, 50-52 fF at Vtune 1.2; branch Q 24-28 (Vtune 0), 18-20
+  (Vtune 0.6 and 1.2: at low C the 15.5 kohm gate feed dominates, wRC ~ 26 at 50 fF). The previous direct
+  connection read Q 36-56; the feed costs ~15 % of the tank conductance at Vtune 1.2 (0.63 vs 0.55 mS) and
+  nothing that matters at Vtune 0, where the inductor dominates.
+  Per finger (l=0.13/0.2/0.3/0.5u, direct connection): C ratio 2.0/2.7/3.5/4.8, worst Q 52/26/11/4: l=0.3u is the compromise.
+- Active half-circuit (divider + device, Y at the gate, `spice/vco_loopgain.spice`): C 176-217 fF,
   G = -1.79 (ss) .. -2.14 (ff) mS. Device at bias: gm 13.7/15.2/16.6 mS, Id 1.62/1.71/1.79 mA (ss/typ/ff).
-- Q budget at f0 (half circuit): inductor Q 15.7-16.5, varactor Q 15.5-56 weighted by its share of C (~0.13-0.45):
-  **the inductor limits the tank Q** everywhere; the varactor comes closest in the C-V transition (Vtune ~0.6).
+- Q budget at f0 (half circuit): inductor Q 15.8-16.5, varactor branch Q 18-28 weighted by its share of C
+  (~0.2-0.45): **the inductor limits the tank Q** everywhere.
 - Colpitts requirement: -Re(Y_act) = w^2 C1 C2 gm / (gm^2 + w^2 (C1+C2)^2) (hand) must exceed the tank loss
-  G_tank (0.55-0.84 mS). Loop gain -G_act/G_tank at the small-signal resonance:
+  G_tank (0.63-0.81 mS). Loop gain -G_act/G_tank at the small-signal resonance (new sizes):
 
 | corner | Vtune 0 | Vtune 0.6 | Vtune 1.2 |
 | --- | --- | --- | --- |
-| typ | 2.55 | 2.41 | 3.56 |
-| ff  | 2.66 | 2.58 | 3.89 |
-| ss  | 2.37 | 2.15 | 3.19 |
+| typ | 2.40 | 3.12 | 3.15 |
+| ff  | 2.52 | 3.35 | 3.40 |
+| ss  | 2.21 | 2.84 | 2.86 |
 
+  (Small signal the varactor gate at vb ~0.8 V is already depleted at Vtune 0.6, so the 0.6 and 1.2 columns
+  nearly coincide; in oscillation the C-V is averaged over the swing and the tuning curve is smooth, see the plot.)
   For this topology the loop gain is bounded near Q/4 (at w*Ctank = gm/2, hand): with ~4 mA the margin is set
   by the inductor Q. A first sizing with a Q=12 placeholder inductor gave only 1.65-3.2; the model's Q~16 at f0
-  is what gives >2 at every corner. If the silicon inductor Q came out near 12, ss at Vtune 0.6 would sit at
-  ~1.65 (still starts, slower).
+  is what gives >2 at every corner.
+
+## Oxide stress (reliability row `peak_oxide_v`, limit 1.65 V)
+Limit: the kit's process specification, 1.2 V NMOS VGS <= 1.65 V (`$PDK_ROOT/ihp-sg13g2/libs.doc/doc/SG13G2_os_process_spec.pdf`,
+section 2.1). Measured by the swing bench over the settled 5-8 ns window, max over: varactor |V(vgp/vgn) - V(VTUNE)|,
+core |Vgs| and |Vgd|, tail |Vgd| and |Vgs| (the mirror diode sees Vgs only).
+
+Before (centre tap = varactor gate DC = VDD, direct varactor; same bench, previous schematic):
+
+| corner | Vtune 0 | Vtune 0.6 | Vtune 1.2 | core Vgs / Vgd (worst) |
+| --- | --- | --- | --- | --- |
+| typ | **1.88 V** | 1.20 V | 0.70 V | 1.09 / 1.04 V |
+| ff  | **1.96 V** | 1.30 V | 0.74 V | 1.06 / 1.01 V |
+| ss  | **1.78 V** | 1.08 V | 0.66 V | 1.11 / 1.05 V |
+
+Varactor stress = tank DC (VDD) + tank amplitude per side (0.6-0.7 V). Only the varactor exceeds the limit.
+
+Why not a lower centre tap (the first lever tried): with the centre tap from an rppd divider at 0.90/0.94/0.85 V
+(typ/ff/ss) the varactor still reads 1.62/1.75/1.45 V at Vtune 0, while the core sources drop to 0.21-0.32 V and
+the tails (Vds 0.07-0.12 V at the trough) fall into triode (core current 2.8 mA at ss): reaching 1.5 V would need
+the gates near 0.8 V, leaving no tail headroom at ss. The stress is only in the varactor, so the varactor's DC level
+is moved on its own: CC couples it to the tank, RG feeds its gate from vb. The core keeps its VDD gate bias, so
+current, start-up and H2 are unchanged.
+
+After (AC-coupled varactor, vb = 0.799/0.838/0.759 V at typ/ff/ss), measured by the datasheet bench:
+
+| corner | varactor Vtune 0 / 0.6 / 1.2 | core Vgs / Vgd (worst) | tail Vgd / Vgs | peak_oxide_v | margin |
+| --- | --- | --- | --- | --- | --- |
+| typ | 1.378 / 0.739 / 1.044 V | 1.124 / 1.078 V | 0.33 / 0.54 V | 1.378 V | 0.27 V |
+| ff  | 1.430 / 0.757 / 1.045 V | 1.115 / 1.072 V | 0.30 / 0.51 V | 1.430 V | 0.22 V |
+| ss  | 1.306 / 0.701 / 1.024 V | 1.120 / 1.064 V | 0.41 / 0.58 V | 1.306 V | 0.34 V |
+
+vb = 2/3 VDD balances the two ends: at Vtune 0 the stress is vb + A (gate above S/D), at Vtune 1.2 it is
+1.2 - vb + A (S/D above gate), ~1.43 V and ~1.05 V. The coupling caps are MIM (not thin gate oxide; kit cap_cmim).
+
+## DC levels (operating point, IREF 200 uA)
+| node | typ | ff | ss |
+| --- | --- | --- | --- |
+| VDD = centre tap = core gates gp/gn | 1.20 | 1.26 | 1.14 V |
+| vb = varactor gates vgp/vgn | 0.799 | 0.838 | 0.759 V |
+| core sources sp/sn | 0.507 | 0.581 | 0.431 V |
+| tail drains tp/tn (tail Vds) | 0.411 | 0.485 | 0.334 V |
+| outputs OUTP/OUTN | 1.004 | 1.072 | 0.938 V |
+| IREF (mirror Vgs) | 0.535 | 0.500 | 0.577 V |
+| core current (DC op, incl. 51 uA divider) | 3.465 | 3.638 | 3.278 mA |
+
 - Expected swing (hand): fundamental drain current ~ 1.5-2 mA x 115 ohm -> ~0.2 V per output, ~0.8 Vpp
   differential: measured 0.70-0.87 Vpp.
-- Leeson estimate (hand, with the measured figures): tank Rp,diff = 2/G_tank ~ 2.4-2.7 kohm; tank differential
-  amplitude ~1.25 V (2.4-2.75 Vpp measured at the gates in transient) -> Ps ~ 0.30 mW (-5.2 dBm);
-  loaded Q ~ 12 (worst, Vtune 0.6: 1/Q = 1/16.4 + 0.35/15.5); f0 4.84 GHz;
-  L(1 MHz) = 10 log(2 F k T / Ps (f0/(2 Q df))^2) = -119.5 dBc/Hz + F. With F = 10 dB (guess; a Colpitts with a
-  short conduction angle) -> -109.5 dBc/Hz vs -102 (7.5 dB margin; F is the unknown, measured in lab 4).
+- Leeson estimate (hand, with the measured figures, new sizes): worst case Vtune 0 at typ: tank Rp,diff =
+  2/G_tank = 2/0.795 mS = 2.52 kohm; differential tank amplitude 1.26 V (gate p-p per side in transient) ->
+  Ps = A^2/(2 Rp,diff) = 0.315 mW; loaded Q = w C Rp = 13.0 (C = 348 fF per side at 4.74 GHz, Rp = 1.26 kohm);
+  L(1 MHz) = 10 log(2 k T / Ps (f0/(2 Q df))^2) with f0 = 5 GHz = -120.1 dBc/Hz + F.
+  At Vtune 0.6 (Ps 0.22 mW, Q 14.2, f0 5.14 GHz): -119.1 dBc/Hz + F. With F = 10 dB (guess) -> -109 dBc/Hz
+  vs -102 (7 dB margin; F is the unknown, measured in lab 4). The AC coupling lowered Ps by ~1 dB (smaller
+  swing at Vtune 0.6) against the previous design (-119.5 + F).
 - Area (hand): inductor outer d + 2(nr w + (nr-1) s) = 272 um, with leads (31 um + turns, PCell) and ~15 um keep-out
-  ~300 x 330 um = 0.10 mm2; four MIMs 2x(121+289) um2 = 0.0008 mm2; devices, resistors, wiring ~0.01 mm2
-  -> ~0.11 mm2 vs 0.25 mm2 (layout: lab 5).
+  ~300 x 330 um = 0.10 mm2; MIMs 2x(121+289+900) + 400 um2 = 0.003 mm2; bias rppd 3 x 60 + 30 um x 1 um
+  ~ 0.0005 mm2 with heads and spacing; devices, resistors, wiring ~0.01 mm2 -> ~0.115 mm2 vs 0.25 mm2 (layout: lab 5).
 
 ## Measured (datasheet `vco.yaml`, `ubrio ref lab3`, schematic, corners of spec/corners.yaml)
 | figure | limit | typ | ff | ss | worst margin |
