@@ -97,3 +97,61 @@ parameters:
         variables: [f0_hz, v_amp_v, p_dc_w]
         script: vco_noise_post.py
         script_variables: [noise_factor, q_loaded, rp_ohm, p_sig_w, l_1mhz_dbc_hz, fom_db, jitter_fl5mhz_s, jitter_2nd_s]
+  phase_noise_tran:
+    display: Transient-noise cross-check of Leeson (trnoise sources sized from .noise)
+    description: >
+      Stage 1 (bench vco_tb-trnoise): .noise across the tank at the static bias, dec 100 kHz-20 GHz, and f0.
+      Stage 2 (vco_trnoise_post.py): one trnoise source per noisy device (tank loss lumped at the tank port),
+      sized from .noise and .ac, noise power +20 dB, 250 ns free-running transient, fixed seed; accumulated
+      jitter of the tank zero crossings -> L(1 MHz). Expected Leeson - 3 dB (phase part only); pass when
+      |tran - Leeson + 3 dB| <= 3 dB + 3 sigma of the jitter estimate (README section 4).
+    points: 2
+    spec:
+      l_tran_dbc_hz:
+        display: Phase noise at 1 MHz, transient noise
+        unit: dBc/Hz
+        typical: {value: any}
+      tran_minus_leeson_db:
+        display: Transient minus Leeson
+        unit: dB
+        typical: {value: any}
+      tran_check_error_db:
+        display: "abs(diff + 3 dB) - tolerance"
+        unit: dB
+        maximum: {value: 0.0}
+    tool:
+      ngspice:
+        template: vco_tb-trnoise.sch
+        format: ascii
+        suffix: .data
+        variables: [f0_hz, v_amp_v]
+        script: vco_trnoise_post.py
+        script_variables: [l_tran_dbc_hz, tran_minus_leeson_db, tran_check_error_db]
+  hand_in:
+    display: Team hand-in (results.yaml in the block folder) scored against our measurement of their VCO
+    description: >
+      Same bench as phase_noise at typ; cace/scripts/score.py compares the team's f0, amplitude, Q, Rp, F,
+      L(1 MHz), FoM with ours (tolerances in score.py and the README), checks their jitter against eq. (9)
+      from their own L, and the -102 dBc/Hz limit on our number. Reference run: no results.yaml, our
+      measurement is scored against itself (plumbing check only).
+    points: 4
+    conditions:
+      corner:
+        enumerate: [typ]
+    spec:
+      handin_points:
+        display: Hand-in points earned (of 13)
+        unit: ""
+        typical: {value: any}
+      handin_points_lost:
+        display: Hand-in points lost
+        unit: ""
+        maximum: {value: 0}
+    tool:
+      ngspice:
+        template: vco_tb-noise.sch
+        format: ascii
+        suffix: .data
+        variables: [f0_hz, v_amp_v, p_dc_w]
+        script: handin_post.py
+        script_variables: [handin_points, handin_points_lost]

@@ -2,9 +2,9 @@
 
 run_dir holds what the lab-4 runs leave behind (any subset):
 - spectra.npz + summary.json (trnoise_sizing.py): .noise vs transient (trnoise, Welch) PSD overlay;
-- leeson.json ({f0_hz, q_loaded, p_sig_w, noise_factor, t_kelvin, l_1mhz_dbc_hz} and optionally
-  pn_f_hz / pn_l_dbc_hz, a measured phase-noise curve from the transient cross-check):
-  phase-noise curve with the Leeson line, and rms jitter vs loop bandwidth (eq. (9) and (11) of
+- leeson.json of each corner (vco_noise_post.py) and trnoise.json (vco_trnoise_post.py: pn_f_hz /
+  pn_l_dbc_hz, the transient's phase PSD, and l_tran_dbc_hz): phase-noise curves with the Leeson lines
+  and the -102 dBc/Hz limit; rms jitter vs loop bandwidth at typ (eq. (9) and (11) of
   winkler_ihp_sige_lna_low_jitter_osc.txt, lines 119 and 129, and the numeric integral).
 Returns the list of files written.
 """
@@ -50,30 +50,38 @@ def _psd_overlay(run_dir: Path, out_dir: Path) -> Path | None:
     return path
 
 
-def _phase_noise(run_dir: Path, out_dir: Path) -> list[Path]:
-    js = run_dir / "leeson.json"
-    if not js.exists():
+def _phase_noise(records: list[dict], tran: dict[str, dict], out_dir: Path) -> list[Path]:
+    """records: leeson.json of each corner; tran: trnoise.json by corner (transient cross-check)."""
+    if not records:
         return []
-    d = json.loads(js.read_text())
     f = np.logspace(4, 9, 200)
-    l_leeson = pn.leeson_dbc_hz(f, d["f0_hz"], d["q_loaded"], d["p_sig_w"], d["noise_factor"],
-                                d.get("t_kelvin", 300.0))
     fig, ax = plt.subplots(figsize=(7, 4.5))
-    ax.semilogx(f, l_leeson, "k", label=f"Leeson: Q {d['q_loaded']:.1f}, F {d['noise_factor']:.2f}, "
+    for i, d in enumerate(sorted(records, key=lambda r: str(r.get("corner")))):
+        c = f"C{i}"
+        corner = d.get("corner", "")
+        l_leeson = pn.leeson_dbc_hz(f, d["f0_hz"], d["q_loaded"], d["p_sig_w"], d["noise_factor"],
+                                    d.get("t_kelvin", 300.0))
+        ax.semilogx(f, l_leeson, c, label=f"{corner} Leeson: Q {d['q_loaded']:.1f}, F {d['noise_factor']:.2f}, "
                                           f"P$_{{sig}}$ {d['p_sig_w']*1e3:.3g} mW")
-    if "pn_f_hz" in d:
-        ax.semilogx(d["pn_f_hz"], d["pn_l_dbc_hz"], "C0o", ms=4, label="transient noise (measured)")
-    ax.axhline(-102, color="C3", ls="--", label="limit -102 dBc/Hz at 1 MHz")
-    ax.plot([1e6], [d["l_1mhz_dbc_hz"]], "C3s")
+        ax.plot([1e6], [d["l_1mhz_dbc_hz"]], c + "s")
+        t = tran.get(corner)
+        if t:
+            ax.semilogx(t["pn_f_hz"], t["pn_l_dbc_hz"], c + ".", ms=3, alpha=0.6,
+                        label=f"{corner} transient noise (phase PSD of crossings)")
+            ax.plot([1e6], [t["l_tran_dbc_hz"]], c + "D", mfc="none", ms=8,
+                    label=f"{corner} transient, accumulated jitter: {t['l_tran_dbc_hz']:.1f} dBc/Hz")
+    ax.axhline(-102, color="k", ls="--", label="limit -102 dBc/Hz at 1 MHz")
     ax.set_xlabel("offset [Hz]")
     ax.set_ylabel("L [dBc/Hz]")
+    ax.set_ylim(-170, -40)
     ax.grid(True, which="both", alpha=0.3)
-    ax.legend(fontsize=8)
+    ax.legend(fontsize=6.5)
     p1 = out_dir / "phase_noise_leeson.png"
     fig.tight_layout()
-    fig.savefig(p1, dpi=120)
+    fig.savefig(p1, dpi=110)
     plt.close(fig)
 
+    d = next((r for r in records if r.get("corner") == "typ"), records[0])
     fl = np.logspace(5, 8, 40)
     l1 = d["l_1mhz_dbc_hz"]
     j1 = [pn.jitter_first_order_s(1e6, d["f0_hz"], l1, x) for x in fl]
@@ -85,27 +93,43 @@ def _phase_noise(run_dir: Path, out_dir: Path) -> list[Path]:
     ax.loglog(fl, np.array(j1) * 1e15, "k", label="1st-order loop, eq. (9)")
     ax.loglog(fl, np.array(j2) * 1e15, "C0", label="type-2 loop, zeta 0.707, f$_n$ = x, eq. (11)")
     ax.loglog(fl[::6], np.array(jn) * 1e15, "C3o", label="numeric integral, 1st order")
+    ax.axvline(5e6, color="0.5", ls=":", label="stated loop: f$_L$ = f$_n$ = 5 MHz")
     ax.set_xlabel("loop bandwidth f$_L$ (or f$_n$) [Hz]")
     ax.set_ylabel("rms absolute jitter [fs]")
-    ax.set_title(f"VCO noise in a loop: L(1 MHz) = {l1:.1f} dBc/Hz, f0 = {d['f0_hz']/1e9:.3g} GHz")
+    ax.set_title(f"VCO ({d.get('corner', '')}) in a loop: L(1 MHz) = {l1:.1f} dBc/Hz, f0 = {d['f0_hz']/1e9:.3g} GHz")
     ax.grid(True, which="both", alpha=0.3)
     ax.legend(fontsize=8)
     p2 = out_dir / "jitter_vs_loop_bw.png"
     fig.tight_layout()
-    fig.savefig(p2, dpi=120)
+    fig.savefig(p2, dpi=110)
     plt.close(fig)
     return [p1, p2]
 
 
 def make_plots(run_dir, out_dir) -> list[Path]:
+    """Every spectra.npz (PSD overlay), leeson.json and trnoise.json under run_dir; the static trnoise
+    check of trnoise_sizing.py (build/lab4/trnoise_*) is looked up too when run_dir holds none."""
     run_dir, out_dir = Path(run_dir), Path(out_dir)
     out_dir.mkdir(parents=True, exist_ok=True)
     written = []
-    for sub in [run_dir, *sorted(p for p in run_dir.iterdir() if p.is_dir())]:
-        p = _psd_overlay(sub, out_dir)
+    npz = sorted(run_dir.rglob("spectra.npz"))
+    if not npz:
+        try:
+            from ubrio import env
+            npz = sorted((env.build_dir() / "lab4").glob("trnoise_*/spectra.npz"))
+        except Exception:
+            npz = []
+    for path in npz:
+        p = _psd_overlay(path.parent, out_dir)
         if p:
             written.append(p)
-        written += _phase_noise(sub, out_dir)
+    records = [json.loads(p.read_text()) for p in sorted(run_dir.rglob("leeson.json"))
+               if p.parts[-3] == "phase_noise"]
+    tran = {}
+    for p in sorted(run_dir.rglob("trnoise.json")):
+        t = json.loads(p.read_text())
+        tran[t.get("corner")] = t
+    written += _phase_noise(records, tran, out_dir)
     return written
 
 

@@ -16,6 +16,7 @@ import argparse
 import json
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field, asdict
 from pathlib import Path
 
@@ -124,30 +125,42 @@ def size_sources(bench: Bench, folder: Path, corner: str = "typ") -> dict:
     return out
 
 
-def check_transient(bench: Bench, folder: Path, corner: str = "typ", seed: int = 1,
-                    timeout_s: float = 600) -> dict:
-    """Step 4: transient with the sized sources; Welch PSD of the output."""
-    _ngspice(_render("tran_check.spice.j2", folder, bench, corner, seed=seed), timeout_s)
-    d = np.loadtxt(folder / "tran.txt", ndmin=2)
-    t, v = d[:, 0], d[:, 1]
-    fs = 1.0 / (t[1] - t[0])
-    f, p = psd.welch_psd(v - v.mean(), fs)
-    return {"f_hz": f, "psd_v2_hz": p, "fs_hz": fs}
+def check_transient(bench: Bench, folder: Path, corner: str = "typ", seeds=(1,),
+                    timeout_s: float = 600, jobs: int = 2) -> dict:
+    """Step 4: transient with the sized sources, one run per seed (fixed seeds, run side by side);
+    Welch PSD of the output of each run, averaged over the runs."""
+    def one(seed):
+        sub = folder / f"seed{seed}"
+        sub.mkdir(parents=True, exist_ok=True)
+        env.write_spiceinit(sub)
+        corners.write_includes(sub)
+        _ngspice(_render("tran_check.spice.j2", sub, bench, corner, seed=seed), timeout_s)
+        d = np.loadtxt(sub / "tran.txt", ndmin=2)
+        t, v = d[:, 0], d[:, 1]
+        fs = 1.0 / (t[1] - t[0])
+        f, p = psd.welch_psd(v - v.mean(), fs)
+        return f, p, fs
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        runs = list(pool.map(one, seeds))
+    n = min(len(r[0]) for r in runs)  # equal lengths in practice; guard against an off-by-one sample
+    return {"f_hz": runs[0][0][:n], "psd_v2_hz": np.mean([r[1][:n] for r in runs], axis=0),
+            "fs_hz": runs[0][2], "seeds": list(seeds)}
 
 
 FLICKER_SHORTFALL_DB = 2.0  # measured 1/f realisation short-fall of ngspice trnoise in low Welch bins (README)
 
 
-def tolerance_db(f_lo_hz, f_hi_hz, t_stop_s, flicker_share=0.0, n_seg=8):
+def tolerance_db(f_lo_hz, f_hi_hz, t_stop_s, flicker_share=0.0, n_seg=8, n_runs=1):
     """Allowed |transient/.noise| in dB over a band: 0.3 dB (fit and sizing) plus 3 sigma of the
     Welch estimate, plus the 1/f share of the band times the measured 1/f short-fall (2 dB).
     With nperseg = N/8 (hann, 50 % overlap: 15 segments) a band of B/df bins, df = n_seg/t_stop,
-    averages ~15 B/df independent periodogram values: sigma ~ 1/sqrt(15 B/df)."""
+    averages ~15 B/df independent periodogram values per run, n_runs independent runs (seeds):
+    sigma ~ 1/sqrt(15 B/df n_runs). The 1/f short-fall is systematic: averaging does not remove it."""
     n_bins = max(1.0, (f_hi_hz - f_lo_hz) * t_stop_s / n_seg)
-    return 0.3 + 3 * 4.343 / np.sqrt(15 * n_bins) + FLICKER_SHORTFALL_DB * flicker_share
+    return 0.3 + 3 * 4.343 / np.sqrt(15 * n_bins * n_runs) + FLICKER_SHORTFALL_DB * flicker_share
 
 
-def compare(noise: dict, tran: dict, bands_hz, t_stop_s: float) -> list[dict]:
+def compare(noise: dict, tran: dict, bands_hz, t_stop_s: float, n_runs: int = 1) -> list[dict]:
     """Band-mean ratio transient/.noise (in dB) over each band, with its tolerance."""
     rows = []
     for lo, hi in bands_hz:
@@ -157,21 +170,24 @@ def compare(noise: dict, tran: dict, bands_hz, t_stop_s: float) -> list[dict]:
         rows.append({"f_lo_hz": lo, "f_hi_hz": hi, "noise_v2_hz": ref, "tran_v2_hz": sim,
                      "ratio_db": float(10 * np.log10(sim / ref)),
                      "flicker_share": float(share),
-                     "tol_db": float(tolerance_db(lo, hi, t_stop_s, max(share, 0.0)))})
+                     "tol_db": float(tolerance_db(lo, hi, t_stop_s, max(share, 0.0), n_runs=n_runs))})
     return rows
 
 
 def run(which: str, folder: Path, corner: str = "typ", t_stop_s: float | None = None,
-        bands_hz=None) -> dict:
+        bands_hz=None, seeds=(1,), nt_s: float | None = None, jobs: int = 2, timeout_s: float = 600) -> dict:
     bench = BENCHES[which]()
     if t_stop_s:
         bench.t_stop_s = t_stop_s
+    if nt_s:
+        bench.nt_s = nt_s
     if bands_hz:
         bench.bands_hz = bands_hz
     noise = size_sources(bench, folder, corner)
-    tran = check_transient(bench, folder, corner)
-    rows = compare(noise, tran, bench.bands_hz, bench.t_stop_s)
-    summary = {"bench": bench.name, "corner": corner, "op": noise["op"],
+    tran = check_transient(bench, folder, corner, seeds=seeds, jobs=jobs, timeout_s=timeout_s)
+    rows = compare(noise, tran, bench.bands_hz, bench.t_stop_s, n_runs=len(seeds))
+    summary = {"bench": bench.name, "corner": corner, "op": noise["op"], "seeds": list(seeds),
+               "t_stop_s": bench.t_stop_s, "nt_s": bench.nt_s,
                "devices": [asdict(d) for d in bench.devices], "bands": rows}
     (folder / "summary.json").write_text(json.dumps(summary, indent=1))
     np.savez(folder / "spectra.npz", f_noise=noise["f_hz"], s_noise=noise["onoise_v2_hz"],
@@ -184,9 +200,14 @@ def main() -> None:
     ap.add_argument("bench", choices=sorted(BENCHES))
     ap.add_argument("--corner", default="typ")
     ap.add_argument("--out", type=Path, default=None)
+    ap.add_argument("--seeds", default="1", help="comma list of trnoise seeds (runs averaged)")
+    ap.add_argument("--t-stop", type=float, default=None)
+    ap.add_argument("--timeout", type=float, default=600, help="seconds per transient")
+    ap.add_argument("--nt", type=float, default=None, help="trnoise sample step [s]")
     a = ap.parse_args()
     folder = a.out or env.build_dir() / "lab4" / f"trnoise_{a.bench}_{a.corner}"
-    s = run(a.bench, folder, a.corner)
+    s = run(a.bench, folder, a.corner, t_stop_s=a.t_stop, seeds=[int(x) for x in a.seeds.split(",")], nt_s=a.nt,
+            timeout_s=a.timeout)
     print(json.dumps({k: s[k] for k in ("bench", "corner", "op")}))
     for d in s["devices"]:
         print(f"{d['key']:>4}: S_w={d['s_white']:.3e} A2/Hz K={d['k_flicker']:.3e} A2  NA={d['na']:.3e} NAMP={d['namp']:.3e}")
