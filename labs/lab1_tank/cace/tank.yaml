@@ -15,7 +15,7 @@ pins:
   P: {description: tank port, positive side (inductor LA, varactor M1 gate), type: signal, direction: inout}
   N: {description: tank port, negative side (inductor LB, varactor M2 gate), type: signal, direction: inout}
   VTUNE: {description: tuning voltage on the varactors' source/drain, 0..1.2 V, type: signal, direction: input, Vmin: 0, Vmax: 1.2}
-  VB: {description: DC level of the tank nodes (inductor centre tap); the benches tie it to vdd, type: power, direction: inout}
+  VB: {description: DC level of the varactor gates (and the inductor centre tap); the benches drive it at vb_ratio*vdd, type: power, direction: inout}
   VSS: {description: ground (varactor bulk, inductor substrate), type: ground, direction: inout}
 default_conditions:
   corner:
@@ -32,9 +32,9 @@ default_conditions:
     stepsize: 0.2
   vb_ratio:
     display: Tank DC level / vdd
-    description: VB = vb_ratio*vdd, the DC level of the varactor gates in the lab-3 VCO (docs/design_vco.md)
+    description: VB = vb_ratio*vdd, the DC level of the varactor gates in the lab-3 VCO (2/3 VDD, RB1/RB2 divider of vco.sch)
     unit: ""
-    typical: 1.0
+    typical: 0.667
   vamp:
     display: Large-signal drive amplitude
     description: van der Pol amplitude parameter A of the tuning bench (differential peak ~ A sqrt(1 - G_tank/g)), near the lab-3 VCO's differential tank amplitude

@@ -5,11 +5,14 @@ V {}
 S {}
 E {}
 T {tank: the differential LC tank of the lab-3 VCO (lab 1 reference), same devices as labs/lab3_vco/xschem/vco.sch.
-L1      kit inductor3 w=10u s=2u d=180u 4 turns (the VCO's L1): LA = P, LB = N, centre tap LC = VB sets
-        the tank DC level (the VCO's centre-tap level; the bench drives VB), B = VSS.
-M1, M2  inversion-mode varactors, sg13_lv_nmos w=2u l=0.3u ng=1 m=15 rfmode=1 (the VCO's MVp/MVn):
-        gate on the tank node, S = D on VTUNE, bulk on VSS; raising VTUNE lowers C.
+L1      kit inductor3 w=10u s=2u d=180u 4 turns (the VCO's L1): LA = P, LB = N, centre tap LC = VB, B = VSS.
+M1, M2  inversion-mode varactors, sg13_lv_nmos w=2u l=0.3u ng=1 m=17 rfmode=1 (the VCO's MVp/MVn):
+        gate on VGP/VGN, S = D on VTUNE, bulk on VSS; raising VTUNE lowers C.
         ng=1 m=N: rfmode's fixed gate resistance would otherwise be shared by all fingers (toolchain notes).
+C3, C4  cap_cmim 30 x 30 um: the VCO's coupling caps CCp/CCn, tank node -> varactor gate.
+R1, R2  rppd w=1u l=60u (15.5 kohm): the VCO's gate feeds RGp/RGn from VB, the varactor-gate DC level
+        (2/3 VDD in the VCO, from its RB1/RB2 divider; the bench drives VB = vb_ratio*vdd). VB is also the
+        centre tap here: the tank carries no DC current, so the spiral's DC level changes nothing.
 C1, C2  cap_cmim 11.5 x 11.5 um (200 fF at typ), one per side to VSS: the capacitance the VCO's active half
         circuit (C1 11x11 gate-source, C2 17x17 source-ground, plus the core device's Cgs and Csb) presents at
         the gate, C1eff*C2eff/(C1eff+C2eff) = 365*449/(365+449) = 201 fF measured in lab 2 at 1.8 mA, typ
@@ -39,13 +42,13 @@ C {sg13g2_pr/sg13_lv_rf_nmos.sym} 100 -100 0 0 {name=M1
 l=0.3u
 w=2u
 ng=1
-m=15
+m=17
 rfmode=1
 model=sg13_lv_nmos
 lvs_model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 80 -100 0 0 {name=l5 lab=P}
+C {devices/lab_pin.sym} 80 -100 0 0 {name=l5 lab=VGP}
 C {devices/lab_pin.sym} 120 -130 0 0 {name=l6 lab=VTUNE}
 C {devices/lab_pin.sym} 120 -70 0 0 {name=l7 lab=VTUNE}
 C {devices/lab_pin.sym} 120 -100 0 0 {name=l8 lab=VSS}
@@ -53,13 +56,13 @@ C {sg13g2_pr/sg13_lv_rf_nmos.sym} 100 100 0 0 {name=M2
 l=0.3u
 w=2u
 ng=1
-m=15
+m=17
 rfmode=1
 model=sg13_lv_nmos
 lvs_model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 80 100 0 0 {name=l9 lab=N}
+C {devices/lab_pin.sym} 80 100 0 0 {name=l9 lab=VGN}
 C {devices/lab_pin.sym} 120 70 0 0 {name=l10 lab=VTUNE}
 C {devices/lab_pin.sym} 120 130 0 0 {name=l11 lab=VTUNE}
 C {devices/lab_pin.sym} 120 100 0 0 {name=l12 lab=VSS}
@@ -79,3 +82,25 @@ m=1
 spiceprefix=X}
 C {devices/lab_pin.sym} 300 70 0 0 {name=l15 lab=N}
 C {devices/lab_pin.sym} 300 130 0 0 {name=l16 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 400 -100 0 0 {name=C3
+model=cap_cmim
+w=30e-6
+l=30e-6
+m=1
+spiceprefix=X}
+C {devices/lab_pin.sym} 400 -130 0 0 {name=l17 lab=P}
+C {devices/lab_pin.sym} 400 -70 0 0 {name=l18 lab=VGP}
+C {sg13g2_pr/cap_cmim.sym} 400 100 0 0 {name=C4
+model=cap_cmim
+w=30e-6
+l=30e-6
+m=1
+spiceprefix=X}
+C {devices/lab_pin.sym} 400 70 0 0 {name=l19 lab=N}
+C {devices/lab_pin.sym} 400 130 0 0 {name=l20 lab=VGN}
+C {sg13g2_pr/rppd.sym} 500 -100 0 0 {name=R1 w=1e-6 l=60e-6 model=rppd body=sub! spiceprefix=X b=0 m=1 value=15.5k}
+C {devices/lab_pin.sym} 500 -130 0 0 {name=l21 lab=VB}
+C {devices/lab_pin.sym} 500 -70 0 0 {name=l22 lab=VGP}
+C {sg13g2_pr/rppd.sym} 500 100 0 0 {name=R2 w=1e-6 l=60e-6 model=rppd body=sub! spiceprefix=X b=0 m=1 value=15.5k}
+C {devices/lab_pin.sym} 500 70 0 0 {name=l23 lab=VB}
+C {devices/lab_pin.sym} 500 130 0 0 {name=l24 lab=VGN}

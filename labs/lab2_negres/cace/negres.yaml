@@ -38,7 +38,7 @@ default_conditions:
   rp_tank:
     display: Tank differential Rp (lab 1)
     unit: ohm
-    typical: 2270
+    typical: 2170
 parameters:
   zin_5ghz:
     display: Re{Zin} at 5 GHz against -gm/(w^2 C1 C2), nominal tail current

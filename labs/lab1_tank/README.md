@@ -38,11 +38,14 @@ Folder to hand in: `work/teamN/lab1/` holding `tank.sch` and `tank.sym`. Check i
 | element | size | why |
 |---|---|---|
 | L1 | `inductor3` w = 10 µm, s = 2 µm, d = 180 µm, 4 turns | the VCO's L1 (`labs/lab3_vco/xschem/vco.sch`, `docs/design_vco.md`); project model (`docs/inductor.md`): 6.48 nH differential at 5 GHz (\|Im Y\|), 5.88 nH with the spiral's own capacitance taken out (below) |
-| M1, M2 | `sg13_lv_nmos` L = 0.3 µm, 15 × 2 µm (`ng=1 m=15`, `rfmode=1`) | the VCO's varactors MVp/MVn |
+| M1, M2 | `sg13_lv_nmos` L = 0.3 µm, 17 × 2 µm (`ng=1 m=17`, `rfmode=1`), gate on VGP/VGN | the VCO's varactors MVp/MVn |
+| C3, C4 | `cap_cmim` 30 × 30 µm, tank node → varactor gate | the VCO's coupling caps CCp/CCn |
+| R1, R2 | `rppd` w = 1 µm, l = 60 µm (15.5 kΩ), VB → varactor gate | the VCO's gate feeds RGp/RGn |
 | C1, C2 | `cap_cmim` 11.5 × 11.5 µm (200 fF at typ), P → VSS and N → VSS | the capacitance the VCO's active half circuit presents at its gate (below) |
 
-VB, the centre tap, is the tank's DC level: the VCO's varactor-gate level. The benches drive it with
-VB = `vb_ratio`·vdd (datasheet condition, 1.0 = the VCO of `docs/design_vco.md` with its centre tap at VDD).
+VB is the varactor-gate DC level (and the centre tap: the tank carries no DC current, so the spiral's DC level
+changes nothing here). The VCO biases its varactor gates at 2/3 VDD (RB1/RB2 divider, for the thin-oxide
+stress) behind the coupling caps; the benches drive VB = `vb_ratio`·vdd with `vb_ratio` = 0.667.
 
 **The C1/C2 stand-in.** In the VCO each gate (tank node) sees the core device's C1 (11 × 11 µm, gate–source)
 in series with C2 (17 × 17 µm, source–ground), each with the device's own Cgs, Csb beside it. Lab 2 measures
@@ -55,7 +58,7 @@ loss and negative resistance belong to lab 2. The drawn divider alone (without t
 ## What is measured (benches in `cace/templates/`)
 
 Both benches drive the tank with ideal sources only: `I1` = 1 A (AC) differentially from N into P, so
-V(P) − V(N) is Z_diff in ohm; `VB` = vdd, `VTUNE` and `VSS` are AC ground.
+V(P) − V(N) is Z_diff in ohm; `VB` = vb_ratio·vdd, `VTUNE` and `VSS` are AC ground.
 
 `tank_tb-tune.sch` (parameter `tuning`, one deck per corner): Vtune 0 … 1.2 V (`alter`), large signal in
 0.1 V steps (the lab-3 tuning bench's steps), small signal in 50 mV steps:
@@ -73,10 +76,11 @@ no resonance writes no figures (failure with the log). Tables per step in `<run>
 and `<run>/…_fres_ss.txt` (small signal).
 
 Why large signal: an inversion-mode varactor's C–V is abrupt (most of its change within ~0.2 V). A small
-probe sees that slope: on this tank 3.4 (ss) – 5.6 (ff) GHz/V peak, although the VCO built on it measures a
-peak Kvco of 1.07–1.28 GHz/V (`docs/design_vco.md`) — the tank swings ±0.6 V per side, so the varactor's C is
-averaged over a large part of its C–V and the slope flattens. The large-signal bench reproduces the VCO:
-4.626–5.315 GHz and 13.87 % at typ against the VCO's 4.640–5.324 GHz and 13.71 %. So the four spec rows
+probe sees that slope: on this tank 3.2 (ss) – 5.5 (ff) GHz/V peak, although the VCO built on it measures a
+peak Kvco near 1 GHz/V (table below) — the tank swings ±0.6 V per side, so the varactor's C is averaged over a
+large part of its C–V and the slope flattens. The large-signal bench reproduces the VCO's band (table below;
+on the earlier DC-coupled VCO of `docs/design_vco.md`: 4.626–5.315 GHz, 13.87 % at typ against that VCO's
+4.640–5.324 GHz, 13.71 %, Kvco 1.16 GHz/V, with a small-signal peak of 4.2 GHz/V). So the four spec rows
 (`f_low_hz`, `f_high_hz`, `tuning_range_pct`, `kvco_peak_hz_per_v`), which are properties of the oscillator,
 are judged on the tank at the amplitude it oscillates at; the small-signal figures are reported beside them.
 (The earlier reference used two varactor lengths to keep the *small-signal* slope under 3 GHz/V; the VCO
@@ -125,36 +129,33 @@ Element Qs, loss shares, limiter, tank C and L are reported (no limit). Scoring:
 `tank_q` 4, `q_budget` 2; a parameter earns its points only when every figure of it passes at every
 corner (typ, ff, ss) and every Vtune step.
 
-## Reference figures (measured, `ubrio ref lab1`; VB = vdd; 7 Vtune steps for tank_q/q_budget, x typ/ff/ss)
+## Reference figures (measured, `ubrio ref lab1`; VB = 0.667·vdd; 7 Vtune steps for tank_q/q_budget, x typ/ff/ss)
 
 | figure | typ | ff | ss | limit |
 |---|---|---|---|---|
-| f lowest / highest (large signal, 1.26–1.31 V diff. peak) | 4.625 / 5.314 GHz | 4.692 / 5.394 GHz | 4.557 / 5.210 GHz | ≤ 5.0 / ≥ 5.0 GHz |
-| tuning range (large signal) | 13.86 % | 13.91 % | 13.37 % | ≥ 10 % |
-| peak df/dVtune (large signal, 0.1 V steps) | 0.87 GHz/V | 1.02 GHz/V | 0.75 GHz/V | ≤ 3 GHz/V |
-| lab-3 VCO, same devices (`docs/design_vco.md`) | 4.640 / 5.324 GHz, 13.71 %, 1.16 GHz/V | 4.662 / 5.363, 13.98 %, 1.28 | 4.610 / 5.274, 13.44 %, 1.07 | (comparison) |
-| f_res lowest / highest (small signal) | 4.679 / 5.516 GHz | 4.750 / 5.701 GHz | 4.607 / 5.345 GHz | report |
-| peak df_res/dVtune (small signal, 50 mV) | 4.23 GHz/V | 5.59 GHz/V | 3.39 GHz/V | report |
-| Q_bw (over Vtune) | 13.09–17.40 | 12.10–17.29 | 13.38–17.48 | ≥ 10.1 |
-| Q_phase | 13.07–17.39 | 12.08–17.28 | 13.36–17.47 | ≥ 10.1 |
-| Q methods disagree | 0.06–0.12 % | 0.06–0.20 % | 0.06–0.13 % | ≤ 10 % |
-| Rp (7 steps) | 2.49–3.55 kΩ | 2.27–3.65 kΩ | 2.38–3.46 kΩ | ≥ 1293 Ω |
-| lowest Rp, 50 mV steps (lab 2's tank loss) | 2.330 kΩ | 2.273 kΩ | 2.328 kΩ | report |
-| QL (inductor, self-C split off) | 18.27–18.39 | 18.29–18.39 | 18.24–18.39 | report |
-| Qvar (varactors) | 10.8–55.6 | 12.5–54.5 | 15.7–56.8 | report |
-| Q_pred vs Q_bw | 0.10–0.54 % | 0.11–0.33 % | 0.10–0.28 % | ≤ 10 % |
-| inductor share of loss | 72–95 % | 66–94 % | 73–95 % | report |
+| f lowest / highest (large signal, 1.26–1.31 V diff. peak) | 4.657 / 5.348 GHz | 4.728 / 5.522 GHz | 4.590 / 5.188 GHz | ≤ 5.0 / ≥ 5.0 GHz |
+| tuning range (large signal) | 13.82 % | 15.50 % | 12.25 % | ≥ 10 % |
+| peak df/dVtune (large signal, 0.1 V steps) | 0.83 GHz/V | 0.96 GHz/V | 0.73 GHz/V | ≤ 3 GHz/V |
+| f at Vtune 0.6 V (large signal) | 5.069 GHz | 5.148 GHz | 4.985 GHz | report |
+| lab-3 VCO, same devices (tuning bench, 0.1 V steps) | LAB3TYP | LAB3FF | LAB3SS | (comparison) |
+| f_res lowest / highest (small signal) | 4.690 / 5.447 GHz | 4.773 / 5.631 GHz | 4.612 / 5.279 GHz | report |
+| peak df_res/dVtune (small signal, 50 mV) | 4.06 GHz/V | 5.51 GHz/V | 3.22 GHz/V | report |
+| Q_bw (over Vtune) | 11.97–15.63 | 12.15–15.34 | 12.92–15.87 | ≥ 10.1 |
+| Q_phase | 11.95–15.62 | 12.13–15.33 | 12.90–15.86 | ≥ 10.1 |
+| Q methods disagree | 0.06–0.16 % | 0.06–0.16 % | 0.06–0.11 % | ≤ 10 % |
+| Rp (7 steps) | 2.23–3.15 kΩ | 2.24–3.20 kΩ | 2.34–3.10 kΩ | ≥ 1293 Ω |
+| lowest Rp, 50 mV steps (lab 2's tank loss) | 2.234 kΩ | 2.172 kΩ | 2.235 kΩ | report |
+| QL (inductor, self-C split off) | 18.27–18.39 | 18.29–18.39 | 18.25–18.38 | report |
+| Qvar (varactors) | 12.7–60.0 | 17.2–61.2 | 12.6–59.4 | report |
+| loss shares L / varactors / MIM branch | 66–85 / 4–27 / 8–11 % | 66–84 / 5–25 / 8–12 % | 71–87 / 4–22 / 7–10 % | report |
+| Q_pred vs Q_bw | 0.11–0.39 % | 0.11–0.23 % | 0.11–0.46 % | ≤ 10 % |
 
 Verdict: **the inductor limits the tank Q** at every corner and Vtune (limiter = 1); the varactors matter
-most in their C–V transition (Vtune ≈ 0.7–0.8 V at VB = vdd), where their Q drops to 11–16 and their loss share
-rises to 27–34 %; there the tank Q is lowest (12.1 ff) and so is Rp (2.27 kΩ), which is what lab 2 must beat.
-
-Tank DC level: the benches take VB = `vb_ratio`·vdd. The lab-3 VCO is being changed to bias its varactor
-gates below VDD for oxide reliability (varactors AC-coupled); the C–V then sits at a different Vtune. Run
-the lab with `--set vb_ratio=…` to follow it. Checked on a variant of this tank drawn like the working copy of
-that change (varactors m = 17 behind 30 × 30 µm cmim coupling caps, 15.5 kΩ rppd gate feeds, vb_ratio 0.667,
-not committed): typ 4.658–5.349 GHz, 13.8 %, 0.83 GHz/V; ss 4.591–5.190 GHz, 12.3 %, 0.73 GHz/V; tank Q ≥ 12.0
-(ff not finished within the run time limit on the loaded machine).
+most in their C–V transition (Vtune ≈ 0.4 V at VB = 2/3 vdd), where their Q drops to 12.6–17 and their loss
+share rises to 22–27 %; there the tank Q is lowest (12.0 typ) and so is Rp (2.17–2.24 kΩ), which is what lab 2
+must beat. The "MIM" branch's 7–12 % is the 15.5 kΩ gate feeds R1/R2: they stay connected through the coupling
+caps when the varactors are switched off, so the split books them there (the cmims' own loss is ~100× smaller).
+That loss is real: the VCO has the same feeds.
 
 Test cases: `tests/cases/lab1_good/` (inductor3 w = 8 µm, s = 3 µm, d = 120 µm, 4 turns; M1/M2 L = 0.5 µm
 4 × 2 µm; M3/M4 L = 0.13 µm 24 × 2 µm; C1 10 × 10 µm across P–N) passes every row at typ/ff/ss;

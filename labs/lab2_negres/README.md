@@ -41,14 +41,15 @@ Folder to hand in: `work/teamN/lab2/` holding `negres.sch` and `negres.sym`. Che
 - **C1eff** = Im{I_in/(v(g) − v(s))}/ω: C1 plus the device's Cgs (and overlap), from the admittance.
 - **C2eff** = Im{I_to_ground/v(s)}/ω, with I_to_ground = I_in + I(VDD): C2 plus Csb.
 - **theory** = −gm/(ω² C1eff C2eff) and **theory_ratio** = Re{Zin}/theory.
-- **Tank loss, from lab 1's measured tank** (datasheet condition `rp_tank` = 2270 ohm): the lowest
+- **Tank loss, from lab 1's measured tank** (datasheet condition `rp_tank` = 2170 ohm): the lowest
   differential Rp of the lab-1 reference — which *is* the VCO's tank: inductor3 10/2/180 um 4 turns,
-  varactors l = 0.3 um 15 x 2 um, so **the varactor's loss is included** — over Vtune 0 … 1.2 V in 50 mV steps
-  and over typ/ff/ss (lab 1 `tuning`, figure `rp_min_ohm`: typ 2330, ff 2273, ss 2328 ohm; the minimum sits in
-  the varactor's C–V transition, f_res ≈ 5.0–5.3 GHz, where the tank Q is lowest, 12.1–13.4).
-  At resonance the differential tank loads each half, to its AC-ground centre tap, with G = 2/Rp = 0.88 mS in
+  varactors l = 0.3 um 17 x 2 um behind 30 x 30 um coupling caps with 15.5 kohm gate feeds, so **the varactor's
+  loss (and the feeds') is included** — over Vtune 0 … 1.2 V in 50 mV steps
+  and over typ/ff/ss (lab 1 `tuning`, figure `rp_min_ohm`: typ 2234, ff 2172, ss 2235 ohm; the minimum sits in
+  the varactor's C–V transition, f_res ≈ 5.0–5.3 GHz, where the tank Q is lowest, 12.0–12.9).
+  At resonance the differential tank loads each half, to its AC-ground centre tap, with G = 2/Rp = 0.92 mS in
   parallel with the port. In series with the port impedance Zin that conductance reads
-  **R_tank = (2/Rp)·|Zin|²** (20–28 ohm at 1.8 mA), so
+  **R_tank = (2/Rp)·|Zin|²** (21–30 ohm at 1.8 mA), so
 - **margin** = −Re{Zin}/R_tank = −Re{1/Zin}·Rp/2 exactly: the loop gain of the parallel picture
   (`ubrio.measure_negres.tank_series_loss_ohm`), negative when the port is not negative at all.
   It is the half circuit's loop gain against the *whole* tank at its worst Vtune and corner: the earlier
@@ -124,7 +125,7 @@ extrapolating swing² to zero, oscillation stops near IREF ≈ 38 uA typ, ≈ 47
 within 15 % at typ and ss and conservative (higher) at ff. (Near threshold 8 ns is short for a steady state:
 these lab-3 numbers are an estimate, not a sign-off.)
 
-## Reference figures (schematic, measured with the runner, `ubrio ref lab2`; Rp from lab 1 = 2270 ohm)
+## Reference figures (schematic, measured with the runner, `ubrio ref lab2`; Rp from lab 1 = 2170 ohm)
 
 | figure                          | typ          | ff           | ss           | limit |
 |---------------------------------|--------------|--------------|--------------|-------|
@@ -133,10 +134,10 @@ these lab-3 numbers are an estimate, not a sign-off.)
 | C1eff / C2eff                   | 365 / 449 fF | 358 / 408 fF | 375 / 488 fF | report |
 | −gm/(ω²C1effC2eff)              | −101 ohm     | −121 ohm     | −84.0 ohm    | report |
 | ratio                           | 0.569        | 0.568        | 0.569        | 0.45 … 1.0 |
-| R_tank = (2/Rp)·\|Zin\|², 1.8 mA | 23.8 ohm     | 28.2 ohm     | 20.2 ohm     | report |
-| margin at 1.8 mA                | 2.41         | 2.43         | 2.37         | ≥ 2.0 |
-| largest margin in the sweep     | 2.63         | 2.56         | 2.62         | report |
-| start-up lost below (margin 1)  | 399 uA       | 353 uA       | 432 uA       | ≤ 0.5 mA |
+| R_tank = (2/Rp)·\|Zin\|², 1.8 mA | 24.9 ohm     | 29.5 ohm     | 21.1 ohm     | report |
+| margin at 1.8 mA                | 2.31         | 2.32         | 2.26         | ≥ 2.0 |
+| largest margin in the sweep     | 2.51         | 2.45         | 2.51         | report |
+| start-up lost below (margin 1)  | 423 uA       | 375 uA       | 457 uA       | ≤ 0.5 mA |
 
 The active capacitance at the port, C1eff·C2eff/(C1eff + C2eff) = 201 fF (typ; ff 191, ss 212 fF), is the
 fixed capacitance lab 1's reference tank carries per side (cmim 11.5 x 11.5 um) in place of this half circuit.
