@@ -137,7 +137,7 @@ corner (typ, ff, ss) and every Vtune step.
 | tuning range (large signal) | 13.82 % | 15.50 % | 12.25 % | ≥ 10 % |
 | peak df/dVtune (large signal, 0.1 V steps) | 0.83 GHz/V | 0.96 GHz/V | 0.73 GHz/V | ≤ 3 GHz/V |
 | f at Vtune 0.6 V (large signal) | 5.069 GHz | 5.148 GHz | 4.985 GHz | report |
-| lab-3 VCO, same devices (tuning bench, 0.1 V steps) | LAB3TYP | LAB3FF | LAB3SS | (comparison) |
+| lab-3 VCO at 7ee841c (its `tuning` bench, 0.1 V steps, run into /tmp): f low / high, range, Kvco | 4.667 / 5.347 GHz, 13.58 %, 1.11 GHz/V | 4.698 / 5.436 GHz, 14.58 %, 1.28 GHz/V | 4.629 / 5.252 GHz, 12.61 %, 1.12 GHz/V | (comparison) |
 | f_res lowest / highest (small signal) | 4.690 / 5.447 GHz | 4.773 / 5.631 GHz | 4.612 / 5.279 GHz | report |
 | peak df_res/dVtune (small signal, 50 mV) | 4.06 GHz/V | 5.51 GHz/V | 3.22 GHz/V | report |
 | Q_bw (over Vtune) | 11.97–15.63 | 12.15–15.34 | 12.92–15.87 | ≥ 10.1 |

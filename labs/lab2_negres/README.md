@@ -117,13 +117,16 @@ This is a small-signal figure at 5 GHz against the tank's worst Rp (conservative
 The 0.5 mA limit: start-up must survive a tail current 3.6x below the 1.8 mA design point (mirror
 error, corner, a weaker tank). A design whose margin never reaches 1 inside the sweep gets a
 "does not start" failure; one whose margin stays above 1 down to 20 uA is asked to extend the sweep.
-Consistency with lab 3 (the VCO of `labs/lab3_vco` as committed at fd2f212: same devices, its
-`vco_tb-swing` bench at Vtune 0.6 V, 8 ns transient, IREF stepped 30–100 uA, run privately into /tmp): the
-differential output swing falls as IREF drops (typ 0.62/0.55/0.42/0.30/0.13/0.05 Vpp at 100/80/60/50/40/30 uA);
-extrapolating swing² to zero, oscillation stops near IREF ≈ 38 uA typ, ≈ 47 uA ss, ≈ 28 uA ff, i.e. a tail of
-≈ 0.34 / 0.42 / 0.25 mA per side (mirror ratio 9). Lab 2 puts the start-up loss at 0.40 / 0.43 / 0.35 mA:
-within 15 % at typ and ss and conservative (higher) at ff. (Near threshold 8 ns is short for a steady state:
-these lab-3 numbers are an estimate, not a sign-off.)
+Consistency with lab 3 (the VCO of `labs/lab3_vco` at 7ee841c — AC-coupled varactors at 2/3 VDD, the
+devices of this lab's reference; its `vco_tb-swing` bench at Vtune 0.6 V, 8 ns transient, IREF stepped, run
+privately into /tmp): the differential output swing falls with IREF (typ 0.50/0.39/0.30/0.18 Vpp at
+70/55/45/35 uA; ss 0.50/0.38/0.26/0.11; ff 0.49/0.39/0.31/0.21). Extrapolating swing² to zero, oscillation
+stops near IREF ≈ 30 uA typ, 33 uA ss, 26 uA ff: a tail of ≈ 0.27 / 0.30 / 0.23 mA per side (mirror ratio 9).
+Lab 2 at the same tuning point — Rp of lab 1's tank at Vtune 0.6 V: 3126 / 3086 / 3154 ohm typ/ss/ff instead
+of the worst 2170 ohm — puts the start-up loss at 0.265 / 0.290 / 0.234 mA: within 4 % of the VCO at every
+corner. With the worst-case Rp (the judged figure, Vtune ≈ 0.4 V, where the varactor loss peaks) it is
+0.42 / 0.46 / 0.37 mA, i.e. conservative by the ratio of the two Rp. (Near threshold an 8 ns transient is
+short for a steady state: the lab-3 numbers are an estimate, not a sign-off.)
 
 ## Reference figures (schematic, measured with the runner, `ubrio ref lab2`; Rp from lab 1 = 2170 ohm)
 
@@ -142,8 +145,8 @@ these lab-3 numbers are an estimate, not a sign-off.)
 The active capacitance at the port, C1eff·C2eff/(C1eff + C2eff) = 201 fF (typ; ff 191, ss 212 fF), is the
 fixed capacitance lab 1's reference tank carries per side (cmim 11.5 x 11.5 um) in place of this half circuit.
 
-Team cases: `lab2_good` (m=34, C2 18 x 18 um) passes 9/9 (ratio 0.55-0.56, margin 2.45-2.58, start-up lost
-below 365-451 uA); `lab2_bad` (C2 left out) gets 0/9: Re{Zin} = +77..+88 ohm, "never reaches 1: the block does
+Team cases: `lab2_good` (m=34, C2 18 x 18 um) passes 9/9 (ratio 0.55-0.56, margin 2.34-2.47, start-up lost
+below 386-476 uA); `lab2_bad` (C2 left out) gets 0/9: Re{Zin} = +77..+88 ohm, "never reaches 1: the block does
 not start".
 
 ## Files
