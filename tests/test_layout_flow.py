@@ -60,8 +60,10 @@ def test_netlist_sizes_drive_geometry(netlist, tmp_path):
 
     def caps(lay):
         return sorted(round(p.bbox.width(), 2) for p in lay.placed if p.kind == "cmim")
-    a, b = caps(vco.build(read_block(netlist))), caps(vco.build(read_block(small)))
-    assert len(a) == len(b) == 4
+    block = read_block(netlist)
+    n_cmim = sum(int(round(d.params.get("m", 1))) for d in block.of_kind("cmim"))
+    a, b = caps(vco.build(block)), caps(vco.build(read_block(small)))
+    assert len(a) == len(b) == n_cmim
     gone, new = set(a) - set(b), set(b) - set(a)      # the two 17 um caps became 10 um caps
     assert len(gone) == len(new) == 1 and max(gone) - min(new) == pytest.approx(7.0), (a, b)
 
