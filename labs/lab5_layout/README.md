@@ -127,12 +127,21 @@ draws exactly what the schematic says (LVS compares s within 5 %); the fix belon
 `--no_density`: the density/fill rules (AFil.g, GFil.g, Mx.j, TM1.c, TM2.c) apply to a finished,
 filled tile, not to a block; every other rule of the kit deck runs.
 
+`ubrio ref lab5` (same snapshot): **FAIL, 7/13 points** - drc_errors FAIL (18), lvs_match, ring_ok,
+area_mm2, post_current, post_startup, post_swing PASS; post_tuning FAIL (f_high, tuning range),
+post_h2 and post_mc FAIL (no figure: the FFT bench finds too few periods at ~4 GHz); layout checks
+54 s, post-layout benches 1958 s (2 jobs, loaded machine).
+`ubrio faults lab5`: all 3 caught - short_outp_outn: LVS mismatch and no oscillation of the faulty
+extraction (start-up bench, 175 s); spacing_cut: DRC M1.b 1 (+ the 18 TM2.b); no_guard_ring: rule
+script finds 0 rings. `pytest tests/test_layout_flow.py tests/test_layout_netlist.py`: 16 tests,
+100 s on this machine; `test_drc_clean` fails (18 TM2.b) until vco.sch uses s >= 2.1u.
+
 ## Post-layout: lab-3 benches on the extracted VCO
 
 Pre- vs post-layout figures per corner, with margins: [docs/lab5_postlayout.md](../../docs/lab5_postlayout.md).
 In short: the layout **lowers the oscillation frequency by ~18-22 %** (typ: pre 4.67-5.35 GHz,
-post lumped 3.85-4.17 GHz), so `f_high >= 5 GHz` and `tuning range >= 10 %` fail post-layout at every
-corner, and the H2 bench (20 periods counted from 3.5 ns, sized for ~5 GHz) gets too few periods.
+post lumped 3.85-4.17 GHz), so `f_high >= 5 GHz` and `tuning range >= 10 %` fail post-layout at typ,
+ff and ss, and the H2 bench (20 periods counted from 3.5 ns, sized for ~5 GHz) gets too few periods.
 Why: wiring capacitance on the tank side. Each tank net carries 90-120 fF of extracted C (gp 110 fF,
 of it 61 fF to substrate: M2 track ~500 um², M3 verticals ~930 um², MIM top-plate stacks), the
 varactor node vgp another ~90 fF through the 30x30 um coupling cap, and the source node sp ~115 fF
