@@ -51,7 +51,9 @@ Run times on the shared, loaded machine (load average 15-30): pre 1724 s, post 1
 h2 (post): the coherent-FFT bench counts 10 rising zero crossings after 3.5 ns inside a 6 ns
 transient (sized for ~5 GHz); at 3.85-4.2 GHz it does not find them, writes no figure and the row
 fails. It is a consequence of the frequency failure, not a separate measurement of H2.
-The H2 Monte Carlo short form (`mc`, seeds 1-5) fails post-layout for the same reason (no figure).
+The H2 Monte Carlo short form (`mc`, seeds 1-5, `--only mc --set seed=1,2,3,4,5`): pre-layout H2 diff
+-73.5 to -45.2 dBc (limit <= -30 dBc, margin >= 15.2 dB), f 5.135-5.141 GHz, swing 787-796 mV, 458 s;
+post-layout no figure in any seed, for the same reason (row fails).
 
 ## Reading
 
