@@ -138,7 +138,11 @@ def _mc(root: Path, out: Path, made: list) -> None:
             ax.axvline(limit, color="k", ls="--", lw=1.2, label=text)
             ax.legend(fontsize=8)
         ax.set_xlabel(label)
-        ax.set_title(f"n={len(x)}  worst {x.max() if limit is not None and limit < 0 else x.min():.3g}", fontsize=9)
+        if limit is None:
+            title = f"n={len(x)}  range {x.min():.4g}..{x.max():.4g}"
+        else:
+            title = f"n={len(x)}  worst {x.max() if limit < 0 else x.min():.3g}"
+        ax.set_title(title, fontsize=9)
         ax.grid(True, alpha=0.3)
     axes[0].set_ylabel("seeds")
     fig.suptitle("lab3 Monte Carlo (mismatch, typ)", fontsize=10)
