@@ -23,7 +23,7 @@ divider.
 ## Final sizes
 | element | instance(s) | size |
 | --- | --- | --- |
-| inductor | L1 | inductor3 w=10u s=2u d=180u nr_r=4 (6.5 nH differential, model) |
+| inductor | L1 | inductor3 w=10u s=2.1u (kit PCell minimum; was 2u, which fails DRC TM2.b) d=180u nr_r=4 (6.5 nH differential, model) |
 | common-gate NMOS | Mp, Mn | sg13_lv_nmos w=2u l=0.13u ng=1 m=30 (60 um), rfmode=1 |
 | varactor | MVp, MVn | sg13_lv_nmos w=2u l=0.3u ng=1 m=17, rfmode=1, S=D=VTUNE, gate on vgp/vgn |
 | varactor coupling | CCp, CCn | cap_cmim 30 x 30 um (1.36 pF), tank gp/gn to vgp/vgn |
@@ -130,31 +130,35 @@ vb = 2/3 VDD balances the two ends: at Vtune 0 the stress is vb + A (gate above 
 ## Measured (datasheet `vco.yaml`, `ubrio ref lab3`, schematic, corners of spec/corners.yaml)
 | figure | limit | typ | ff | ss | worst margin |
 | --- | --- | --- | --- | --- | --- |
-| core current, DC op | <= 4 mA | 3.414 mA | 3.578 mA | 3.234 mA | 0.42 mA (ff) |
-| core current, oscillating (mean) | <= 4 mA | 3.405 | 3.597 | 3.219 mA | 0.40 mA (ff) |
-| f(Vtune=0) = lowest f | <= 5.0 GHz | 4.640 | 4.662 | 4.610 GHz | 338 MHz (ff) |
-| f(Vtune=1.2) = highest f | >= 5.0 GHz | 5.324 | 5.363 | 5.274 GHz | 274 MHz (ss) |
-| centre (fmax+fmin)/2 | report | 4.982 | 5.012 | 4.942 GHz | |
-| tuning range | >= 10 % | 13.71 | 13.98 | 13.44 % | 3.4 points (ss) |
-| peak Kvco (0.1 V steps) | <= 3 GHz/V | 1.156 | 1.275 | 1.065 GHz/V | 1.7 GHz/V |
-| start-up (Vtune 0/0.6/1.2, worst) | <= 20 ns | 4.61 | 4.35 | 5.32 ns | 14.7 ns (ss) |
-| diff swing at OUTP-OUTN (worst over Vtune) | >= 0.4 Vpp, <= 2.4 Vpp | 0.784 | 0.705 | 0.828 Vpp | 0.305 V (ff) |
-| H2 differential, corners | <= -30 dBc | -86.7 | -94.5 | -80.7 dBc | |
-| H2 differential, 40-seed MC (worst) | <= -30 dBc | -39.2 dBc (range -67.9..-39.2) | | | 9.2 dB |
-| MC swing / f0 | >= 0.4 Vpp | 0.806-0.835 Vpp, 4.811-4.832 GHz | | | |
-| H2 single-ended (OUTP) | report | -23.6 | -23.3 | -18.4 dBc | |
-| H3 differential | report | -17.4 | -15.7 | -19.9 dBc | |
-| swing vs IREF 100/150/200/250 uA (typ) | report | 0.62 .. 0.87 Vpp, Idd 1.90 .. 4.11 mA | | | |
+| core current, DC op (incl. 51 uA varactor-bias divider) | <= 4 mA | 3.465 mA | 3.638 mA | 3.278 mA | 0.36 mA (ff) |
+| core current, oscillating (mean) | <= 4 mA | 3.459 | 3.666 | 3.324 mA | 0.33 mA (ff) |
+| f(Vtune=0) = lowest f | <= 5.0 GHz | 4.667 | 4.698 | 4.629 GHz | 302 MHz (ff) |
+| f(Vtune=1.2) = highest f | >= 5.0 GHz | 5.347 | 5.436 | 5.252 GHz | 252 MHz (ss) |
+| centre (fmax+fmin)/2 | report | 5.007 | 5.067 | 4.941 GHz | |
+| tuning range | >= 10 % | 13.58 | 14.58 | 12.61 % | 2.6 points (ss) |
+| peak Kvco (0.1 V steps) | <= 3 GHz/V | 1.114 | 1.275 | 1.120 GHz/V | 1.7 GHz/V |
+| start-up (Vtune 0/0.6/1.2, worst) | <= 20 ns | 4.60 | 4.33 | 5.31 ns | 14.7 ns (ss) |
+| diff swing at OUTP-OUTN (worst over Vtune) | >= 0.4 Vpp | 0.758 | 0.724 | 0.794 Vpp | 0.324 V (ff) |
+| peak thin-oxide voltage (worst over Vtune) | <= 1.65 V | 1.378 | 1.430 | 1.306 V | 0.22 V (ff, varactor at Vtune 0) |
+| H2 differential, corners | <= -30 dBc | -82.7 | -78.9 | -88.5 dBc | |
+| H2 differential, 40-seed MC (worst) | <= -30 dBc | -38.5 dBc (range -73.5..-38.5) | | | 8.5 dB |
+| MC swing / f0 | >= 0.4 Vpp | 0.778-0.802 Vpp, 5.130-5.145 GHz | | | |
+| H2 single-ended (OUTP) | report | -21.7 | -17.9 | -30.3 dBc | |
+| H3 differential | report | -17.9 | -19.6 | -17.4 dBc | |
+| swing vs IREF 100/150/200/250 uA (typ) | report | 0.61 .. 0.84 Vpp, Idd 1.96 .. 4.18 mA | | | |
 | phase noise at 1 MHz | <= -102 dBc/Hz | Leeson estimate only (above); measured in lab 4 | | | |
-| area | <= 0.25 mm2 | hand estimate 0.11 mm2; measured in lab 5 | | | |
+| area | <= 0.25 mm2 | hand estimate 0.115 mm2; measured in lab 5 | | | |
 
-IREF 250 uA takes the core above 4 mA (4.11 mA): the block is specified at IREF = 200 uA.
+The old upper swing row (`swing_diff_max_vpp`, 2.4 Vpp at the outputs) is gone from the specification: it read
+0.87 Vpp while the varactor oxide saw 1.9 V; `peak_oxide_v` bounds the stress where it is.
+
+IREF 250 uA takes the core above 4 mA (4.18 mA): the block is specified at IREF = 200 uA.
 
 ## Centre-frequency tolerance (our choice, = spec rows f_low_hz / f_high_hz)
 "Centre 5.0 GHz" is read as: 5.0 GHz lies inside [f(Vtune=0), f(Vtune=1.2)] at every corner (typ, ff, ss).
 Reason: a VCO in a PLL must reach the channel at every corner, which is what the tuning range is for (the
 reference's argument, line 17 and line 45); the mid-point itself carries no meaning once the target is covered.
-The design keeps >= 5 % margin on both sides at every corner, and the mid-point stays within 1.2 % of 5.0 GHz.
+The design keeps >= 5 % margin on both sides at every corner, and the mid-point stays within 1.3 % of 5.0 GHz.
 
 ## Benches (all in `cace/templates`, one `.data` line per run, no line when there is no oscillation)
 | bench | analysis | kick | step / stop |
@@ -162,20 +166,24 @@ The design keeps >= 5 % margin on both sides at every corner, and the mid-point 
 | current | .op + tran mean 5-8 ns | 1 mA x 100 ps at 0.2 ns | 2 ps / 8 ns |
 | startup | tran; A = half Vpp over 20-25 ns; t(0.9 A) - 1 ns | 10 uA x 100 ps at 1 ns into x1.gp (~3 mV) | 2 ps / 25 ns |
 | tuning | 13 x tran at Vtune 0..1.2 step 0.1; f from 10 periods after 2.5 ns | 1 mA x 100 ps | 2 ps / 6 ns each |
-| swing | tran; pp over 5-8 ns | 1 mA x 100 ps | 2 ps / 8 ns |
-| h2 / mc | run 1 finds T; run 2 saves exactly 20 periods from 6 ns, linearize to 4096 points, rectangular FFT, bins 20/40 | 1 mA x 100 ps | 1 ps / 6 ns, then 20T/4096 |
+| swing (+ oxide) | tran; pp over 5-8 ns; max |V| across each thin oxide over 5-8 ns | 1 mA x 100 ps | 2 ps / 8 ns |
+| h2 / mc | run 1 finds T; run 2 saves exactly 20 periods from 6 ns, linearize to 4096 points, rectangular FFT, bins 20/40; spectrum written to *_spec.txt for the plots | 1 mA x 100 ps | 1 ps / 6 ns, then 20T/4096 |
 
-Naming contract: the start-up bench kicks the tank node by its hierarchical name `x1.gp`.
+Naming contract: the start-up bench kicks the tank node by its hierarchical name `x1.gp`; the oxide row reads
+`x1.gp/gn` (core gates), `x1.sp/sn`, `x1.tp/tn`, `x1.vgp/vgn` (varactor gates) and the pins.
+Plots (`cace/scripts/plots.py`, after `ubrio ref lab3`): `labs/lab3_vco/plots/lab3_{tuning,startup,spectra,mc,peak_oxide}.png`.
 Run time: whole datasheet (71 runs) 21.7 min wall with 4 jobs on a machine at load ~25 (other work);
 single runs at that load: tuning 55 s/corner, start-up ~22 s/run, h2 ~12 s/run. Unloaded, a 10 ns transient
 takes ~1.8 s, so each bench is well under 30 s per corner on an idle 2-core runner except tuning (~15-25 s).
 
 ## Known concerns
-- Tank swing 2.4-2.75 Vpp differential (each gate ~ +/-0.65 V around VDD): up to ~1.9 V across the varactor
-  oxide at Vtune = 0 (gate-drain of the core device stays near 1.05 V: gate peak ~1.85 V, drain trough ~0.8 V).
-  The varactor stress exceeds the 1.2 V device rating; the
-  spec's upper swing row (2.4 Vpp) is defined at the outputs, where we are at 0.87 Vpp. The oscillator is
-  current-limited, so less current (less loop gain) or a gate bias below VDD (needs a bias pin or an internal
-  divider) would cut it.
+- Oxide stress (fixed): the previous direct varactor (gate at VDD) saw 1.78-1.96 V at Vtune 0; the AC-coupled
+  varactor at vb = 2/3 VDD sees at most 1.43 V (ff). vb tracks VDD (ratio of two rppd), so at VDD + 5 % the
+  stress rises by ~0.04 V only. The remaining oxide stress near 1.1 V is the core Vgs/Vgd.
+- The varactor gate feed (15.5 kohm) is the varactor branch's main loss at high Vtune (branch Q ~19); a longer
+  rppd would raise it at the cost of area and a slower vb settling (tau = RG x (CC + Cvar) ~ 25 ns, start-up
+  unaffected since the bias is DC).
+- Lab 5 (layout) was drawn for the previous schematic: it now lacks CCp/CCn, RGp/RGn, RB1/RB2, CB (LVS will
+  differ until lab 5 follows).
 - Loop gain depends on the inductor model's Q (see above).
 - Single-ended H2 is -18..-24 dBc: take the output differentially (as the brief's H2 row does).
