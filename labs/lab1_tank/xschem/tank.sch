@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {tank: the differential LC tank of the lab-3 VCO (lab 1 reference), same devices as labs/lab3_vco/xschem/vco.sch.
-L1      kit inductor3 w=10u s=2u d=180u 4 turns (the VCO's L1): LA = P, LB = N, centre tap LC = VB, B = VSS.
+L1      kit inductor3 w=10u s=2.1u d=180u 4 turns (the VCO's L1): LA = P, LB = N, centre tap LC = VB, B = VSS.
 M1, M2  inversion-mode varactors, sg13_lv_nmos w=2u l=0.3u ng=1 m=17 rfmode=1 (the VCO's MVp/MVn):
         gate on VGP/VGN, S = D on VTUNE, bulk on VSS; raising VTUNE lowers C.
         ng=1 m=N: rfmode's fixed gate resistance would otherwise be shared by all fingers (toolchain notes).
@@ -31,7 +31,7 @@ footprint=1206
 device=inductor3
 spiceprefix=X
 w=10e-6
-s=2e-6
+s=2.1e-6
 d=180e-6
 nr_r=4}
 C {devices/lab_pin.sym} -100 -30 0 0 {name=l1 lab=P}

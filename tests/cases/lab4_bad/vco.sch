@@ -10,7 +10,7 @@ C {devices/iopin.sym} -600 -320 2 0 {name=p3 lab=VTUNE}
 C {devices/iopin.sym} -600 -280 2 0 {name=p4 lab=IREF}
 C {devices/iopin.sym} -600 -240 2 0 {name=p5 lab=OUTP}
 C {devices/iopin.sym} -600 -200 2 0 {name=p6 lab=OUTN}
-C {sg13g2_pr/inductor3.sym} 0 -400 0 0 {name=L1 w=10e-6 s=2e-6 d=180e-6 nr_r=4 m=1 model=inductor3 device=inductor3 spiceprefix=X value=1n footprint=1206}
+C {sg13g2_pr/inductor3.sym} 0 -400 0 0 {name=L1 w=10e-6 s=2.1e-6 d=180e-6 nr_r=4 m=1 model=inductor3 device=inductor3 spiceprefix=X value=1n footprint=1206}
 C {devices/lab_pin.sym} 0 -430 0 0 {name=l1 lab=gp}
 C {devices/lab_pin.sym} -40 -400 0 0 {name=l2 lab=VDD}
 C {devices/lab_pin.sym} 0 -370 0 0 {name=l3 lab=gn}
