@@ -94,7 +94,8 @@ def test_trnoise_reproduces_noise_cg_stage(tmp_path):
     import sys
     sys.modules["trnoise_sizing"] = mod  # dataclasses look their module up
     spec.loader.exec_module(mod)
-    s = mod.run("cg", tmp_path, "typ", t_stop_s=5e-6,
+    # two fixed seeds side by side (2 cores), PSDs averaged; the tolerance's Welch term counts both runs
+    s = mod.run("cg", tmp_path, "typ", t_stop_s=2.5e-6, nt_s=20e-12, seeds=(1, 2), jobs=2, timeout_s=1200,
                 bands_hz=[(1e7, 3e7), (3e7, 1e8), (1e8, 1e9), (1e9, 5e9)])
     assert s["op"][0] == pytest.approx(1e-3, rel=0.01)  # 1 mA bias
     for row in s["bands"]:

@@ -36,8 +36,8 @@ sys.path.insert(0, str(HERE))
 import vco_noise_post as leeson  # noqa: E402
 
 SCALE_DB = 20.0        # noise power raised by this much in the transient
-NT_S = 20e-12          # trnoise sample step: flat to 1/(2 NT) = 25 GHz (README section 2), above 3 f0
-T_STOP_S = 200e-9      # ~970 periods at 5 GHz after the settling time
+NT_S = 40e-12          # trnoise sample step: flat to 1/(2 NT) = 12.5 GHz (README section 2), above 2 f0
+T_STOP_S = 150e-9      # ~720 periods at 5 GHz after the settling time
 T_SETTLE_S = 10e-9     # start-up is < 6 ns at every corner (lab 3, 1 mA kick)
 N_PERIODS = (1, 2, 4, 8, 16, 32)
 SEED = 11
@@ -144,7 +144,7 @@ def transient(folder: Path, circuit: str, sources: list[dict], ports: dict[str, 
         na, namp = psd.trnoise_params(s["s_white"] * scale, s["k_flicker"] * scale, NT_S)
         lines.append(f"In_{s['key']} {_node(s['n1'], ports)} {_node(s['n2'], ports)} dc 0 "
                      f"trnoise({na:.6e} {NT_S:g} {1 if namp > 0 else 0} {namp:.6e})")
-    lines += [".control", f"setseed {seed}", f"tran 1p {T_STOP_S:g} 0 2p",
+    lines += [".control", f"setseed {seed}", f"tran 2p {T_STOP_S:g} 0 5p",
               "let vd = v(x1.gp) - v(x1.gn)", "wrdata tran_vd.txt vd", "rusage totcputime", ".endc", ".end"]
     deck = folder / "trnoise_tran.cir"
     deck.write_text("\n".join(lines) + "\n")

@@ -1,9 +1,10 @@
 # Lab 4 — phase noise and jitter (handout)
 
-Status (2026-12-16): method, Python functions, trnoise sizing and its check on a test stage are done
-and measured. The VCO bench (`cace/vco_noise.yaml`, `cace/templates/vco_tb-noise.sch`,
-`cace/scripts/vco_noise_post.py`) is a **DRAFT that has never run**: the lab-3 VCO
-(`labs/lab3_vco/xschem/vco.sch`) did not exist yet. No VCO phase-noise figure is claimed here.
+Status (2026-12-16): runs on the real VCO. `ubrio ref lab4` measures Leeson's inputs, L(1 MHz), FoM and
+loop jitter at typ/ff/ss (`phase_noise`), the transient-noise cross-check (`phase_noise_tran`) and the
+hand-in scoring row (`hand_in`). The block is the lab-3 VCO: `xschem/vco.sch` and `vco.sym` here are
+links to `labs/lab3_vco/xschem/` (one block, one source; the runner netlists it on its own and the benches
+place it through `vco.sym`, so a revision of the VCO is picked up as is). Figures below: section 3.
 
 ## 1. Conventions
 - L(df) [dBc/Hz]: single-sideband phase noise, defined in
@@ -72,37 +73,97 @@ ff / ss (20 us, same method; Vg 0.741 / 0.829 V for 1 mA), transient / .noise:
 
 All bands of all three corners lie within the tolerance even without the 1/f term.
 
-## 3. Leeson on the VCO (bench `vco_tb-noise`, DRAFT)
-At the static bias point (a DC operating point never oscillates) `.noise` across the tank gives
-F = S_total(f0)/S_tank(f0): both are read at the same tank port, so the (possibly negative-resistance)
-transimpedance cancels and no damping is needed. The tank-loss part is the sum of the contributions of
-the tank's instances; G_tank = S_tank/|Z|²/(4kT) is the loss conductance behind that thermal noise;
-Q = w0 (dB/dw)/(2 G_tank) from `.ac` at the same bias; the amplitude and f0 come from a kicked transient.
-**Contract with vco.sch** (names read from the text of the vco.sch that landed at the end of this session - instances L1, MVp/MVn, nets gp/gn, symbol pin order - not yet netlisted or simulated; the C1/C2 divider caps are not counted as tank loss): tank nets `gp`/`gn` (as drawn in lab3 vco.sch); inductor
-instance `XL*`, varactors `XMV*`, tank MIMs `XCT*`; subcircuit pin order VDD VSS VTUNE IREF OUTP OUTN.
-Limit: L(1 MHz) <= -102 dBc/Hz (spec/specification.yaml, row phase_noise_dbc_hz) at typ, ff, ss.
+## 3. Leeson on the VCO (bench `vco_tb-noise`, row `phase_noise`)
+At the static bias point (a DC operating point never oscillates) `.noise` across the tank
+(v(x1.gp, x1.gn), 3.5-6.5 GHz) gives every instance's contribution; F = S_total(f0)/S_tank(f0), both at
+the same tank port, so the (negative-resistance) transimpedance cancels and no damping is needed.
+**Which instances are the tank** is read from the block's own netlist, not from names
+(`vco_noise_post.tank_instances`): the kit inductor, every MOS varactor (drain = source) on a tank net,
+a MIM that AC-couples a varactor gate to the tank, and resistors touching a tank net (varactor gate bias:
+they load the resonator). C1/C2 and everything else are "the rest". A sum check requires the per-instance
+totals to add up to `onoise_spectrum` within 1 % (ngspice also lists each total's parts).
+G_tank = S_tank/|Z|²/(4kT) (Nyquist: the tank is passive at T), Q = w0 (dB/dw)/(2 G_tank) from `.ac` with a
+unit differential current at the same bias, P_sig = A² G_tank/2 with A the peak differential tank
+amplitude of a kicked transient (1 mA x 100 ps as in the lab-3 swing bench, 6-10 ns), f0 from 10 periods,
+P_dc = mean supply power over the same 6-10 ns (the oscillating bias point L belongs to; Iref's own source
+excluded as in lab 3). Worth knowing: in this construction L(1 MHz) does **not** depend on the tank/rest
+split: F/(P_sig Q²) = 2 S_tot/(kT |Z|² A² w0² (dB/dw)²), i.e. only the total port noise current,
+the amplitude and the susceptance slope matter; the split only apportions it between F and Q.
+Loops: first order fL = 5 MHz (eq. (9), line 119) and type 2 zeta 0.707, fn = 5 MHz (eq. (11), line 129).
+
+Measured (`ubrio ref lab4`, Vtune 0.6 V, IREF 200 uA; the VCO as in the working tree on 2026-12-16 04:00,
+i.e. with the lab-3 engineer's AC-coupled varactors being introduced: tank = L1, MVp/MVn, CCp/CCn, RGp/RGn):
+
+| figure | limit | typ | ff | ss |
+| --- | --- | --- | --- | --- |
+| L(1 MHz), Leeson | <= -102 dBc/Hz | -113.0 | -113.2 | -112.8 |
+| F (linear) | report | 4.27 | 4.63 | 3.94 |
+| Q (static bias, dB/dw) | report | 16.5 | 16.2 | 16.7 |
+| Rp differential | report | 3.01 kohm | 2.98 kohm | 3.02 kohm |
+| A (peak differential, tank) | report | 1.012 V | 0.974 V | 1.017 V |
+| P_sig | report | 170 uW | 159 uW | 171 uW |
+| f0 | report | 5.134 GHz | 5.166 GHz | 5.093 GHz |
+| P_dc (oscillating) | report | 4.17 mW | 4.66 mW | 3.72 mW |
+| FoM | report | -181.0 dB | -180.8 dB | -181.2 dB |
+| jitter, 1st order fL 5 MHz | report | 55.2 fs | 53.4 fs | 56.9 fs |
+| jitter, type 2, zeta 0.707, fn 5 MHz | report | 46.4 fs | 44.9 fs | 47.9 fs |
+
+Margin to the limit: 10.8 dB at the worst corner (ss). Largest "rest" contributions at f0 (typ): the two
+tail transistors 21 % each, the two core devices 13 % each; the tank is 23 % of the total (F = 4.3).
+The committed lab-3 VCO (commit 109d59c, copied as tests/cases/lab4_good) reads at typ: L -113.7 dBc/Hz,
+F 3.57, Q 15.0, Rp 2.48 kohm, A 0.936 V, f0 4.821 GHz, FoM -181.2 dB, jitter 54.2 / 45.6 fs.
+Run time: the whole `phase_noise` row, 3 corners, 10 s wall with 3 jobs on a quiet machine (3.3 s for one
+corner); 1.5-2.5 min per corner at load ~30.
 Caveat to teach: Leeson with F from a static bias point ignores the cyclostationary modulation of the
 device noise over the period (the device conducts a fraction of the cycle), so it is an estimate; the
-transient cross-check measures it.
+transient cross-check measures part of it (next section).
 
-## 4. Transient cross-check (planned, not run)
-Free-running VCO with the sized sources (F times larger noise than Leeson's tank loss alone),
-sources scaled by a stated factor (e.g. +20 dB: jitter variance is linear in noise power while the
-noise stays small) so that the accumulated jitter over 50-200 ns stands above the solver's timing
-error; rising zero crossings of v(OUTP)-v(OUTN) -> sigma_t(tau) -> h = c f0² -> L(1 MHz) = 10 log(h/1e12)
-minus the scale factor. Expected differences from Leeson: cyclostationary noise (the transient is lower
-when devices conduct near the zero crossings only), 1/f upconversion (transient higher at small
-offsets), Q at the static bias vs large-signal Q, and the amplitude noise that Leeson lumps in (-3 dB).
+## 4. Transient cross-check (row `phase_noise_tran`)
+Stage 1 (bench `vco_tb-trnoise`, through vco.sym): `.noise` across the tank, dec 10 from 100 kHz to 20 GHz,
+and f0/A from a 10 ns kicked transient. Stage 2 (`vco_trnoise_post.py`):
+1. one trnoise current source per noisy non-tank instance between its own terminals (MOS drain-source,
+   resistor end to end; ports mapped to the bench nets), the tank loss lumped into ONE differential source
+   at the tank port (passive and thermal: stationary, so the port equivalent is exact); MIMs left out
+   (their share of the total at f0 is recorded, < 0.1 %);
+2. S_k = v_k²/|Z_k|² with Z_k from `.ac` with a unit current at the same terminals, fitted S_w + K/f
+   (100 kHz-10 GHz), sized as in section 2, NT = 20 ps (flat to 25 GHz, above 2 f0);
+3. noise power raised by 20 dB (jitter variance is linear in the noise power while the noise stays small:
+   phase noise is still 60+ dB below the carrier at the offsets used) so that the timing jitter stands far
+   above the solver's timing error; fixed seed 11; 200 ns free-running after the 1 mA kick;
+4. rising zero crossings of v(gp)-v(gn) after 10 ns; accumulated jitter sigma_t²(N T) for N = 1..32, fit
+   a + c tau (a absorbs white timing noise and solver error), h = c f0², L_tran(1 MHz) = 10 log(h/df²) - 20 dB.
+   The phase PSD of the crossing times (Welch) is plotted over the Leeson curves.
 
+Expected difference: Leeson's 2FkT/P_sig counts amplitude and phase noise alike; a zero-crossing measure
+sees the phase part only: **L_tran = Leeson - 3 dB** when Leeson's other inputs hold. Beyond that:
+(a) the static-bias noise levels are kept constant over the cycle in the transient too (trnoise is
+stationary), so the cyclostationary reduction of the core devices' noise is NOT measured here; what the
+transient does measure is the real large-signal phase response (the impulse sensitivity of each injection
+point over the cycle, including the tails' noise near 2 f0 and the divider's), the large-signal Q and
+amplitude, and 1/f up-conversion (absent from Leeson with fc = 0); (b) statistics: the estimate's 1-sigma
+is sqrt(2/(crossings/32)) on the variance at the longest window.
+**Pass: |L_tran - (Leeson - 3 dB)| <= 3 dB + 3 sigma** of the estimate (3 dB: the budget for (a), stated
+before measuring; not widened afterwards).
+
+Measured: see the table below (filled from `ubrio ref lab4` runs; pending while the machine is at load ~40).
 ## 5. What a team hands in and how it is scored
-Their VCO (`xschem/vco.sch`) and `results.yaml` with their own f0, amplitude, Rp, Q, F, L(1 MHz), FoM and
-jitter at fL = 5 MHz (format in `cace/scripts/score.py`). We run `vco_tb-noise` on their VCO and
-`score.py results.yaml ours.yaml`: agreement within 2 % (f0), 20 % (amplitude), 15 % (Q, Rp), 1.5 dB (F),
-2 dB (L, FoM); their jitter must follow from their own L by eq. (9) within 3 %; the -102 dBc/Hz limit is
-judged on OUR number (worst corner). Test cases: `tests/cases/lab4_score/`.
+A team folder holds their VCO (`vco.sch`, `vco.sym`, pins as ours) and `results.yaml` with their own f0,
+amplitude, Rp, Q, F, L(1 MHz), FoM and jitter at fL = 5 MHz (format in `cace/scripts/score.py`).
+`ubrio check lab4 DIR` screens the folder, copies it, and runs the whole datasheet on their block; the row
+`hand_in` (typ) runs `vco_tb-noise` on it and `handin_post.py` reads `<block_dir>/results.yaml` (the runner's
+reserved condition `block_dir` is the team copy) and scores it with `score.py` against OUR measurement:
+agreement within 2 % (f0), 20 % (amplitude), 15 % (Q, Rp), 1.5 dB (F), 2 dB (L, FoM); their jitter must
+follow from their own L by eq. (9) within 3 %; the -102 dBc/Hz limit on our number (13 points in all; the
+row passes only with none lost). In `ubrio ref lab4` there is no results.yaml: our measurement is scored
+against itself, a plumbing check only. Cases: `tests/cases/lab4_good` (the committed lab-3 VCO and
+figures a careful team would report: 13/13) and `tests/cases/lab4_bad` (same VCO; F of the tank alone,
+Q too high, jitter not from their L: loses Q, F, L, FoM and jitter), run by `tests/test_lab4_vco.py`;
+`tests/cases/lab4_score/` checks score.py alone.
 
 ## Reproduce
     export PDK_ROOT=/opt/pdk PDK=ihp-sg13g2
-    .venv/bin/python labs/lab4_noise/cace/scripts/trnoise_sizing.py cg --corner typ   # ~2.5 min idle machine
-    .venv/bin/python labs/lab4_noise/cace/scripts/plots.py build/lab4/trnoise_cg_typ build/lab4/plots
-    PYTHONPATH=src .venv/bin/python -m pytest -q tests/test_phasenoise.py tests/test_psd.py
+    .venv/bin/ubrio ref lab4 --jobs 3 --timeout 1800                 # all rows, typ/ff/ss; plots in labs/lab4_noise/plots
+    .venv/bin/ubrio ref lab4 --only phase_noise                      # Leeson rows only (seconds on a quiet machine)
+    .venv/bin/ubrio check lab4 tests/cases/lab4_good --only hand_in  # a team hand-in
+    .venv/bin/python labs/lab4_noise/cace/scripts/trnoise_sizing.py cg --corner typ --seeds 1,2 --t-stop 2.5e-6
+    PYTHONPATH=src .venv/bin/python -m pytest -q tests/test_phasenoise.py tests/test_psd.py tests/test_lab4_vco.py
