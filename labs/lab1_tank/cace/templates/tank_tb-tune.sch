@@ -8,7 +8,7 @@ T {tank_tb-tune: the tank's frequency over Vtune 0..1.2 V (one deck, one corner)
 in 0.1 V steps (judged; the lab-3 tuning bench's steps) and small-signal in 50 mV steps (reported).
 Large signal: an ideal van der Pol conductance across P-N (bench only, Bneg: i = g v (1 - v^2/A^2), g = 3 mS)
 makes the tank oscillate at a differential amplitude ~ A sqrt(1 - G_tank/g), A = condition vamp; a 1 mA x 100 ps
-kick starts it; f = 9 periods (rising zero crossings of V(P)-V(N)) after 2 ns of a 4.2 ns transient (2 ps steps).
+kick starts it; f = whole periods (rising zero crossings of V(P)-V(N); 8 at 5 GHz, as many as fit) after 2 ns of a 4.2 ns transient (2 ps steps, 2 ps step ceiling: without it one step in the C-V transition took 120 s).
 The negative conductance adds no capacitance, so f is the tank's own, with the varactor C averaged over the
 swing as in the VCO. Small signal (Bneg off): f_res = phase of Z_diff through zero (.ac, 1 A into P-N),
 Rp = peak |Z_diff|; rp_min_ohm (lowest over the 50 mV steps) is the tank loss lab 2 takes.
@@ -73,18 +73,25 @@ while k < nstep
   end
   let kh = floor(k/2)
   if 2*kh = k
+    * whole periods that surely fit in the 2.2 ns window (the large-signal f sits up to ~10 % below f_res)
+    let nper = floor(2.2e-9*svec[k]*0.85) - 1
+    if nper < 1
+      let nper = 1
+    end
+    let nrv = nper + 1
+    set nrs = $&nrv
     alter ven dc=1
-    tran 2p 4.2n
+    tran 2p 4.2n 0 2p
     let vd = v(p) - v(n)
     let t1 = 0
     let t2 = 0
     let vmx = 0
     meas tran t1 when vd=0 rise=1 td=2n
-    meas tran t2 when vd=0 rise=10 td=2n
+    meas tran t2 when vd=0 rise=$nrs td=2n
     meas tran vmx max vd from=2n to=4.2n
     let fo = 0
     if t2 > t1
-      let fo = 9/(t2 - t1)
+      let fo = nper/(t2 - t1)
     end
     set fos = $&fo
     set vms = $&vmx

@@ -65,7 +65,8 @@ V(P) − V(N) is Z_diff in ohm; `VB` = vb_ratio·vdd, `VTUNE` and `VSS` are AC g
 - **large signal (judged)**: an ideal van der Pol conductance across P–N, i = g·v·(1 − v²/A²) with g = 3 mS
   and A = `vamp` = 1.2 V, makes the tank oscillate at a differential amplitude ≈ A·√(1 − G_tank/g)
   (measured 1.26–1.31 V peak: the VCO's 2.4–2.75 Vpp at its gates, `docs/design_vco.md`); a 1 mA × 100 ps kick
-  starts it; **f** = 9 periods of V(P) − V(N) after 2 ns of a 4.2 ns transient (2 ps steps). The bench element adds no
+  starts it; **f** = whole periods of V(P) − V(N) after 2 ns of a 4.2 ns transient (as many as surely fit: 8 at 5 GHz;
+  2 ps steps, 2 ps step ceiling). The bench element adds no
   capacitance, so f is the tank's own, with the varactor's C averaged over the swing as in the VCO;
 - **small signal (reported)**: `.ac` 1–20 GHz (3001 points), f_res where the phase of Z_diff falls through zero,
   Rp = peak |Z_diff|.
@@ -157,8 +158,9 @@ must beat. The "MIM" branch's 7–12 % is the 15.5 kΩ gate feeds R1/R2: they st
 caps when the varactors are switched off, so the split books them there (the cmims' own loss is ~100× smaller).
 That loss is real: the VCO has the same feeds.
 
-Test cases: `tests/cases/lab1_good/` (inductor3 w = 8 µm, s = 3 µm, d = 120 µm, 4 turns; M1/M2 L = 0.5 µm
-4 × 2 µm; M3/M4 L = 0.13 µm 24 × 2 µm; C1 10 × 10 µm across P–N) passes every row at typ/ff/ss;
+Test cases: `tests/cases/lab1_good/` (inductor3 w = 10 µm, s = 3 µm, d = 120 µm, 4 turns; varactors
+DC-coupled to the tank, M1/M2 L = 0.5 µm 6 × 2 µm, M3/M4 L = 0.13 µm 30 × 2 µm; C1 8 × 8 µm across P–N) passes
+every row at typ/ff/ss (4.64–5.36 GHz ss, 14.3–18.8 %, ≤ 1.10 GHz/V, Q ≥ 10.8, Rp ≥ 1.79 kΩ);
 `tests/cases/lab1_bad/` (a tiny inductor, d = 100 µm, 2 turns, ~0.86 nH) oscillates at 11.5 GHz and above
 (typ) and loses the `tuning` points. Both verdicts are asserted in `tests/test_measure_tank.py`; the reference
 itself runs through the datasheet in `tests/test_labs.py`.
