@@ -43,6 +43,7 @@ N_PERIODS = (1, 2, 4, 8, 16, 32)
 SEED = 11
 FIT_HZ = (1e5, 1e10)
 PM_ONLY_DB = -3.0      # expected tran - Leeson: phase part only (README section 4)
+TRAN_TIMEOUT_S = 3600   # per ngspice call: generous, the machine may be shared (a stuck deck still ends)
 TOL_DB = 3.0           # pass: |tran - (Leeson - 3 dB)| <= TOL_DB + 3 sigma of the estimate (README)
 
 
@@ -120,7 +121,7 @@ def size(folder: Path, stem: str, circuit: str, srcs, ports: dict[str, str]) -> 
     lines += [".endc", ".end"]
     deck = folder / "trnoise_z.cir"
     deck.write_text("\n".join(lines) + "\n")
-    _ngspice(deck, 300)
+    _ngspice(deck, TRAN_TIMEOUT_S)
     out = []
     for k, a, b, keys in srcs:
         zd = np.loadtxt(folder / f"z_{k}.txt", ndmin=2)
@@ -148,7 +149,7 @@ def transient(folder: Path, circuit: str, sources: list[dict], ports: dict[str, 
               "let vd = v(x1.gp) - v(x1.gn)", "wrdata tran_vd.txt vd", "rusage totcputime", ".endc", ".end"]
     deck = folder / "trnoise_tran.cir"
     deck.write_text("\n".join(lines) + "\n")
-    _ngspice(deck, 900)
+    _ngspice(deck, TRAN_TIMEOUT_S)
     d = np.loadtxt(folder / "tran_vd.txt", ndmin=2)
     return d[:, :2]
 
@@ -203,7 +204,7 @@ def postprocess(values, conditions):
     y_deck = folder / "trnoise_y.cir"
     y_deck.write_text(circuit + ".control\nac lin 201 3.5e9 6.5e9\nlet zd = v(x1.gp) - v(x1.gn)\n"
                       "let yr = real(1/zd)\nlet yi = imag(1/zd)\nwrdata y.txt yr yi\n.endc\n.end\n")
-    _ngspice(y_deck, 120)
+    _ngspice(y_deck, TRAN_TIMEOUT_S)
     t_kelvin = corners.load()[conditions.get("corner", "typ")].temp + 273.15
     lee = leeson.leeson_from_bench(f0, values["v_amp_v"][0], 1.0, noise, np.loadtxt(folder / "y.txt", ndmin=2),
                                    t_kelvin, tank)
