@@ -37,7 +37,7 @@ Folder to hand in: `work/teamN/lab1/` holding `tank.sch` and `tank.sym`. Check i
 
 | element | size | why |
 |---|---|---|
-| L1 | `inductor3` w = 10 µm, s = 2 µm, d = 180 µm, 4 turns | the VCO's L1 (`labs/lab3_vco/xschem/vco.sch`, `docs/design_vco.md`); project model (`docs/inductor.md`): 6.48 nH differential at 5 GHz (\|Im Y\|), 5.88 nH with the spiral's own capacitance taken out (below) |
+| L1 | `inductor3` w = 10 µm, s = 2.1 µm (kit PCell minimum), d = 180 µm, 4 turns | the VCO's L1 (`labs/lab3_vco/xschem/vco.sch`, `docs/design_vco.md`); project model (`docs/inductor.md`): 6.48 nH differential at 5 GHz (\|Im Y\|), 5.88 nH with the spiral's own capacitance taken out (below) |
 | M1, M2 | `sg13_lv_nmos` L = 0.3 µm, 17 × 2 µm (`ng=1 m=17`, `rfmode=1`), gate on VGP/VGN | the VCO's varactors MVp/MVn |
 | C3, C4 | `cap_cmim` 30 × 30 µm, tank node → varactor gate | the VCO's coupling caps CCp/CCn |
 | R1, R2 | `rppd` w = 1 µm, l = 60 µm (15.5 kΩ), VB → varactor gate | the VCO's gate feeds RGp/RGn |
@@ -97,7 +97,7 @@ uses one length, and so does this tank.)
    Differences of the three admittances at f_res give each element's admittance. The spiral carries its own
    capacitance (substrate and inter-turn, in the pi model): Y_L = G_L + j(ωCs − 1/(ωL)) is split by a two-point
    fit of Im Y_L at f_res and 1.25 f_res, and Cs is counted on the capacitive side, where its stored energy is
-   at resonance. **QL** = (1/(ωL))/G_L (18.2–18.4 here; |Im Y_L|/Re Y_L reads 15.7–16.5, the figure quoted in
+   at resonance. **QL** = (1/(ωL))/G_L (18.2–18.3 here; |Im Y_L|/Re Y_L reads 15.7–16.5, the figure quoted in
    `docs/design_vco.md`), **Qvar** (both varactor pairs), **Qmim**, **Qcap** (varactors + MIM + Cs);
    without the split the prediction below read 10–15 % under the measured Q on this larger spiral;
    a check that what is left in step 4 is an inductor (ω·B constant within 10 % up to 1.25 f_res; the
@@ -134,26 +134,26 @@ corner (typ, ff, ss) and every Vtune step.
 
 | figure | typ | ff | ss | limit |
 |---|---|---|---|---|
-| f lowest / highest (large signal, 1.26–1.31 V diff. peak) | 4.657 / 5.348 GHz | 4.728 / 5.522 GHz | 4.590 / 5.188 GHz | ≤ 5.0 / ≥ 5.0 GHz |
+| f lowest / highest (large signal, 1.26–1.31 V diff. peak) | 4.658 / 5.350 GHz | 4.729 / 5.524 GHz | 4.591 / 5.190 GHz | ≤ 5.0 / ≥ 5.0 GHz |
 | tuning range (large signal) | 13.82 % | 15.50 % | 12.25 % | ≥ 10 % |
 | peak df/dVtune (large signal, 0.1 V steps) | 0.83 GHz/V | 0.96 GHz/V | 0.73 GHz/V | ≤ 3 GHz/V |
-| f at Vtune 0.6 V (large signal) | 5.069 GHz | 5.148 GHz | 4.985 GHz | report |
+| f at Vtune 0.6 V (large signal) | 5.070 GHz | 5.150 GHz | 4.986 GHz | report |
 | lab-3 VCO at 7ee841c (its `tuning` bench, 0.1 V steps, run into /tmp): f low / high, range, Kvco | 4.667 / 5.347 GHz, 13.58 %, 1.11 GHz/V | 4.698 / 5.436 GHz, 14.58 %, 1.28 GHz/V | 4.629 / 5.252 GHz, 12.61 %, 1.12 GHz/V | (comparison) |
-| f_res lowest / highest (small signal) | 4.690 / 5.447 GHz | 4.773 / 5.631 GHz | 4.612 / 5.279 GHz | report |
+| f_res lowest / highest (small signal) | 4.692 / 5.449 GHz | 4.774 / 5.633 GHz | 4.614 / 5.280 GHz | report |
 | peak df_res/dVtune (small signal, 50 mV) | 4.06 GHz/V | 5.51 GHz/V | 3.22 GHz/V | report |
-| Q_bw (over Vtune) | 11.97–15.63 | 12.15–15.34 | 12.92–15.87 | ≥ 10.1 |
-| Q_phase | 11.95–15.62 | 12.13–15.33 | 12.90–15.86 | ≥ 10.1 |
+| Q_bw (over Vtune) | 11.94–15.59 | 12.12–15.30 | 12.89–15.83 | ≥ 10.1 |
+| Q_phase | 11.92–15.58 | 12.10–15.29 | 12.87–15.82 | ≥ 10.1 |
 | Q methods disagree | 0.06–0.16 % | 0.06–0.16 % | 0.06–0.11 % | ≤ 10 % |
-| Rp (7 steps) | 2.23–3.15 kΩ | 2.24–3.20 kΩ | 2.34–3.10 kΩ | ≥ 1293 Ω |
-| lowest Rp, 50 mV steps (lab 2's tank loss) | 2.234 kΩ | 2.172 kΩ | 2.235 kΩ | report |
-| QL (inductor, self-C split off) | 18.27–18.39 | 18.29–18.39 | 18.25–18.38 | report |
+| Rp (7 steps) | 2.23–3.14 kΩ | 2.23–3.19 kΩ | 2.34–3.09 kΩ | ≥ 1293 Ω |
+| lowest Rp, 50 mV steps (lab 2's tank loss) | 2.229 kΩ | 2.167 kΩ | 2.230 kΩ | report |
+| QL (inductor, self-C split off) | 18.22–18.34 | 18.24–18.34 | 18.19–18.33 | report |
 | Qvar (varactors) | 12.7–60.0 | 17.2–61.2 | 12.6–59.4 | report |
 | loss shares L / varactors / MIM branch | 66–85 / 4–27 / 8–11 % | 66–84 / 5–25 / 8–12 % | 71–87 / 4–22 / 7–10 % | report |
 | Q_pred vs Q_bw | 0.11–0.39 % | 0.11–0.23 % | 0.11–0.46 % | ≤ 10 % |
 
 Verdict: **the inductor limits the tank Q** at every corner and Vtune (limiter = 1); the varactors matter
 most in their C–V transition (Vtune ≈ 0.4 V at VB = 2/3 vdd), where their Q drops to 12.6–17 and their loss
-share rises to 22–27 %; there the tank Q is lowest (12.0 typ) and so is Rp (2.17–2.24 kΩ), which is what lab 2
+share rises to 22–27 %; there the tank Q is lowest (11.9 typ) and so is Rp (2.17–2.23 kΩ), which is what lab 2
 must beat. The "MIM" branch's 7–12 % is the 15.5 kΩ gate feeds R1/R2: they stay connected through the coupling
 caps when the varactors are switched off, so the split books them there (the cmims' own loss is ~100× smaller).
 That loss is real: the VCO has the same feeds.

@@ -42,11 +42,11 @@ Folder to hand in: `work/teamN/lab2/` holding `negres.sch` and `negres.sym`. Che
 - **C2eff** = Im{I_to_ground/v(s)}/ω, with I_to_ground = I_in + I(VDD): C2 plus Csb.
 - **theory** = −gm/(ω² C1eff C2eff) and **theory_ratio** = Re{Zin}/theory.
 - **Tank loss, from lab 1's measured tank** (datasheet condition `rp_tank` = 2170 ohm): the lowest
-  differential Rp of the lab-1 reference — which *is* the VCO's tank: inductor3 10/2/180 um 4 turns,
+  differential Rp of the lab-1 reference — which *is* the VCO's tank: inductor3 w 10 um, s 2.1 um, d 180 um, 4 turns,
   varactors l = 0.3 um 17 x 2 um behind 30 x 30 um coupling caps with 15.5 kohm gate feeds, so **the varactor's
   loss (and the feeds') is included** — over Vtune 0 … 1.2 V in 50 mV steps
-  and over typ/ff/ss (lab 1 `tuning`, figure `rp_min_ohm`: typ 2234, ff 2172, ss 2235 ohm; the minimum sits in
-  the varactor's C–V transition, f_res ≈ 5.0–5.3 GHz, where the tank Q is lowest, 12.0–12.9).
+  and over typ/ff/ss (lab 1 `tuning`, figure `rp_min_ohm`: typ 2229, ff 2167, ss 2230 ohm; the minimum sits in
+  the varactor's C–V transition, f_res ≈ 5.0–5.3 GHz, where the tank Q is lowest, 11.9–12.9).
   At resonance the differential tank loads each half, to its AC-ground centre tap, with G = 2/Rp = 0.92 mS in
   parallel with the port. In series with the port impedance Zin that conductance reads
   **R_tank = (2/Rp)·|Zin|²** (21–30 ohm at 1.8 mA), so
