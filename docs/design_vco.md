@@ -127,24 +127,25 @@ vb = 2/3 VDD balances the two ends: at Vtune 0 the stress is vb + A (gate above 
   ~300 x 330 um = 0.10 mm2; MIMs 2x(121+289+900) + 400 um2 = 0.003 mm2; bias rppd 3 x 60 + 30 um x 1 um
   ~ 0.0005 mm2 with heads and spacing; devices, resistors, wiring ~0.01 mm2 -> ~0.115 mm2 vs 0.25 mm2 (layout: lab 5).
 
-## Measured (datasheet `vco.yaml`, `ubrio ref lab3`, schematic, corners of spec/corners.yaml)
+## Measured (datasheet `vco.yaml`, `ubrio ref lab3 --jobs 4 --timeout 900`, schematic with inductor s=2.1u, corners of spec/corners.yaml; 13/13)
+The oxide / DC / loop-gain tables above were taken with s=2u (before the s=2.1u change); the s=2.1u run moves the oxide figure by < 2 mV.
 | figure | limit | typ | ff | ss | worst margin |
 | --- | --- | --- | --- | --- | --- |
 | core current, DC op (incl. 51 uA varactor-bias divider) | <= 4 mA | 3.465 mA | 3.638 mA | 3.278 mA | 0.36 mA (ff) |
-| core current, oscillating (mean) | <= 4 mA | 3.459 | 3.666 | 3.324 mA | 0.33 mA (ff) |
-| f(Vtune=0) = lowest f | <= 5.0 GHz | 4.667 | 4.698 | 4.629 GHz | 302 MHz (ff) |
-| f(Vtune=1.2) = highest f | >= 5.0 GHz | 5.347 | 5.436 | 5.252 GHz | 252 MHz (ss) |
-| centre (fmax+fmin)/2 | report | 5.007 | 5.067 | 4.941 GHz | |
+| core current, oscillating (mean) | <= 4 mA | 3.463 | 3.664 | 3.322 mA | 0.34 mA (ff) |
+| f(Vtune=0) = lowest f | <= 5.0 GHz | 4.668 | 4.699 | 4.631 GHz | 301 MHz (ff) |
+| f(Vtune=1.2) = highest f | >= 5.0 GHz | 5.348 | 5.438 | 5.254 GHz | 254 MHz (ss) |
+| centre (fmax+fmin)/2 | report | 5.008 | 5.068 | 4.942 GHz | |
 | tuning range | >= 10 % | 13.58 | 14.58 | 12.61 % | 2.6 points (ss) |
-| peak Kvco (0.1 V steps) | <= 3 GHz/V | 1.114 | 1.275 | 1.120 GHz/V | 1.7 GHz/V |
+| peak Kvco (0.1 V steps) | <= 3 GHz/V | 1.116 | 1.277 | 1.122 GHz/V | 1.7 GHz/V |
 | start-up (Vtune 0/0.6/1.2, worst) | <= 20 ns | 4.60 | 4.33 | 5.31 ns | 14.7 ns (ss) |
 | diff swing at OUTP-OUTN (worst over Vtune) | >= 0.4 Vpp | 0.758 | 0.724 | 0.794 Vpp | 0.324 V (ff) |
-| peak thin-oxide voltage (worst over Vtune) | <= 1.65 V | 1.378 | 1.430 | 1.306 V | 0.22 V (ff, varactor at Vtune 0) |
-| H2 differential, corners | <= -30 dBc | -82.7 | -78.9 | -88.5 dBc | |
-| H2 differential, 40-seed MC (worst) | <= -30 dBc | -38.5 dBc (range -73.5..-38.5) | | | 8.5 dB |
-| MC swing / f0 | >= 0.4 Vpp | 0.778-0.802 Vpp, 5.130-5.145 GHz | | | |
-| H2 single-ended (OUTP) | report | -21.7 | -17.9 | -30.3 dBc | |
-| H3 differential | report | -17.9 | -19.6 | -17.4 dBc | |
+| peak thin-oxide voltage (worst over Vtune) | <= 1.65 V | 1.377 | 1.429 | 1.304 V | 0.22 V (ff, varactor at Vtune 0) |
+| H2 differential, corners | <= -30 dBc | -83.0 | -79.0 | -88.6 dBc | |
+| H2 differential, 40-seed MC (worst) | <= -30 dBc | -38.5 dBc (range -73.3..-38.5) | | | 8.5 dB |
+| MC swing / f0 | >= 0.4 Vpp | 0.778-0.802 Vpp, 5.131-5.147 GHz | | | |
+| H2 single-ended (OUTP) | report | -21.7 | -17.9 | -30.4 dBc | |
+| H3 differential | report | -17.9 | -19.6 | -17.5 dBc | |
 | swing vs IREF 100/150/200/250 uA (typ) | report | 0.61 .. 0.84 Vpp, Idd 1.96 .. 4.18 mA | | | |
 | phase noise at 1 MHz | <= -102 dBc/Hz | Leeson estimate only (above); measured in lab 4 | | | |
 | area | <= 0.25 mm2 | hand estimate 0.115 mm2; measured in lab 5 | | | |
