@@ -41,6 +41,7 @@ T_STOP_S = 150e-9      # ~720 periods at 5 GHz after the settling time
 T_SETTLE_S = 10e-9     # start-up is < 6 ns at every corner (lab 3, 1 mA kick)
 N_PERIODS = (1, 2, 4, 8, 16, 32)
 SEED = 11
+INCLUDE_FLICKER = True  # False: white parts only (isolates 1/f up-conversion, which Leeson with fc = 0 lacks)
 FIT_HZ = (1e5, 1e10)
 PM_ONLY_DB = -3.0      # expected tran - Leeson: phase part only (README section 4)
 TRAN_TIMEOUT_S = 3600   # per ngspice call: generous, the machine may be shared (a stuck deck still ends)
@@ -142,7 +143,7 @@ def transient(folder: Path, circuit: str, sources: list[dict], ports: dict[str, 
     scale = 10 ** (SCALE_DB / 10)
     lines = [circuit]
     for s in sources:
-        na, namp = psd.trnoise_params(s["s_white"] * scale, s["k_flicker"] * scale, NT_S)
+        na, namp = psd.trnoise_params(s["s_white"] * scale, s["k_flicker"] * scale * INCLUDE_FLICKER, NT_S)
         lines.append(f"In_{s['key']} {_node(s['n1'], ports)} {_node(s['n2'], ports)} dc 0 "
                      f"trnoise({na:.6e} {NT_S:g} {1 if namp > 0 else 0} {namp:.6e})")
     lines += [".control", f"setseed {seed}", f"tran 2p {T_STOP_S:g} 0 5p",
@@ -199,15 +200,16 @@ def postprocess(values, conditions):
     j = jitter_estimate(t_vd[:, 0], t_vd[:, 1], f0)
     l_tran = float(pn.l_from_h(j["h_hz"], leeson.DF_HZ)) - SCALE_DB
     pf, pl = phase_psd(j.pop("crossings"), j["f_mean_hz"], SCALE_DB)
-    # Leeson at the same corner and bias, by the same code as vco_tb-noise (its .noise lin sweep is
-    # replaced by this dec sweep: same contributions, the admittance comes from a short .ac here)
+    # Leeson at the same corner and bias, by the same code and the same lin sweep as vco_tb-noise
+    # (the dec sweep above is too coarse to interpolate at the resonance: it read 2 dB off)
     y_deck = folder / "trnoise_y.cir"
-    y_deck.write_text(circuit + ".control\nac lin 201 3.5e9 6.5e9\nlet zd = v(x1.gp) - v(x1.gn)\n"
+    y_deck.write_text(circuit + ".control\nnoise v(x1.gp, x1.gn) Iac lin 201 3.5e9 6.5e9 1\nsetplot noise1\n"
+                      "set filetype=ascii\nwrite noise_lin.raw\nac lin 201 3.5e9 6.5e9\nlet zd = v(x1.gp) - v(x1.gn)\n"
                       "let yr = real(1/zd)\nlet yi = imag(1/zd)\nwrdata y.txt yr yi\n.endc\n.end\n")
     _ngspice(y_deck, TRAN_TIMEOUT_S)
     t_kelvin = corners.load()[conditions.get("corner", "typ")].temp + 273.15
-    lee = leeson.leeson_from_bench(f0, values["v_amp_v"][0], 1.0, noise, np.loadtxt(folder / "y.txt", ndmin=2),
-                                   t_kelvin, tank)
+    lee = leeson.leeson_from_bench(f0, values["v_amp_v"][0], 1.0, leeson.read_ascii_raw(folder / "noise_lin.raw"),
+                                   np.loadtxt(folder / "y.txt", ndmin=2), t_kelvin, tank)
     diff = l_tran - lee["l_1mhz_dbc_hz"]
     tol = TOL_DB + 3 * j["sigma_db"]
     skipped_share = sum(float(np.interp(f0, noise["frequency"], totals[k] ** 2)) for k in totals
@@ -217,6 +219,7 @@ def postprocess(values, conditions):
               "diff_db": diff, "expected_diff_db": PM_ONLY_DB, "tol_db": tol, "scale_db": SCALE_DB,
               "nt_s": NT_S, "t_stop_s": T_STOP_S, "seed": SEED, "sources": sources, "skipped": skipped,
               "skipped_share": skipped_share, "pn_f_hz": pf.tolist(), "pn_l_dbc_hz": pl.tolist(), **j}
+    record["include_flicker"] = INCLUDE_FLICKER
     (folder / "trnoise.json").write_text(json.dumps(record, indent=1))
     return {"l_tran_dbc_hz": [l_tran], "tran_minus_leeson_db": [diff],
             "tran_check_error_db": [abs(diff - PM_ONLY_DB) - tol]}

@@ -60,7 +60,15 @@ The 1-3 MHz band is 1/f-dominated (80 % of the .noise total) with 5 Welch bins: 
 1/f realisation described above. The tolerance therefore adds 2 dB times the band's 1/f share (from the
 fitted white part): 1-3 MHz 3.4 dB, 3-10 MHz 2.2 dB, 10-30 MHz 1.3 dB, 30-100 MHz 0.8 dB, above 100 MHz
 0.3-0.4 dB. A first 5 us CI run read -1.48 dB at 10-30 MHz against the earlier Welch-only tolerance of
-1.25 dB; with the 1/f term it is 1.8 dB for that run length. The CI test runs 5 us and judges 10 MHz..5 GHz.
+1.25 dB; with the 1/f term it is 1.8 dB for that run length. The CI test now runs TWO seeds x 2.5 us side by
+side (2 cores, NT 20 ps) and averages their Welch PSDs; the Welch term of the tolerance counts both runs
+(`tolerance_db(..., n_runs=2)`), the 1/f term is systematic and stays. Measured (typ, idle machine unknown:
+the run was at load ~40), averaged / single runs: 10-30 MHz -0.21 dB (tol 1.81) / +0.24, -0.72 (single-run
+tol 2.2); 30-100 MHz +0.02 (1.02); 0.1-1 GHz -0.10 (0.49); 1-5 GHz -0.08 (0.37). The old marginal -1.48 dB
+came from one 5 us run; two averaged runs halve the Welch variance at the same CPU. Note (section 4): the
+seed does not make ngspice-45 trnoise repeat, so the margin, not the seed, is what makes it robust.
+NT 50 ps was tried (2 seeds x 5 us, 2.5x cheaper per us): 1-5 GHz read -0.23 dB against 0.35 dB: too close
+to the sample-rate roll-off, not used.
 ff / ss (20 us, same method; Vg 0.741 / 0.829 V for 1 mA), transient / .noise:
 
 | band | ff | ss |
@@ -145,7 +153,26 @@ is sqrt(2/(crossings/32)) on the variance at the longest window.
 **Pass: |L_tran - (Leeson - 3 dB)| <= 3 dB + 3 sigma** of the estimate (3 dB: the budget for (a), stated
 before measuring; not widened afterwards).
 
-Measured: see the table below (filled from `ubrio ref lab4` runs; pending while the machine is at load ~40).
+Measured at typ (Vtune 0.6 V; same VCO as section 3; stage 2 20 s wall on one core of the idle machine,
+13 min at load ~40). Leeson from the same lin sweep: -113.0 dBc/Hz.
+
+| transient run | L_tran(1 MHz) | tran - Leeson | expected | pass rule abs(diff+3)-tol |
+| --- | --- | --- | --- | --- |
+| white + 1/f sources, run A | -107.8 dBc/Hz | +5.1 dB | -3 dB | +1.7 dB: FAIL |
+| white + 1/f sources, run B (same deck) | -109.0 dBc/Hz | +4.0 dB | -3 dB | +0.6 dB: FAIL |
+| white parts only | -108.3 dBc/Hz | +4.7 dB | -3 dB | +1.3 dB: FAIL |
+
+(tolerance 3 dB + 3 x 1.13 dB = 6.4 dB; 719 crossings.) **The cross-check does not pass its stated rule**:
+the transient reads 4-5 dB ABOVE Leeson, 7-8 dB above the phase-only expectation. Not explained yet, stated
+as found: (1) it is not 1/f up-conversion (white-only sources read the same within the run-to-run spread);
+(2) sigma_t² grows by ~2.6x per doubling of tau over 0.2-6 ns (2x for pure 1/f² noise): a
+frequency-noise mechanism beyond Leeson's linear tank model, most likely amplitude-to-phase conversion in
+the varactors (the tank swing is 2 V peak-to-peak differential across them) or the static-bias noise levels
+being too high for the tails/core over most of the cycle (stationary trnoise, section 4 (a)); a run without
+the +20 dB scale, or with the tank source alone, would separate them (not done).
+(3) **Seeds do not repeat**: the same deck gave run A and run B; `setseed` in .control, `.options seed=11`
+and `set rndseed=11` in .spiceinit all gave different waveforms on two runs here (ngspice-45). "Fixed seed"
+therefore fixes nothing for trnoise on this build: robustness comes from averaging and the tolerance.
 ## 5. What a team hands in and how it is scored
 A team folder holds their VCO (`vco.sch`, `vco.sym`, pins as ours) and `results.yaml` with their own f0,
 amplitude, Rp, Q, F, L(1 MHz), FoM and jitter at fL = 5 MHz (format in `cace/scripts/score.py`).
