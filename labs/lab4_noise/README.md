@@ -162,7 +162,12 @@ Measured at typ (Vtune 0.6 V; same VCO as section 3; stage 2 20 s wall on one co
 | white + 1/f sources, run B (same deck) | -109.0 dBc/Hz | +4.0 dB | -3 dB | +0.6 dB: FAIL |
 | white parts only | -108.3 dBc/Hz | +4.7 dB | -3 dB | +1.3 dB: FAIL |
 
-(tolerance 3 dB + 3 x 1.13 dB = 6.4 dB; 719 crossings.) **The cross-check does not pass its stated rule**:
+(tolerance 3 dB + 3 x 1.13 dB = 6.4 dB; 719 crossings.) Full `ubrio ref lab4` on the idle machine (29 s wall,
+3 jobs, all rows and corners; one realisation each): L_tran typ -108.9 / ff -105.4 / ss -109.7 dBc/Hz against
+Leeson -113.0 / -113.2 / -112.8: tran - Leeson +4.1 / +7.8 / +3.1 dB; rule typ +0.65 FAIL, ff +4.4 FAIL,
+ss -0.35 pass. The `phase_noise_tran` row therefore FAILS and `ubrio ref lab4` reports FAIL (10/12 points):
+Leeson's margin to -102 dBc/Hz (10.8 dB) is larger than the worst transient excess (7.8 dB at ff, where the
+transient itself reads -105.4 dBc/Hz, still inside the limit). **The cross-check does not pass its stated rule**:
 the transient reads 4-5 dB ABOVE Leeson, 7-8 dB above the phase-only expectation. Not explained yet, stated
 as found: (1) it is not 1/f up-conversion (white-only sources read the same within the run-to-run spread);
 (2) sigma_t² grows by ~2.6x per doubling of tau over 0.2-6 ns (2x for pure 1/f² noise): a
