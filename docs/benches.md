@@ -33,4 +33,4 @@ from the datasheet.
   carry `simpath`, `filename` and `N` so the script can read the bench's waveform files.
 
 Reserved substitutions filled by `ubrio` (and by `ubrio cace` for CACE): simpath, filename, N, corner,
-seed, ubrio_build, ubrio_models, PDK_ROOT, PDK, DUT_name.
+seed, ubrio_build, ubrio_models, PDK_ROOT, PDK, DUT_name, DUT_path, block_dir (the block folder given to the runner).
