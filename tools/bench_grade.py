@@ -20,7 +20,7 @@ from pathlib import Path
 REPO = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(REPO / "src"))
 
-from ubrio import cace_bridge, datasheet, grade, judge, runner  # noqa: E402
+from ubrio import cace_bridge, datasheet, env, grade, judge, runner  # noqa: E402
 
 DOC = REPO / "docs" / "grading.md"
 
@@ -50,7 +50,7 @@ def main() -> int:
     os.environ.setdefault("PDK_ROOT", "/opt/pdk")
     lab = grade.resolve_lab(a.lab)
     sheet = lab.datasheets()[0]
-    cores = os.cpu_count() or 1
+    cores = env.cores()
     load0 = os.getloadavg()[0]
     work = Path(tempfile.mkdtemp(prefix="bench-grade-"))
     os.environ["UBRIO_BUILD"] = str(work / "build")

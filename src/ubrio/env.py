@@ -67,6 +67,25 @@ def tool_env() -> dict[str, str]:
     return env
 
 
+def cores() -> int:
+    """Cores this process may really use: CPU affinity and the cgroup quota, not the host's count.
+
+    os.cpu_count() reports the host (8 or more) inside a 2-core CI slot; that many simulators on 2 cores
+    each run 4x slower and hit their timeouts.
+    """
+    try:
+        count = len(os.sched_getaffinity(0))
+    except (AttributeError, OSError):
+        count = os.cpu_count() or 1
+    try:
+        quota, period = Path("/sys/fs/cgroup/cpu.max").read_text().split()[:2]
+        if quota != "max":
+            count = min(count, max(1, int(int(quota) // int(period))))
+    except (OSError, ValueError):
+        pass
+    return max(1, count)
+
+
 def build_dir() -> Path:
     path = Path(os.environ.get("UBRIO_BUILD", REPO / "build"))
     path.mkdir(parents=True, exist_ok=True)

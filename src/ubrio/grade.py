@@ -265,7 +265,7 @@ def grade_all(lab: labs.Lab, root: Path, out: Path | None = None, jobs: int | No
     root = Path(root).resolve()
     teams = find_teams(root, lab)
     out = Path(out) if out else root.parent / f"grades-{lab.name}.csv"
-    jobs = max(1, jobs or os.cpu_count() or 2)
+    jobs = max(1, jobs or env.cores())
     # Teams in parallel, one simulator at a time inside each; a small class shares the cores out.
     inner = max(1, jobs // max(1, len(teams)))
     scratch_root = env.build_dir() / "grade" / lab.name

@@ -2,7 +2,6 @@
 from __future__ import annotations
 
 import importlib.util
-import os
 import shutil
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -82,7 +81,7 @@ def run_datasheet(path: Path, block_dir: Path | None = None, out_dir: Path | Non
         return param.name, run
 
     results: dict[str, list[simulate.Run]] = {p.name: [] for p in ds.parameters if not only or p.name in only}
-    with ThreadPoolExecutor(max_workers=jobs or os.cpu_count() or 2) as pool:
+    with ThreadPoolExecutor(max_workers=jobs or env.cores()) as pool:
         for name, run in pool.map(one, tasks):
             results[name].append(run)
     return results
