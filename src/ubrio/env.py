@@ -77,12 +77,15 @@ def cores() -> int:
         count = len(os.sched_getaffinity(0))
     except (AttributeError, OSError):
         count = os.cpu_count() or 1
-    try:
-        quota, period = Path("/sys/fs/cgroup/cpu.max").read_text().split()[:2]
-        if quota != "max":
-            count = min(count, max(1, int(int(quota) // int(period))))
-    except (OSError, ValueError):
-        pass
+    for quota_file, period_file in (("cpu.max", None), ("cpu/cpu.cfs_quota_us", "cpu/cpu.cfs_period_us")):
+        try:  # cgroup v2, then v1
+            fields = (Path("/sys/fs/cgroup") / quota_file).read_text().split()
+            quota = fields[0]
+            period = fields[1] if period_file is None else (Path("/sys/fs/cgroup") / period_file).read_text()
+            if quota not in ("max", "-1"):
+                count = min(count, max(1, int(quota) // int(period)))
+        except (OSError, ValueError, IndexError):
+            pass
     return max(1, count)
 
 
