@@ -23,7 +23,7 @@ ref: setup
 	$(UBRIO) ref $$lab
 
 test: setup
-	$(PY) -m pytest -q
+	$(PY) -m pytest -q --durations=40
 
 list: setup
 	$(UBRIO) list

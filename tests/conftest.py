@@ -1,5 +1,7 @@
 import os
+import resource
 import shutil
+import time
 from pathlib import Path
 
 import pytest
@@ -36,10 +38,45 @@ def record_table():
     return record
 
 
+# ---- CPU seconds per test (this process and every simulator it waited for) -------------------------------
+# Wall time on a shared machine says little about a 2-core CI slot; CPU seconds do: the 2-core wall time of
+# a stage is at least its CPU seconds / 2 (docs/ci.md).
+_CPU: dict[str, tuple[float, float]] = {}
+
+
+def _cpu_s() -> float:
+    own, kids = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + kids.ru_utime + kids.ru_stime
+
+
+@pytest.hookimpl(hookwrapper=True)
+def pytest_runtest_protocol(item, nextitem):
+    cpu0, wall0 = _cpu_s(), time.monotonic()
+    yield
+    _CPU[item.nodeid] = (_cpu_s() - cpu0, time.monotonic() - wall0)
+
+
+def _cpu_table(tr) -> None:
+    by_file: dict[str, list[float]] = {}
+    for nodeid, (cpu, wall) in _CPU.items():
+        acc = by_file.setdefault(nodeid.split("::")[0], [0.0, 0.0])
+        acc[0] += cpu
+        acc[1] += wall
+    tr.write_line(f"{'test file':<40} {'CPU s':>8} {'wall s':>8}")
+    for name, (cpu, wall) in sorted(by_file.items(), key=lambda kv: -kv[1][0]):
+        tr.write_line(f"{name:<40} {cpu:8.0f} {wall:8.0f}")
+    total_cpu = sum(c for c, _ in _CPU.values())
+    total_wall = sum(w for _, w in _CPU.values())
+    tr.write_line(f"{'total':<40} {total_cpu:8.0f} {total_wall:8.0f}   (2-core floor: {total_cpu / 2 / 60:.1f} min)")
+
+
 def pytest_terminal_summary(terminalreporter):
+    tr = terminalreporter
+    if _CPU:
+        tr.section("ubrio CPU time per test file")
+        _cpu_table(tr)
     if not _SUMMARY:
         return
-    tr = terminalreporter
     tr.section("ubrio summary: every figure beside its limit and the brief's figure")
     for stage, text, passed, seconds in _SUMMARY:
         tr.write_line(f"== {stage}: {'PASS' if passed else 'FAIL'} ({seconds:.0f} s)")
