@@ -1,7 +1,8 @@
 """Each lab's reference through its whole datasheet at typ, ff and ss: every figure against its limit.
 
 These are the CI's measured figures; each table is printed again in the closing summary.
-The lab-3 Monte Carlo runs a short fixed-seed form here (seeds 1..8); `make mc N=200` runs the long one.
+Every datasheet runs whole, as `ubrio ref` does: lab 3 with its 40-seed Monte Carlo (seeds 1..40, fixed in
+labs/lab3_vco/cace/vco.yaml; ~3 min of the CI on 2 cores, docs/ci.md); `make mc N=200` runs the long one.
 """
 import argparse
 import time
@@ -9,8 +10,6 @@ import time
 import pytest
 
 from ubrio import cli, labs
-
-MC_SHORT_SEEDS = list(range(1, 9))
 
 
 def _args(**kw):
@@ -22,7 +21,7 @@ def _args(**kw):
 @pytest.mark.parametrize("lab_key", ["lab1", "lab2", "lab3"])
 def test_reference_meets_its_datasheet(lab_key, tmp_path, record_table):
     lab = labs.find(lab_key)
-    args = _args(set=[f"seed={','.join(map(str, MC_SHORT_SEEDS))}"] if lab_key == "lab3" else None)
+    args = _args()
     start = time.monotonic()
     passed, earned, possible, text = cli.run_lab(lab, None, args, tmp_path)
     record_table(f"{lab.name} reference (typ, ff, ss)", text, passed, time.monotonic() - start)
