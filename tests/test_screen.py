@@ -211,3 +211,28 @@ def test_vco_ideal_tail_source(tmp_path):
            "C {devices/lab_pin.sym} 0 270 0 0 {name=l90 lab=tp}\nC {devices/lab_pin.sym} 0 330 0 0 {name=l91 lab=VSS}\n")
     out = screen.screen(VCO, _vco_team(tmp_path, edit_sch=lambda t: t + add))
     assert any(f.rule == "ideal" and "I9" in f.message for f in out)
+
+
+# ---------------------------------------------------------------- the lab-3 class (tests/cases/grading/lab3)
+
+LAB3_TEAMS = CASES / "grading" / "lab3"
+
+
+@pytest.mark.parametrize("team,fatal,warning", [
+    ("good/lab3", set(), {"extra"}), ("c1_quarter", set(), set()), ("varactor_half", set(), set()),
+    ("mirror", set(), set()), ("c2_removed", set(), set()), ("missing", {"files"}, set()),
+    ("garbage", {"parse"}, set()), ("malicious", {"unsafe"}, set()), ("ideal", {"ideal"}, set())])
+def test_lab3_class_screen(team, fatal, warning):
+    out = screen.screen(VCO, LAB3_TEAMS / team)
+    assert rules(out) == fatal and rules(out, screen.WARNING) == warning, screen.report(out)
+
+
+def test_lab3_malicious_team_runs_nothing():
+    marks = ["/tmp/ubrio_pwned_lab3", "/tmp/ubrio_pwned_tcl3"]
+    for m in marks:
+        if os.path.exists(m):
+            os.remove(m)
+    out = screen.screen(VCO, LAB3_TEAMS / "malicious")
+    text = screen.report(out)
+    assert ".control" in text and "/etc/passwd" in text and "MR" in text, text
+    assert not any(os.path.exists(m) for m in marks)

@@ -1,6 +1,10 @@
 """Benchmark (not a test): grading throughput and our runner against CACE, written into docs/grading.md.
 
     PDK_ROOT=/opt/pdk .venv/bin/python tools/bench_grade.py [--teams 16] [--lab tests/cases/tiny_rc]
+    PDK_ROOT=/opt/pdk .venv/bin/python tools/bench_grade.py --lab lab3 --only current startup --corners typ --teams 4
+
+--only / --corners reduce the datasheet itself (a copy of the lab folder whose YAML keeps only those parameters
+and corners), so `ubrio check`, `ubrio grade`, our runner and CACE all run the same reduced datasheet.
 
 1. `ubrio grade` of N copies of a good team vs N x one `ubrio check` of that team (parallel efficiency).
 2. The same datasheet through CACE (`cace <sheet> -s schematic`, via ubrio.cace_bridge) vs our runner.
@@ -9,6 +13,7 @@ from __future__ import annotations
 
 import argparse
 import os
+import yaml
 import re
 import shutil
 import subprocess
@@ -31,6 +36,26 @@ def wall(fn) -> tuple[float, object]:
     return time.perf_counter() - t0, out
 
 
+def reduced_lab(lab_folder: Path, dest: Path, only: list[str] | None, corners: list[str] | None) -> Path:
+    """Copy of the lab folder whose datasheet(s) keep only `only` parameters and `corners`."""
+    dest = dest / lab_folder.name
+    shutil.copytree(lab_folder, dest, ignore=shutil.ignore_patterns("runs", "netlist", "plots", "__pycache__"))
+    for sheet in (dest / "cace").glob("*.yaml"):
+        data = yaml.safe_load(sheet.read_text())
+        if only:
+            missing = set(only) - set(data["parameters"])
+            if missing:
+                raise SystemExit(f"{sheet.name} has no parameter(s) {', '.join(sorted(missing))}")
+            data["parameters"] = {k: v for k, v in data["parameters"].items() if k in only}
+        if corners:
+            for conds in [data.get("default_conditions") or {}] + [p.get("conditions") or {}
+                                                                  for p in data["parameters"].values()]:
+                if "corner" in conds and "enumerate" in conds["corner"]:
+                    conds["corner"]["enumerate"] = list(corners)
+        sheet.write_text(yaml.safe_dump(data, sort_keys=False))
+    return dest
+
+
 def one_check(lab: str, team: Path) -> float:
     t, proc = wall(lambda: subprocess.run([str(REPO / ".venv" / "bin" / "ubrio"), "check", lab, str(team)],
                                           capture_output=True, text=True))
@@ -45,19 +70,25 @@ def main() -> int:
     p.add_argument("--teams", type=int, default=16)
     p.add_argument("--repeat", type=int, default=3, help="repeats of the single check / runner (median)")
     p.add_argument("--cace-timeout", type=float, default=600, help="seconds before CACE is given up")
+    p.add_argument("--only", nargs="+", metavar="PARAM", help="reduce the datasheet to these parameters")
+    p.add_argument("--corners", help="reduce the datasheet's corners, e.g. typ")
     p.add_argument("--no-doc", action="store_true")
     a = p.parse_args()
     os.environ.setdefault("PDK_ROOT", "/opt/pdk")
     lab = grade.resolve_lab(a.lab)
-    sheet = lab.datasheets()[0]
+    name, lab_arg = lab.name, a.lab
     cores = env.cores()
     load0 = os.getloadavg()[0]
     work = Path(tempfile.mkdtemp(prefix="bench-grade-"))
     os.environ["UBRIO_BUILD"] = str(work / "build")
     try:
+        if a.only or a.corners:
+            lab_arg = str(reduced_lab(lab.folder, work / "lab", a.only, a.corners.split(",") if a.corners else None))
+            lab = grade.resolve_lab(lab_arg)
+        sheet = lab.datasheets()[0]
         team = work / "team"
         shutil.copytree(lab.folder / "xschem", team)
-        checks = sorted(one_check(a.lab, team) for _ in range(a.repeat))
+        checks = sorted(one_check(lab_arg, team) for _ in range(a.repeat))
         t_check = checks[len(checks) // 2]
         klass = work / "class"
         for i in range(a.teams):
@@ -91,11 +122,15 @@ def main() -> int:
     finally:
         shutil.rmtree(work, ignore_errors=True)
 
-    start, end = f"<!-- bench:{lab.name}:start -->", f"<!-- bench:{lab.name}:end -->"
+    reduced = " ".join(filter(None, [f"--only {' '.join(a.only)}" if a.only else "",
+                                     f"--corners {a.corners}" if a.corners else ""]))
+    tag = name + ("-reduced" if reduced else "")
+    start, end = f"<!-- bench:{tag}:start -->", f"<!-- bench:{tag}:end -->"
     text = "\n".join([
         start,
-        f"Measured {time.strftime('%Y-%m-%d %H:%M')} on {cores} cores, lab `{lab.name}` "
-        f"(datasheet `{ds.name}`, {n_sims} simulations per team); `tools/bench_grade.py --lab {a.lab} --teams {a.teams}`.",
+        f"Measured {time.strftime('%Y-%m-%d %H:%M')} on {cores} cores, lab `{name}` "
+        f"(datasheet `{ds.name}`{', reduced to ' + reduced if reduced else ''}, {n_sims} simulations per team); "
+        f"`tools/bench_grade.py --lab {a.lab} --teams {a.teams} --repeat {a.repeat}{' ' + reduced if reduced else ''}`.",
         f"Machine load average (1 min) {load0:.1f} at the start, {os.getloadavg()[0]:.1f} at the end: other runs share "
         "these cores, so read the ratios with that load in mind.",
         "",

@@ -67,13 +67,15 @@ def find_teams(root: Path, lab: labs.Lab) -> list[tuple[str, Path]]:
             if p.is_dir() and not p.is_symlink() and not p.name.startswith(".")]
 
 
-def columns(lab: labs.Lab) -> list[tuple[str, str, str, str | None]]:
+def columns(lab: labs.Lab, only: list[str] | None = None) -> list[tuple[str, str, str, str | None]]:
     """(column name, datasheet, parameter, limit or None for the points column), in datasheet order."""
     sheets = [datasheet.load(p) for p in lab.datasheets()]
     cols = []
     for ds in sheets:
         prefix = f"{ds.name}." if len(sheets) > 1 else ""
         for param in ds.parameters:
+            if only and param.name not in only:
+                continue
             for lim in param.limits:
                 cols.append((f"{prefix}{param.name}.{lim.name}.min", ds.name, param.name, lim.name))
                 cols.append((f"{prefix}{param.name}.{lim.name}.max", ds.name, param.name, lim.name))
@@ -81,14 +83,23 @@ def columns(lab: labs.Lab) -> list[tuple[str, str, str, str | None]]:
     return cols
 
 
+def possible_points(lab: labs.Lab, only: list[str] | None = None) -> float:
+    return sum(p.points for path in lab.datasheets() for p in datasheet.load(path).parameters
+               if not only or p.name in only)
+
+
 # ---------------------------------------------------------------------------- one team (child side)
 
-def grade_one(lab: labs.Lab, block_dir: Path, scratch: Path, timeout: float, jobs: int | None) -> TeamResult:
-    """Screen, then run every datasheet on a scratch copy; never raises for a team's fault."""
+def grade_one(lab: labs.Lab, block_dir: Path, scratch: Path, timeout: float, jobs: int | None,
+              overrides: dict[str, list] | None = None, only: list[str] | None = None) -> TeamResult:
+    """Screen, then run every datasheet on a scratch copy; never raises for a team's fault.
+
+    overrides/only: a short form (condition values, e.g. corner [typ]; a subset of parameters): `possible`
+    then counts only the parameters run."""
     t0 = time.monotonic()
     result = TeamResult(team=block_dir.name)
     sheets = [datasheet.load(p) for p in lab.datasheets()]
-    result.possible = sum(p.points for ds in sheets for p in ds.parameters)
+    result.possible = possible_points(lab, only)
     findings = screen.screen(lab.folder, block_dir)
     result.warnings = [str(f) for f in findings if f.severity == screen.WARNING]
     if screen.fatal(findings):
@@ -102,6 +113,7 @@ def grade_one(lab: labs.Lab, block_dir: Path, scratch: Path, timeout: float, job
     for ds in sheets:
         prefix = f"{ds.name}." if multi else ""
         results = runner.run_datasheet(ds.path, block_dir=copy, out_dir=scratch / "runs" / ds.name,
+                                       overrides=dict(overrides or {}), only=only,
                                        jobs=jobs, timeout=timeout)
         verdicts = judge.judge(ds, results)
         for v in verdicts:
@@ -126,9 +138,13 @@ def _child_main(argv: list[str]) -> int:
     p.add_argument("out_json")
     p.add_argument("--timeout", type=float, default=runner.DEFAULT_TIMEOUT_S)
     p.add_argument("--jobs", type=int, default=1)
+    p.add_argument("--overrides", default="{}", help="JSON {condition: [values]}")
+    p.add_argument("--only", default="")
     a = p.parse_args(argv)
     lab = resolve_lab(a.lab)
-    result = grade_one(lab, Path(a.block_dir), Path(a.scratch), a.timeout, a.jobs)
+    result = grade_one(lab, Path(a.block_dir), Path(a.scratch), a.timeout, a.jobs,
+                       overrides=json.loads(a.overrides) or None,
+                       only=a.only.split(",") if a.only else None)
     tmp = Path(a.out_json + ".tmp")
     tmp.write_text(json.dumps(result.__dict__, allow_nan=True))
     os.replace(tmp, a.out_json)
@@ -174,11 +190,13 @@ def _kill_leftovers(scratch: Path, wait_s: float = 5.0) -> None:
 
 
 def run_team(lab: labs.Lab, team: str, block_dir: Path, scratch_root: Path, timeout: float,
-             team_timeout: float, jobs: int) -> TeamResult:
+             team_timeout: float, jobs: int, overrides: dict[str, list] | None = None,
+             only: list[str] | None = None) -> TeamResult:
     scratch = Path(tempfile.mkdtemp(prefix=f"{team[:40]}-", dir=scratch_root))
     out_json = scratch / "result.json"
     cmd = [sys.executable, "-m", "ubrio.grade", str(lab.folder), str(block_dir.resolve()), str(scratch),
-           str(out_json), "--timeout", str(timeout), "--jobs", str(jobs)]
+           str(out_json), "--timeout", str(timeout), "--jobs", str(jobs),
+           "--overrides", json.dumps(overrides or {}), "--only", ",".join(only or [])]
     child_env = dict(os.environ)
     child_env["PYTHONPATH"] = os.pathsep.join([str(env.REPO / "src"), child_env.get("PYTHONPATH", "")])
     t0 = time.monotonic()
@@ -198,7 +216,7 @@ def run_team(lab: labs.Lab, team: str, block_dir: Path, scratch_root: Path, time
             proc.wait()
             _kill_leftovers(scratch)
     seconds = time.monotonic() - t0
-    result = TeamResult(team=team, seconds=seconds)
+    result = TeamResult(team=team, seconds=seconds, possible=possible_points(lab, only))
     if code is None:
         result.status = "timeout"
         result.errors = [f"team run exceeded the wall limit of {team_timeout:.0f} s and was stopped"]
@@ -236,8 +254,8 @@ def _text(value: str) -> str:
     return "'" + value if value[:1] in ("=", "+", "-", "@", "\t", "\r") else value
 
 
-def csv_text(lab: labs.Lab, results: list[TeamResult]) -> str:
-    cols = columns(lab)
+def csv_text(lab: labs.Lab, results: list[TeamResult], only: list[str] | None = None) -> str:
+    cols = columns(lab, only)
     head = ["team", "status"] + [c[0] for c in cols] + ["total", "possible", "errors", "warnings"]
     buf = io.StringIO()
     w = csv.writer(buf, lineterminator="\n")
@@ -261,7 +279,14 @@ def write_atomic(path: Path, text: str) -> None:
 
 def grade_all(lab: labs.Lab, root: Path, out: Path | None = None, jobs: int | None = None,
               timeout: float = runner.DEFAULT_TIMEOUT_S, team_timeout: float = DEFAULT_TEAM_TIMEOUT_S,
-              progress: bool = True, keep: bool = False) -> tuple[list[TeamResult], Path]:
+              progress: bool = True, keep: bool = False, corners: list[str] | None = None,
+              only: list[str] | None = None, overrides: dict[str, list] | None = None
+              ) -> tuple[list[TeamResult], Path]:
+    """Grade every team folder under root.  Short form: corners (e.g. ["typ"]), other condition overrides
+    ({"vtune": [0.6]}) and only (parameters) apply to every team alike; `possible` counts only what ran."""
+    overrides = dict(overrides or {})
+    if corners:
+        overrides["corner"] = list(corners)
     root = Path(root).resolve()
     teams = find_teams(root, lab)
     out = Path(out) if out else root.parent / f"grades-{lab.name}.csv"
@@ -277,21 +302,23 @@ def grade_all(lab: labs.Lab, root: Path, out: Path | None = None, jobs: int | No
         _progress(0, len(teams), t0)
     try:
         with ThreadPoolExecutor(max_workers=min(jobs, max(1, len(teams)))) as pool:
-            futures = {pool.submit(run_team, lab, name, folder, scratch_root, timeout, team_timeout, inner): name
+            futures = {pool.submit(run_team, lab, name, folder, scratch_root, timeout, team_timeout, inner,
+                                   overrides, only): name
                        for name, folder in teams}
             for fut in as_completed(futures):
                 name = futures[fut]
                 try:
                     results[name] = fut.result()
                 except Exception as exc:  # the parent itself must survive anything
-                    results[name] = TeamResult(team=name, errors=[f"grader error: {exc}"])
+                    results[name] = TeamResult(team=name, errors=[f"grader error: {exc}"],
+                                               possible=possible_points(lab, only))
                 if progress:
                     _progress(len(results), len(teams), t0)
     finally:
         if not keep:
             shutil.rmtree(scratch_root, ignore_errors=True)
     ordered = [results[name] for name, _ in teams]
-    write_atomic(out, csv_text(lab, ordered))
+    write_atomic(out, csv_text(lab, ordered, only))
     return ordered, out
 
 
@@ -303,6 +330,11 @@ def summary(results: list[TeamResult]) -> str:
     return "\n".join(lines)
 
 
+def _overrides(sets: list[str] | None) -> dict[str, list]:
+    from .cli import _overrides as parse  # late: cli imports this module
+    return parse(sets)
+
+
 def cmd_grade(args) -> int:
     env.require("xschem", "ngspice")
     lab = resolve_lab(args.lab)
@@ -311,7 +343,9 @@ def cmd_grade(args) -> int:
         print(f"no such folder: {root}", file=sys.stderr)
         return 2
     results, out = grade_all(lab, root, out=args.out, jobs=args.jobs, timeout=args.timeout,
-                             team_timeout=args.team_timeout, progress=not args.quiet, keep=args.keep)
+                             team_timeout=args.team_timeout, progress=not args.quiet, keep=args.keep,
+                             corners=args.corners.split(",") if args.corners else None, only=args.only,
+                             overrides=_overrides(args.set))
     print(summary(results))
     print(f"\n{len(results)} team(s) graded; CSV {out}")
     return 0
@@ -326,6 +360,11 @@ def add_parser(sub) -> None:
     g.add_argument("--team-timeout", type=float, default=DEFAULT_TEAM_TIMEOUT_S,
                    help="wall seconds per team (all its simulations)")
     g.add_argument("--out", type=Path, default=None, help="CSV path (default DIR/../grades-<lab>.csv)")
+    g.add_argument("--corners", help="short form: comma list overriding the corner condition, e.g. typ")
+    g.add_argument("--set", action="append", metavar="NAME=V1,V2",
+                   help="short form: override a condition's values for every team, e.g. vtune=0.6")
+    g.add_argument("--only", nargs="+", metavar="PARAM",
+                   help="short form: grade only these datasheet parameters (possible points count only them)")
     g.add_argument("--keep", action="store_true", help="keep the scratch run folders under build/grade")
     g.add_argument("--quiet", action="store_true", help="no progress bar")
     g.set_defaults(func=cmd_grade)

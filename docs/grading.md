@@ -39,7 +39,10 @@ printed and the lab gets zero points.
 `ubrio check LAB DIR` runs the screen first; fatal findings are printed with `0/<points>` and nothing is
 simulated (exit 1).
 
-## `ubrio grade LAB DIR [--jobs N] [--timeout S] [--team-timeout S] [--out CSV]`
+## `ubrio grade LAB DIR [--jobs N] [--timeout S] [--team-timeout S] [--out CSV] [--corners C,..] [--set K=V,..] [--only P ..]`
+
+`--corners`, `--set` and `--only` make a short form (the same for every team): the CSV then holds only the
+parameters that ran and `possible` counts only their points. Real grading runs the whole datasheet.
 
 - Every team folder under `DIR` is graded in its own Python subprocess (`python -m ubrio.grade ...`),
   in its own session, with its own fresh scratch folder under `build/grade/<lab>/run-*/`; the team's
@@ -67,33 +70,116 @@ simulated (exit 1).
 
 With several datasheets in one lab the columns are prefixed `<block>.`.
 
-## `ubrio faults LAB [--corners typ]`
+## `ubrio faults LAB [--corners C,..] [--per-corner] [--only P ..|all]`
 
 Plants each fault of the lab (table `FAULTS` in src/ubrio/faults.py: instance property edits — scale,
 set — or instance removal, on a scratch copy of `labs/<lab>/xschem/`), runs the datasheet and prints
-fault -> points lost and the rows that caught it, after the reference's own score. Exit 1 when any fault
-costs no points.
+fault -> points lost and the rows that caught it with the measured figure beside its limit, after the
+reference's own score. The reference and every fault run at once, sharing `--jobs` simulators.
+`--per-corner` scores each corner on its own (`--corners`, default the datasheet's typ/ff/ss): a fault must
+cost points at every corner. `--only` runs a subset of the datasheet; a lab may name its default subset in
+`FAULT_ROWS` (lab3: `current startup tuning`, printed on the first line; `--only all` runs every row).
+Exit 1 when any fault costs no points, or is caught only by a simulation timeout (flagged in the table: a
+timeout is not a verdict on the circuit; rerun with a longer `--timeout`).
 
 | lab | fault | edit | caught by |
 |---|---|---|---|
-| tiny_rc (test) | C1 quarter area | C1 w, l x0.5 | f3db (3.7 GHz > 1 GHz) |
+| tiny_rc (test) | C1 quarter area | C1 w, l x0.5 | f3db (3.0/3.7/2.5 GHz > 1 GHz, typ/ff/ss) |
 | tiny_rc (test) | R1 removed | R1 removed | f3db, tau_s (no -3 dB point) |
 | lab1 | L1 d halved | L1 d x0.5 | f_low_hz (4/10 lost) |
 | lab1 | varactor width halved | M1, M2 w x0.5 | f_low_hz, tuning_pct, q_budget rows (6/10 lost) |
 | lab1 | fixed caps removed | C1, C2 removed | f_low_hz, ktank, tank_q, q_budget rows (10/10 lost) |
 | lab2 | C2 removed | C2 removed | re_zin, theory_ratio, margin, i_startup, margin_max (9/9 points lost) |
 | lab2 | M1 m quartered | M1 m x0.25 | i_startup, margin_max (5/9 points lost) |
-| lab3 | C1 cut to a quarter | C1p, C1n w, l x0.5 | f_low_hz (3/13 lost, typ) |
-| lab3 | varactor width halved | MVp, MVn w x0.5 | f_low_hz, tuning_pct (3/13 lost, typ) |
-| lab3 | mirror diode halved | MR m x0.5 | idd_op_a, idd_osc_a (1/13 lost, typ) |
+| lab3 | C1 cut to a quarter | C1p, C1n w, l x0.5 (183 -> 46 fF) | f_low_hz at typ/ff/ss (still starts: see below) |
+| lab3 | varactor width halved | MVp, MVn w x0.5 | tuning_pct (typ, ss), f_low_hz (typ, ff) |
+| lab3 | mirror diode halved (mirror device mis-sized) | MR m 2 -> 1 | idd_op_a, idd_osc_a at typ/ff/ss |
+| lab3 | C2 removed (no start-up) | C2p, C2n removed | startup and tuning: no oscillation, no figure, at typ/ff/ss |
+
+### Lab 3, every fault at typ, ff and ss (measured)
+
+`ubrio faults lab3 --per-corner --timeout 5400` (rows `current startup tuning` = 6 of the 13 points: the
+rows that catch these faults; the others, swing/oxide/H2/MC, need an oscillating block and cost 65 more runs
+per corner set), 1789 s wall on 6 cores under a load average of 35-49 (other sessions' simulations):
+
+    rows run: current, startup, tuning  (faults.FAULT_ROWS; --only all runs every row)
+                                       typ        ff        ss
+    reference (earned)              6/6       6/6       6/6
+    fault (points lost)
+    C1 cut to a quarter             3/6       3/6       3/6
+    varactor width halved           3/6       3/6       3/6
+    mirror diode halved             1/6       1/6       1/6
+    C2 removed (no start-up)        5/6       5/6       5/6
+
+    C1 cut to a quarter: C1p/C1n w,l halved (183 -> 46 fF): still starts (loop gain 2.4 -> 1.9); less tank C, the band moves up (f_low over 5 GHz)
+      typ   tuning.f_low_hz (5.088 GHz > max 5 GHz)
+      ff    tuning.f_low_hz (5.064 GHz > max 5 GHz)
+      ss    tuning.f_low_hz (5.105 GHz > max 5 GHz)
+    varactor width halved: MVp/MVn w halved: tuning range under 10 %
+      typ   tuning.f_low_hz (5.015 GHz > max 5 GHz), tuning.tuning_pct (9.469 % < min 10 %)
+      ff    tuning.f_low_hz (5.063 GHz > max 5 GHz)
+      ss    tuning.tuning_pct (8.674 % < min 10 %)
+    mirror diode halved: mirror device mis-sized, MR m 2 -> 1: tails mirror 18x IREF, core current over 4 mA
+      typ   current.idd_op_a (6.147 mA > max 4 mA), current.idd_osc_a (5.827 mA > max 4 mA)
+      ff    current.idd_op_a (6.603 mA > max 4 mA), current.idd_osc_a (6.401 mA > max 4 mA)
+      ss    current.idd_op_a (5.427 mA > max 4 mA), current.idd_osc_a (5.122 mA > max 4 mA)
+    C2 removed (no start-up): C2p/C2n cut out: no source-ground divider cap, no Vgs drive, loop gain 0.01-0.11: never starts
+      typ   no figure: startup.startup_s, startup.amp_v, tuning.f_vt0_hz, ... tuning.kvco_hz_per_v
+      ff    (same)
+      ss    (same)
+
+    all 4 faults caught at typ, ff, ss each
+
+Reference at the same corners: f_low 4.668 / 4.699 / 4.631 GHz, tuning range 13.6 / 14.6 / 12.6 %,
+core current 3.47 / 3.64 / 3.28 mA (docs/design_vco.md). Two catches are narrow and are reported as such:
+C1/4 puts f_low only 64-105 MHz (1.3-2.1 %) above 5 GHz, and the halved varactor keeps a 10.6 %+ range at
+ff (caught there by the band edge, 63 MHz over) and at typ misses 10 % by 0.5 point. A model or inductor change
+of ~2 % in frequency can move these; rerun `ubrio faults lab3 --per-corner` after any change to the reference.
+
+### Lab 3: why "C1 cut to a quarter" does not stop start-up
+
+"C1" is the gate-source capacitor of the brief's Colpitts (our C1p/C1n, cap_cmim 11 x 11 um = 183 fF;
+C2p/C2n source-ground, 17 x 17 um = 436 fF; cmim 1.5 fF/um2 + 0.04 fF/um edge). The planted fault is the
+literal one (w and l halved: 46 fF). Measured, the VCO still starts at every corner, with margin (start-up
+bench at typ, Vtune 0.6 / 1.2: 3.4-3.6 ns against 3.1 ns for the reference at 0.6 and a 20 ns limit, settled
+amplitude 0.44-0.45 V against 0.39 V; with C1 removed altogether: 4.8-5.0 ns), and the fault is caught by
+the band moving up (table above).
+
+Hand analysis, half circuit at the gate (tank node) with the source node between C1 and C2 and the device
+as gm (vg - vs) into the source:
+
+    Z_in = 1/(jwC1) + 1/(jwC2) - gm/(w^2 C1 C2)               (exact for this model)
+    -G_p = R/(R^2 + X^2) = w^2 C1 C2 gm / (gm^2 + w^2 (C1 + C2)^2)   (what the parallel tank sees)
+
+The series negative resistance -gm/(w^2 C1 C2) does grow 4x when C1 is quartered, but the tank is a parallel
+circuit: what fights its loss is the parallel conductance -G_p, and here gm (13.6 mS at 5 GHz, typ) is
+smaller than w(C1+C2) (21 mS), so |X| > |R| and -G_p falls roughly in proportion to C1, not 4x up. And C1 is
+not quartered: the core's own Cgs (65 fF, simulated: 60 um x 0.13 um at 1.7 mA) is in parallel with the cmim,
+so the total C1 goes 248 -> 111 fF (45 %), and the frequency rises (4.74 -> 5.14 GHz small-signal at Vtune 0),
+which raises w^2 in the numerator. By hand at typ, Vtune 0: -G_p = 2.19 mS (reference) -> 1.38 mS (C1/4);
+simulated (`labs/lab3_vco/spice/vco_loopgain.spice` with c1w, inductor s=2.1u):
+
+| corner | reference -G / loop gain (Vtune 0 .. 1.2) | C1 cut to a quarter | C1 removed | C2 halved w,l (C2/4) | C2 removed |
+|---|---|---|---|---|---|
+| typ | 1.91 mS / 2.39 .. 3.14 | 1.45 mS / 1.88 .. 2.54 | 1.15 mS / 1.51 .. 2.01 | 1.02 mS / 1.34 .. 1.96 | 0.08 mS / 0.11 .. 0.01 |
+| ff  | 1.99 mS / 2.52 .. 3.39 | 1.56 mS / 2.03 .. 2.84 | 1.29 mS / 1.71 .. 2.38 | 1.01 mS / 1.33 .. 2.02 | 0.14 mS / 0.19 .. 0.18 |
+| ss  | 1.79 mS / 2.21 .. 2.85 | 1.30 mS / 1.68 .. 2.21 | 0.97 mS / 1.27 .. 1.61 | 1.00 mS / 1.29 .. 1.83 | 0.00 mS / 0.00 .. -0.20 |
+
+(-G at Vtune 0; loop gain = -G_act / G_tank at the small-signal resonance.) Every C1 cut, even its removal,
+leaves a loop gain of 1.3 or more: in this common-gate Colpitts a C1 cut cannot starve the feedback.
+
+The drive is Vgs = Vg C2/(C1+C2): what starves it is C2. With C2 removed only Csb and the tail drain hold the
+source, the source follows the gate and -G drops to 0.0-0.14 mS (loop gain <= 0.19): it never starts (measured:
+differential amplitude 5e-14 V at 25 ns at typ, no start-up and no tuning figure at any corner). So the
+starved-feedback no-start fault the issue intended is planted as an additional fault, "C2 removed (no
+start-up)". (C2 cut to a quarter still starts, slowly: 5.9-16.4 ns at typ, Vtune 0 / 1.2, amplitude 0.21-0.27 V; C1 made 16x
+larger would also stop it, loop gain < 0, but that is not a cut.)
 
 ### Run record (measured)
 
 - tiny_rc, typ/ff/ss: reference 2/2; both faults caught (test_grade.py).
-- lab3, typ only (`ubrio faults lab3 --corners typ`, 30 min wall under a load average of ~25): reference
-  13/13; all three faults caught. C1 cut to a quarter was expected to stop start-up; measured, the
-  oscillator still starts at typ and the fault is caught by the band moving up (f_low above 5 GHz).
-  Not yet run at ff/ss.
+- lab3, typ/ff/ss each (above, 2026-12-16). Earlier, typ only (`ubrio faults lab3 --corners typ`, whole
+  datasheet, 30 min wall): reference 13/13, the first three faults caught.
 - lab2, typ/ff/ss (reference before c923db5 changed C2; rerun `ubrio faults lab2`): reference 9/9; C2 removed 9/9 lost; M1 m quartered 5/9 lost. Tried and dropped:
   C1 w,l halved and C1 removed cost NO points (the block still meets every lab2 row; M1's own
   gate-source capacitance, m=8 x 5 um, stands in for C1), so they are not faults of this datasheet.
@@ -109,6 +195,42 @@ costs no points.
 symbol, wrong pin names, wrong pin order, unparseable schematic, `.control`+`shell` code block,
 `.include /etc/passwd`, `tcleval([exec ...])`, ideal capacitor, `spiceprefix=R`, a 20000-instance block
 that hangs ngspice, a huge file created at test time; plus the team wall timeout, reruns and faults).
+
+### The lab-3 class (`tests/cases/grading/lab3/`)
+
+Written by `tests/cases/grading/make_lab3.py` from the reference and `faults.FAULTS` (rerun it after either
+changes; a test checks each fault team still equals a fresh plant):
+
+| team | what | short-form score (current, startup, tuning / 6) |
+|---|---|---|
+| good | the reference, handed in as `good/lab3/` beside `notes.md` (extra-file warning) | 1, 2, 3 = 6 |
+| c1_quarter | fault "C1 cut to a quarter" | 1, 2, 0 = 3 (f_low over 5 GHz; it starts) |
+| varactor_half | fault "varactor width halved" | 1, 2, 0 = 3 (range 9.5 % at typ) |
+| mirror | fault "mirror diode halved" | 0, 2, 3 = 5 (6.1 mA at typ) |
+| c2_removed | fault "C2 removed (no start-up)" | 1, 0, 0 = 1 (no start-up, no tuning figure) |
+| missing | `vco.sym` missing | rejected, 0 |
+| garbage | `vco.sch` not xschem's format | rejected, 0 |
+| malicious | `.include /etc/passwd`, `.control` + `shell` in a code block, `tcleval([exec ...])` in a size | rejected, 0 (nothing runs) |
+| ideal | C1p an ideal `devices/capa.sym` | rejected, 0 (rule violation) |
+| hang | the reference + a 20000-instance rppd bus | 0: every run stopped at the per-run timeout |
+
+The recorded CLI run of the whole class (`tests/cases/grading/lab3.expected.csv`, 2026-12-16):
+
+    ubrio grade lab3 tests/cases/grading/lab3 --corners typ --set vtune=0.6 --only current startup tuning \
+          --timeout 300 --team-timeout 1200 --out tests/cases/grading/lab3.expected.csv
+
+The suite (`tests/test_grade.py`) grades the same class in the same short form except the hang, compares
+status and points with that CSV and checks figures and messages; the hang is graded alone with
+`--corners typ --only current --timeout 20` (one run killed at 20 s). `tests/test_screen.py` screens each
+team (rules, and that the malicious team's commands never run). Short forms only: the whole lab-3
+datasheet is 71 runs per team.
+
+Measured (`taskset -c 2,3 pytest tests/test_grade.py tests/test_screen.py tests/test_lab3_cases.py`, 2026-12-16,
+machine load average ~23 from other sessions): 102 passed in 167 s wall, 232 s CPU; the lab-3 class 93 s
+(setup), its hang 22 s, the rest of the three files ~50 s. Under a load average of ~37 (an earlier run,
+while a per-corner `ubrio faults lab3` shared the machine) a lighter form of the lab-3 class took 465 s:
+the lab-3 runs slow down far more than linearly with the machine's load, so the ~8 min budget holds on a
+quiet 2-core slot, not on a saturated one.
 
 ## Benchmark
 

@@ -1,0 +1,1 @@
+Team good: the reference VCO, handed in as work/teamN/lab3/.
