@@ -234,7 +234,9 @@ quiet 2-core slot, not on a saturated one.
 
 ## Benchmark
 
-Written by `tools/bench_grade.py` (one section per lab benchmarked). The machine is shared with
+Written by `tools/bench_grade.py` (one section per lab benchmarked). `--only P ..` / `--corners C,..` reduce the datasheet
+itself (a copy of the lab folder), so check, grade, our runner and CACE all run the same reduced sheet
+(section tag `<lab>-reduced`); lab 3 is benchmarked that way (its whole sheet is 71 runs per team). The machine is shared with
 other engineers' runs, so the parallel efficiency varies between runs (42-54 % seen for tiny_rc).
 
 <!-- bench:tiny_rc:start -->
@@ -276,3 +278,31 @@ Figures, ours vs CACE (worst min..max over the conditions): theory_ratio: ours 0
 `ubrio check` runs the team's conditions in parallel already, so the grade's gain comes from
 overlapping teams (and their xschem/Python start-up), not from splitting one team's runs.
 <!-- bench:lab2_negres:end -->
+
+<!-- bench:lab3_vco-reduced:start -->
+Measured 2026-12-16 08:27 on 4 cores, lab `lab3_vco` (datasheet `vco`, reduced to --only current startup tuning --corners typ, 5 simulations per team); `tools/bench_grade.py --lab lab3 --teams 6 --repeat 3 --only current startup tuning --corners typ`.
+Machine load average (1 min) 24.8 at the start, 25.4 at the end: other runs share these cores, so read the ratios with that load in mind.
+
+| measurement | wall time |
+|---|---|
+| one `ubrio check` of a good team (median of 3) | 32.68 s |
+| `ubrio grade` of 6 copies (6/6 full points) | 134.96 s |
+| 6 x one check, sequential (computed) | 196.05 s |
+| speed-up of grade over sequential checks | 1.45x (36 % of 4 cores) |
+| our runner on the datasheet (median of 3) | 29.74 s |
+| CACE 2.13 on the same datasheet (`-s schematic`) | 1800.31 s did not finish within 1800 s |
+| CACE / ours | >60.5x |
+
+Figures, ours vs CACE (worst min..max over the conditions): none compared.
+
+`ubrio check` runs the team's conditions in parallel already, so the grade's gain comes from
+overlapping teams (and their xschem/Python start-up), not from splitting one team's runs.
+
+Why CACE did not finish: it runs each ngspice with the kit's own `.spiceinit` (copied into every run folder),
+which lacks our `set num_threads=1`; its four ngspice processes had 2 threads each and used ~27 % of a core
+(the start-up deck: 6 min CPU in 23 min wall; the tuning deck had written 2 of its 13 points), while our runner
+finished the same 5 decks in 30 s. That is most likely the 2-thread ngspice slowdown recorded in `src/ubrio/env.py`
+(10-60x on a loaded machine), not the cost of CACE's own bookkeeping (not isolated further): on tiny_rc (no MOS model) CACE is
+3.8-4.8x slower than our runner. The ratio here is therefore a lower bound for this machine and load, and
+would shrink if CACE's run folders got a one-thread `.spiceinit`.
+<!-- bench:lab3_vco-reduced:end -->
