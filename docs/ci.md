@@ -38,6 +38,23 @@ Since then test_labs runs lab 3's 40-seed Monte Carlo instead of 8 seeds: lab 3 
 (576 CPU s) on 2 cores, so the whole run is about 23 minutes, inside the 60-minute budget.
 Stage times of later changes are printed by every run (`stage times:` and `CPU time per test file`).
 
+### Final run of this session (commit 0ea447f's code, ee15853)
+
+`taskset -c 0,1 .ci/run` on a clean clone, other cores loaded (load 20-40): **205 passed, 1 xfailed,
+1932 s wall (32 min, incl. venv), 1443 CPU s**, exit 0.
+
+| test file | CPU s | wall s |
+| --- | ---: | ---: |
+| test_labs (labs 1-3 whole, lab 3 with 40 MC seeds) | 580 | 590 |
+| test_lab_faults (labs 1, 2 at typ/ff/ss) | 212 | 242 |
+| test_grade (incl. lab-3 class, faults) | 194 | 173 |
+| test_layout_flow | 152 | 349 |
+| test_measure_tank | 89 | 111 |
+| test_lab4_vco | 60 | 143 |
+| test_phasenoise | 40 | 73 |
+| the rest | 61 | 105 |
+| **total (pytest)** | **1388** | **1786** |
+
 ## Two traps that made the first CI runs time out (fixed)
 
 - **ngspice threads.** ngspice-45 starts 2 OpenMP threads per process and ignores `OMP_NUM_THREADS`.
