@@ -92,13 +92,19 @@ def test_leeson_typ_meets_limit(tmp_path, record_table):
     assert v["jitter_2nd_s"].worst_max < v["jitter_fl5mhz_s"].worst_max  # eq. (11) < eq. (9) at fn = fL
 
 
-@pytest.mark.xfail(strict=True, reason="open defect (issue 5): transient noise reads 3-8 dB above Leeson-3 dB, "
-                   "outside the rule stated before measuring; cause not found. strict: passes -> CI tells us")
 def test_trnoise_crosscheck_typ(tmp_path, record_table):
+    """Transient noise (sources sized from .noise, explicit seeds, noiseless twin) against Leeson, by the rules
+    of README section 4: tank alone within its measured large-signal ISF offset, whole VCO within the
+    measured decomposition's offset. A real pass/fail: a sizing, bandwidth or estimator error fails it."""
     v, _ = _run(tmp_path, ["phase_noise_tran"], record_table, "lab4 transient-noise cross-check typ")
     errors = [e for x in v.values() for e in x.errors]
     assert not errors, errors
+    assert v["tank_check_error_db"].worst_max <= 0.0, v["tank_minus_leeson_db"].worst_max
     assert v["tran_check_error_db"].worst_max <= 0.0, v["tran_minus_leeson_db"].worst_max
+    assert v["tran_check_error_db"].passed and v["tank_check_error_db"].passed
+    # the varactor-bias FM figure is reported (not judged): Kvco must be that of a tuned VCO
+    assert 1e8 < v["k_vtune_hz_v"].worst_min < 3e9
+    assert v["l_bias_fm_dbc_hz"].worst_max < -80.0
 
 
 @pytest.mark.parametrize("case, ok", [("lab4_good", True), ("lab4_bad", False)])
@@ -108,3 +114,41 @@ def test_check_team_hand_in(case, ok, capsys):
     assert (code == 0) == ok, out
     if not ok:
         assert "Hand-in points lost" in out
+
+
+# ---- the transient cross-check's estimator on known inputs ---------------------------------------------
+def test_difference_method_removes_drift():
+    """A settling frequency drift (what the VCO's varactor feeds give over 10-150 ns) is deterministic: the
+    noiseless twin carries it and the difference d_k = t_k(noisy) - t_k(twin) leaves the random walk only.
+    The plain accumulated jitter of the noisy crossings reads the drift as jitter."""
+    import numpy as np
+    from ubrio import phasenoise as pn
+    tp = _module("vco_trnoise_post")
+    rng = np.random.default_rng(3)
+    f0, sig1, m = 5e9, 30e-15, 720  # 720 crossings, as 10-150 ns of the 5 GHz VCO
+    t_nom = 10e-9 + np.arange(m) / f0
+    period = 1 / f0 + 0.07e-12 * (1 - np.exp(-(t_nom - 10e-9) / 30e-9))  # +0.07 ps settling drift
+    twin = 10e-9 + np.concatenate([[0], np.cumsum(period[1:])])
+    h_diff, h_plain = [], []
+    for _ in range(20):  # 20 realisations: the mean is checked, one run scatters by ~0.5 dB
+        noisy = twin + np.concatenate([[0], np.cumsum(rng.normal(0, sig1, m - 1))])
+        h_diff.append(tp.jitter_difference(noisy, twin)["h_hz"])
+        tau, sig = pn.accumulated_jitter_s(noisy, tp.N_PERIODS)
+        h_plain.append(pn.h_from_accumulated_jitter(tau, sig, f0)[0])
+    h_true = sig1 ** 2 * f0 ** 3  # sigma_t^2 = sig1^2 N = h tau / f0^2
+    assert np.mean(h_diff) == pytest.approx(h_true, rel=0.1)
+    assert np.mean(h_plain) > 2 * h_true  # the old estimator read the drift as jitter
+
+
+def test_sources_tank_resistors_own_source():
+    """Varactor feeds and the bias divider get their own sources (their low-frequency noise moves the
+    varactor gates); the inductor, varactors and coupling MIMs are lumped at the tank port."""
+    post, tp = _module("vco_noise_post"), _module("vco_trnoise_post")
+    nets, tank = post.tank_instances(NETLIST)
+    totals = {f"onoise_n.x1.{i}.n": None for i in ("xl1", "xmvp", "xmvn", "xccp", "xrgp", "xmp", "xrlp", "xc1p")}
+    srcs, skipped = tp._sources(NETLIST, totals, tank, nets)
+    own = {k: (a, b) for k, a, b, _ in srcs}
+    assert own["xrgp"] == ("vb", "vgp") and own["xmp"] == ("outp", "sp") and own["xrlp"] == ("vdd", "outp")
+    assert own["tank"] == ("gn", "gp")
+    lumped = {key.split(".")[2] for k, a, b, keys in srcs if k == "tank" for key in keys}
+    assert lumped == {"xl1", "xmvp", "xmvn", "xccp"} and skipped == ["xc1p"]

@@ -67,3 +67,21 @@ def test_fit_and_params():
     assert sw == pytest.approx(1e-22, rel=1e-6) and k == pytest.approx(3e-15, rel=1e-6)
     na, namp = psd.trnoise_params(1e-22, 1e-15, 20e-12)
     assert 2 * na ** 2 * 20e-12 == pytest.approx(1e-22) and namp ** 2 / np.pi == pytest.approx(1e-15)
+
+
+def test_noise_samples_pwl_level():
+    """psd.noise_samples: the LINEAR interpolation of the samples (what a PWL source plays) has the asked
+    one-sided PSD up to f_max (droop of linear interpolation, sinc^4, pre-emphasised) and nothing above."""
+    rng = np.random.default_rng(5)
+    dt, n, sw, k = 20e-12, 2 ** 16, 4e-22, 1e-13
+    x = psd.noise_samples(rng, sw, k, dt, n, 20e9)
+    up = 8
+    t, tf = np.arange(n) * dt, np.arange(n * up) * dt / up
+    f, p = psd.welch_psd(np.interp(tf, t, x), up / dt, nperseg=n * up // 16)
+    for lo, hi in [(1e8, 1e9), (1e9, 5e9), (5e9, 1e10), (1e10, 1.5e10), (1.5e10, 2e10)]:
+        sel = (f >= lo) & (f < hi)
+        assert np.mean(p[sel] / (sw + k / f[sel])) == pytest.approx(1.0, abs=0.04), (lo, hi)
+    assert psd.band_mean(f, p, 2.2e10, 2.8e10) < 1e-3 * sw
+    # same seed, same waveform (what ngspice-45 trnoise does not give)
+    again = psd.noise_samples(np.random.default_rng(5), sw, k, dt, n, 20e9)
+    assert np.array_equal(x, again)

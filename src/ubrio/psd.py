@@ -60,3 +60,28 @@ def fit_white_flicker(f_hz, s, f_lo_hz=None, f_hi_hz=None):
 def trnoise_params(s_white, k_flicker, nt_s):
     """(NA, NAMP) of a trnoise source with one-sided PSD s_white + k_flicker/f."""
     return float(np.sqrt(s_white / (2.0 * nt_s))), float(np.sqrt(np.pi * k_flicker))
+
+
+def noise_samples(rng: np.random.Generator, s_white, k_flicker, dt_s, n, f_max_hz=None):
+    """n samples at spacing dt_s whose LINEAR interpolation (a PWL source) has the one-sided PSD
+    s_white + k_flicker/f from 1/(n dt) up to f_max_hz (default 0.8/(2 dt)), nothing below or above.
+
+    Built in the frequency domain (circular, length n): each rfft bin gets a complex Gaussian of
+    variance n P(f)/(2 dt) with P = S(f)/sinc^4(f dt), the pre-emphasis that undoes the power droop of
+    linear interpolation between samples (the triangle's transform is dt sinc^2(f dt), squared in the PSD:
+    -1.2 dB at 0.2/dt, -5.0 dB at 0.4/dt; images start at 1/dt - f_max). The caller owns
+    the generator, so a seed fixes the waveform (ngspice-45 trnoise does not repeat for a given seed).
+    """
+    n = int(n)
+    if n < 4 or n % 2:
+        raise ValueError("n must be even and >= 4")
+    f_max = 0.8 / (2 * dt_s) if f_max_hz is None else f_max_hz
+    if f_max > 0.5 / dt_s:
+        raise ValueError(f"f_max {f_max:g} Hz above the sample Nyquist {0.5 / dt_s:g} Hz")
+    f = np.fft.rfftfreq(n, dt_s)
+    p = np.zeros_like(f)
+    sel = (f > 0) & (f <= f_max)
+    p[sel] = (s_white + k_flicker / f[sel]) / np.sinc(f[sel] * dt_s) ** 4
+    spec = (rng.standard_normal(len(f)) + 1j * rng.standard_normal(len(f))) * np.sqrt(n * p / (4 * dt_s))
+    spec[-1] = spec[-1].real * np.sqrt(2)  # Nyquist bin is real (zero anyway while f_max < Nyquist)
+    return np.fft.irfft(spec, n)

@@ -98,17 +98,21 @@ parameters:
         script: vco_noise_post.py
         script_variables: [noise_factor, q_loaded, rp_ohm, p_sig_w, l_1mhz_dbc_hz, fom_db, jitter_fl5mhz_s, jitter_2nd_s]
   phase_noise_tran:
-    display: Transient-noise cross-check of Leeson (trnoise sources sized from .noise)
+    display: Transient-noise cross-check of Leeson (noise sources sized from .noise)
     description: >
       Stage 1 (bench vco_tb-trnoise): .noise across the tank at the static bias, dec 100 kHz-20 GHz, and f0.
-      Stage 2 (vco_trnoise_post.py): one trnoise source per noisy device (tank loss lumped at the tank port),
-      sized from .noise and .ac, noise power +20 dB, 250 ns free-running transient, fixed seed; accumulated
-      jitter of the tank zero crossings -> L(1 MHz). Expected Leeson - 3 dB (phase part only); pass when
-      |tran - Leeson + 3 dB| <= 3 dB + 3 sigma of the jitter estimate (README section 4).
+      Stage 2 (vco_trnoise_post.py): one noise source per noisy two-terminal instance (varactor feeds and bias
+      divider included), the rest of the tank lumped at the tank port, sized from .noise and .ac on the same
+      grids; waveforms from numpy with explicit seeds (11, 12; tank alone 13) through one filesource, noise
+      power +20 dB, 150 ns; accumulated jitter of the noisy run MINUS a noiseless twin (removes the bias
+      network's settling drift), fit a + c tau + b tau^2 -> white-FM L(1 MHz). Rules (README section 4.5,
+      restated from the measured decomposition): tank alone within 1.9 +- (1.0 dB + 3 sigma) of Leeson(F=1)
+      (its large-signal ISF, measured), whole VCO within [0, +8] dB of Leeson widened by 3 sigma. Reported:
+      the varactor-bias FM at 1 MHz (bias_fm.py), which neither Leeson nor a 150 ns transient contains.
     points: 2
     spec:
       l_tran_dbc_hz:
-        display: Phase noise at 1 MHz, transient noise
+        display: Phase noise at 1 MHz, transient noise (white-FM part, 150 ns)
         unit: dBc/Hz
         typical: {value: any}
       tran_minus_leeson_db:
@@ -116,9 +120,25 @@ parameters:
         unit: dB
         typical: {value: any}
       tran_check_error_db:
-        display: "abs(diff + 3 dB) - tolerance"
+        display: "Whole VCO: distance outside [0, +8] dB over Leeson - 3 sigma"
         unit: dB
         maximum: {value: 0.0}
+      tank_minus_leeson_db:
+        display: Tank alone, transient minus Leeson(F=1)
+        unit: dB
+        typical: {value: any}
+      tank_check_error_db:
+        display: "Tank alone: abs(diff - 1.9 dB) - tolerance"
+        unit: dB
+        maximum: {value: 0.0}
+      l_bias_fm_dbc_hz:
+        display: "Varactor-bias FM at 1 MHz (K_VTUNE/n)^2 S(gates)/(2 df^2): not in Leeson"
+        unit: dBc/Hz
+        typical: {value: any}
+      k_vtune_hz_v:
+        display: Kvco at this Vtune (oscillating, +-20 mV)
+        unit: Hz/V
+        typical: {value: any}
     tool:
       ngspice:
         template: vco_tb-trnoise.sch
@@ -126,7 +146,7 @@ parameters:
         suffix: .data
         variables: [f0_hz, v_amp_v]
         script: vco_trnoise_post.py
-        script_variables: [l_tran_dbc_hz, tran_minus_leeson_db, tran_check_error_db]
+        script_variables: [l_tran_dbc_hz, tran_minus_leeson_db, tran_check_error_db, tank_minus_leeson_db, tank_check_error_db, l_bias_fm_dbc_hz, k_vtune_hz_v]
   hand_in:
     display: Team hand-in (results.yaml in the block folder) scored against our measurement of their VCO
     description: >

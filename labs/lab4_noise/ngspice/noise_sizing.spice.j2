@@ -5,6 +5,7 @@
 {% for d in devices %}Iz_{{ d.key }} {{ d.n1 }} {{ d.n2 }} 0 ac 0
 {% endfor %}
 .control
+set num_threads=1
 set width=300
 {{ bias }}
 op

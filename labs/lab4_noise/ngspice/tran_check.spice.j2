@@ -6,6 +6,7 @@
 {% endfor %}
 .options interp
 .control
+set num_threads=1
 set width=300
 setseed {{ seed }}
 {{ bias }}

@@ -3,7 +3,7 @@
 run_dir holds what the lab-4 runs leave behind (any subset):
 - spectra.npz + summary.json (trnoise_sizing.py): .noise vs transient (trnoise, Welch) PSD overlay;
 - leeson.json of each corner (vco_noise_post.py) and trnoise.json (vco_trnoise_post.py: pn_f_hz /
-  pn_l_dbc_hz, the transient's phase PSD, and l_tran_dbc_hz): phase-noise curves with the Leeson lines
+  pn_l_dbc_hz, the transient's phase PSD, l_tran_dbc_hz and bias_fm): phase-noise curves with the Leeson lines
   and the -102 dBc/Hz limit; rms jitter vs loop bandwidth at typ (eq. (9) and (11) of
   winkler_ihp_sige_lna_low_jitter_osc.txt, lines 119 and 129, and the numeric integral).
 Returns the list of files written.
@@ -69,7 +69,10 @@ def _phase_noise(records: list[dict], tran: dict[str, dict], out_dir: Path) -> l
             ax.semilogx(t["pn_f_hz"], t["pn_l_dbc_hz"], c + ".", ms=3, alpha=0.6,
                         label=f"{corner} transient noise (phase PSD of crossings)")
             ax.plot([1e6], [t["l_tran_dbc_hz"]], c + "D", mfc="none", ms=8,
-                    label=f"{corner} transient, accumulated jitter: {t['l_tran_dbc_hz']:.1f} dBc/Hz")
+                    label=f"{corner} transient, white-FM part: {t['l_tran_dbc_hz']:.1f} dBc/Hz")
+            if t.get("bias_fm"):
+                lb = t["bias_fm"]["l_bias_fm_dbc_hz"]
+                ax.plot([1e6], [lb], c + "^", ms=8, label=f"{corner} varactor-bias FM (not in Leeson): {lb:.1f} dBc/Hz")
     ax.axhline(-102, color="k", ls="--", label="limit -102 dBc/Hz at 1 MHz")
     ax.set_xlabel("offset [Hz]")
     ax.set_ylabel("L [dBc/Hz]")

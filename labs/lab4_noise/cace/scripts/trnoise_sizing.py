@@ -90,7 +90,9 @@ def _render(template: str, folder: Path, bench: Bench, corner: str, **extra) -> 
 def _ngspice(deck: Path, timeout_s: float) -> None:
     log = deck.with_suffix(".log")
     with open(log, "w") as out:
-        code = subprocess.run([env.tool("ngspice"), "-b", deck.name], cwd=deck.parent, env=env.tool_env(),
+        # passive OpenMP wait: ngspice-45's second thread spins on a loaded machine (vco_trnoise_post._env)
+        code = subprocess.run([env.tool("ngspice"), "-b", deck.name], cwd=deck.parent,
+                              env=dict(env.tool_env(), OMP_WAIT_POLICY="passive"),
                               stdout=out, stderr=subprocess.STDOUT, timeout=timeout_s).returncode
     text = log.read_text(errors="replace")
     if code != 0 or "error" in text.lower() and "no error" not in text.lower():

@@ -41,6 +41,7 @@ C {devices/code_shown.sym} -700 400 0 0 {name=BENCH only_toplevel=true value="
 .control
 set width=250
 set noaskquit
+set num_threads=1
 noise v(x1.gp, x1.gn) Iac lin 201 3.5e9 6.5e9 1
 setplot noise1
 set filetype=ascii

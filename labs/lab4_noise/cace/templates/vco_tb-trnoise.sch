@@ -40,6 +40,7 @@ C {devices/code_shown.sym} -700 400 0 0 {name=BENCH only_toplevel=true value="
 .control
 set width=250
 set noaskquit
+set num_threads=1
 noise v(x1.gp, x1.gn) Iac dec 10 1e5 2e10 1
 setplot noise1
 set filetype=ascii
