@@ -66,7 +66,7 @@ JOBS = int(os.environ.get("UBRIO_TRNOISE_JOBS", "2"))  # ngspice runs side by si
 #    tank's LARGE-SIGNAL phase sensitivity, measured independently by isf_measure.py: +1.9 dB over Leeson(F=1)
 #    at typ (ISF -117.4 against Leeson -119.3). |d_tank - TANK_EXPECTED_DB| <= TANK_TOL_DB + 3 s_tank/sqrt(n).
 # 2. whole VCO, white-FM part: LOW_DB <= L_tran - Leeson <= HIGH_DB, each bound widened by 3 s/sqrt(n).
-#    Low: every source group's large-signal transfer measured 1.6-6x its static one (decomposition), so a
+#    Low: every source group's large-signal transfer measured 1.5-4.8x its static one (decomposition), so a
 #    reading below Leeson means under-driven sources (sizing, bandwidth). High: Leeson may be optimistic for
 #    the white part by the measured worst (+6.8 dB, ff) and 1.2 dB more; beyond that Leeson no longer stands
 #    for the large-signal VCO (its spec margin is 10.8 dB).

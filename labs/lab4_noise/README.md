@@ -253,6 +253,8 @@ part (+2.4..+6.8 dB) is the large-signal physics of 4.3 changing with the device
 larger Kvco); each corner sits inside its band with 3.1 dB or more to spare. CI runs typ only
 (`tests/test_lab4_vco.py::test_trnoise_crosscheck_typ`, no xfail): stage 2 is 4 transients of 150 ns
 (twin, seeds 11, 12, tank seed 13) on 2 parallel jobs, ~45 s CPU each, plus the two 25 ns Kvco runs.
+The three lab-4 test files (`tests/test_phasenoise.py tests/test_psd.py tests/test_lab4_vco.py`, 32 tests)
+under `taskset -c 2,3` on the shared machine (load ~13): 3 min 43 s wall, 255 CPU s (2-core floor 2.1 min).
 
 ## 5. What a team hands in and how it is scored
 A team folder holds their VCO (`vco.sch`, `vco.sym`, pins as ours) and `results.yaml` with their own f0,
