@@ -1,10 +1,19 @@
 """Lab 5: the layout flow on the REAL lab-3 VCO (labs/lab3_vco/xschem/vco.sch): kit DRC, kit LVS,
-guard-ring rule, area, Magic extraction; the post-layout VCO oscillates (lab-3 start-up bench, typ,
-Vtune 0.6 V, lumped extraction: one corner here, `ubrio ref lab5` runs typ/ff/ss); and each layout
-fault is caught by the check meant for it (the OUTP-OUTN short also stops the oscillation).
-~5-6 min on 2 cores."""
+guard-ring rule, area, Magic extraction, the compact floor plan's tank-net C, the post-layout lab-3
+re-check (short form, typ/ff/ss) and the three layout faults.
+
+Short form of the post-layout re-check (ubrio.layout.post.short_sheet; `ubrio ref lab5` runs the full
+form): the lab-3 rows current, startup, tuning, swing and h2 at typ, ff and ss on the lumped extraction,
+with lab 3's own limits, but start-up and swing at Vtune 0.6 V only (lab 3: 0, 0.6, 1.2 V) and the
+tuning bench on 4 Vtune points (0, 0.4, 0.8, 1.2 V; lab 3: 13). f(Vtune) is monotonic, so f_low,
+f_high and the range are the end points in both forms; the short form's peak Kvco is a mean over
+0.4 V steps. Nothing is dropped: a row that fails is reported with its figure, and a known open gap
+(KNOWN_GAPS) is a strict xfail that turns red when it closes.
+
+Measured on 2 cores (taskset -c 2,3) of the shared machine: 3.0 min at load average 3-6, 10.6 min
+at load average 12-18 (DRC is most of the difference); see docs/lab5_postlayout.md.
+"""
 import shutil
-from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
@@ -12,6 +21,13 @@ from ubrio.layout import checks, flow, pex, post, vco
 from ubrio.layout.netlist import read_block
 
 AREA_LIMIT_MM2 = 0.25      # spec/specification.yaml area_mm2
+CORNERS = ["typ", "ff", "ss"]
+TANK_NETS = ("gp", "gn", "vgp", "vgn")
+TANK_C_MAX_F = 25e-15      # per tank net, lumped extraction (the one-row plan had 90-120 fF)
+# (row, figure, corner): post-layout figures known to miss lab 3's limit, with the measured gap; the
+# tank of vco.sch leaves no room for layout C (docs/lab5_postlayout.md: proposed lab-3 change)
+KNOWN_GAPS = {("tuning", "f_high_hz", "ss"): "f_high 4.958 GHz < 5 GHz at ss (-42 MHz): lab-3 tank change "
+                                              "proposed (C1 10x10 um: 5.075 GHz)"}
 
 
 @pytest.fixture(scope="module")
@@ -38,19 +54,23 @@ def clean(out, netlist):
 
 
 @pytest.fixture(scope="module")
-def startups(out, netlist, clean):
-    """Start-up bench (typ, Vtune 0.6 V) on the clean and on the OUTP-OUTN-shorted extraction, in parallel."""
+def post_short(out, clean):
+    """Short form of the post-layout re-check on the lumped extraction, typ/ff/ss (2 jobs)."""
+    sheet = post.short_sheet(out / "short")
+    _, verdicts, secs = post.run(out / "vco_pex_c.spice", out / "post" / "short", CORNERS, post.ROWS, 2,
+                                 dict(post.SHORT_OVERRIDES), sheet=sheet)
+    return verdicts
+
+
+@pytest.fixture(scope="module")
+def short_fault(out, netlist, clean):
+    """The OUTP-OUTN-shorted layout: its GDS and the lab-3 start-up row (typ, Vtune 0.6 V) on its extraction."""
     gds = out / "short.gds"
     lay = vco.write_gds(netlist, gds, vco.Options(fault="short_outp_outn"))
-    short = pex.extract(gds, lay.block, out / "short_pexc", out / "short_pex_c.spice", flow.pex_labels(lay),
+    spice = pex.extract(gds, lay.block, out / "short_pexc", out / "short_pex_c.spice", flow.pex_labels(lay),
                         flow.sim_netlist(netlist, out), resist=False).spice
-
-    def one(args):
-        spice, tag = args
-        return post.run(spice, out / "post" / tag, ["typ"], ["startup"], 1, {"vtune": [0.6]})[1]
-    with ThreadPoolExecutor(2) as pool:
-        good, bad = pool.map(one, [(out / "vco_pex_c.spice", "clean"), (short, "short")])
-    return {"clean": good, "short": bad, "short_gds": gds}
+    verdicts = post.run(spice, out / "post" / "short_fault", ["typ"], ["startup"], 1, {"vtune": [0.6]})[1]
+    return {"gds": gds, "startup": verdicts}
 
 
 def test_netlist_sizes_drive_geometry(netlist, tmp_path):
@@ -71,8 +91,7 @@ def test_netlist_sizes_drive_geometry(netlist, tmp_path):
 def test_drc_clean(clean, out):
     from ubrio.layout import rdb
     assert clean.drc_errors == 0, (
-        f"{clean.drc_errors} DRC markers: " + "; ".join(rdb.markers(next(out.glob("vco_drc/*_full.lyrdb")), 5))
-        + " (TM2.b on the spiral: vco.sch draws inductor3 with s=2u, below the kit PCell's Smin=2.1u)")
+        f"{clean.drc_errors} DRC markers: " + "; ".join(rdb.markers(next(out.glob("vco_drc/*_full.lyrdb")), 5)))
 
 
 def test_lvs_match(clean):
@@ -97,17 +116,47 @@ def test_pex_netlist(clean, out):
     assert " gp " in wrapper and " gn " in wrapper, "inductor model not attached to the tank nets"
 
 
-def test_post_layout_oscillates(startups):
-    """Lab-3 start-up row (limit from lab 3's datasheet) on the extracted VCO at typ."""
-    v = startups["clean"]
-    assert v and all(x.passed for x in v), "\n".join(f"{x.limit.name} {x.worst_max} {x.errors}" for x in v)
+def test_tank_nets_compact(clean, out):
+    """The compact plan keeps each tank net small and the two halves alike (lumped extraction)."""
+    c = {n: sum(row.values()) for n, row in pex.net_caps((out / "vco_pex_c.spice").read_text()).items()}
+    for n in TANK_NETS:
+        assert c.get(n, 0.0) <= TANK_C_MAX_F, f"{n}: {c.get(n, 0.0) * 1e15:.1f} fF of extracted C"
+    for a, b in (("gp", "gn"), ("vgp", "vgn")):
+        assert abs(c[a] - c[b]) <= 1.0e-15, f"{a} {c[a] * 1e15:.1f} fF vs {b} {c[b] * 1e15:.1f} fF"
 
 
-def test_fault_short_outp_outn(startups, out, netlist):
+def _failures(verdicts):
+    """(row, figure, corner) -> worst value for every per-corner figure outside its limit, plus errors."""
+    bad = {}
+    for v in verdicts:
+        lim = v.limit
+        for corner, (lo, hi) in v.per_corner.items():
+            if (lim.minimum is not None and lo < lim.minimum) or (lim.maximum is not None and hi > lim.maximum):
+                bad[(v.parameter, lim.name, corner)] = (lo, hi)
+        if v.errors or (not v.per_corner and (lim.minimum is not None or lim.maximum is not None)):
+            bad[(v.parameter, lim.name, "*")] = "; ".join(v.errors)[:200] or "no figure"
+    return bad
+
+
+def test_post_layout_short_form(post_short):
+    """Lab-3 rows (lab 3's limits) on the extracted VCO at typ, ff and ss, short form (module docstring)."""
+    assert {v.parameter for v in post_short} == set(post.ROWS)
+    bad = {k: v for k, v in _failures(post_short).items() if k not in KNOWN_GAPS}
+    assert not bad, bad
+
+
+@pytest.mark.xfail(strict=True, reason="; ".join(KNOWN_GAPS.values()))
+def test_post_layout_known_gaps_closed(post_short):
+    """Each KNOWN_GAPS figure passes (xfail while lab 3's tank has no room for layout C)."""
+    bad = _failures(post_short)
+    assert not [k for k in KNOWN_GAPS if k in bad], {k: bad[k] for k in KNOWN_GAPS if k in bad}
+
+
+def test_fault_short_outp_outn(short_fault, out, netlist):
     """Metal3 bridge OUTP-OUTN: LVS fails, and the extracted faulty VCO does not oscillate."""
-    lvs = checks.run_lvs(startups["short_gds"], flow.lvs_reference(netlist, out), "vco", out / "short_lvs")
+    lvs = checks.run_lvs(short_fault["gds"], flow.lvs_reference(netlist, out), "vco", out / "short_lvs")
     assert not lvs.match
-    v = startups["short"]
+    v = short_fault["startup"]
     assert not all(x.passed for x in v), "the shorted VCO still passes the start-up row"
 
 

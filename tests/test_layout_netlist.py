@@ -93,3 +93,16 @@ def test_core_pair_common_gate_colpitts():
         Device("MMVn", "nmos", nets("VTUNE", "gn", "VTUNE"), {**p, "m": 15})])
     a, b = vco.core_pair(block)
     assert {a.name, b.name} == {"MMp", "MMn"}
+
+
+def test_undo_extresist_coupling():
+    """Magic's extresist puts a net's coupling C to ground a second time (measured: two parallel M3
+    strips, A-sub 2.95 fF lumped, 5.30 fF with extresist, A-B 2.35 fF in both): taken back per net."""
+    raw = "C0 B A 2.35f\nC1 A.n0 sub 2.65f\nC2 A.t1 sub 2.65f\nC3 B sub 5.3f\nR0 A A.n0 1.0\n"
+    text, removed = pex.undo_extresist_coupling(raw, "sub")
+    caps = {tuple(line.split()[1:3]): pex._farads(line.split()[3]) for line in text.splitlines() if line.startswith("C")}
+    assert removed == pytest.approx(4.7e-15)
+    assert caps[("B", "A")] == pytest.approx(2.35e-15)                  # coupling kept
+    assert caps[("A.n0", "sub")] + caps[("A.t1", "sub")] == pytest.approx(2.95e-15)   # distribution kept
+    assert caps[("A.n0", "sub")] == pytest.approx(caps[("A.t1", "sub")])
+    assert caps[("B", "sub")] == pytest.approx(2.95e-15)

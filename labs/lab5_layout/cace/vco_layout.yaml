@@ -44,7 +44,9 @@ parameters:
         maximum: {value: 0.25}
     tool: {layout: area_mm2}
   # post-layout: lab 3's parameter, its own limits, on the extracted netlist
-  # netlist: rc = full Magic RC extraction (vco_pex.spice); lumped = C only, fingers folded (vco_pex_c.spice)
+  # netlist: rc = full Magic RC extraction (vco_pex.spice); lumped = C only, fingers folded (vco_pex_c.spice).
+  # The lab-3 rows run on the lumped netlist at typ/ff/ss; the RC netlist (wire R: mirror ratio, tank
+  # series R) runs the start-up row at typ (one transient takes ~5-25 min on a loaded machine).
   post_current:
     display: Post-layout core current
     points: 1
@@ -53,6 +55,10 @@ parameters:
     display: Post-layout start-up
     points: 1
     tool: {postlayout: {parameter: startup, netlist: lumped}}
+  post_startup_rc:
+    display: Post-layout start-up, full RC netlist (typ, Vtune 0.6 V)
+    points: 1
+    tool: {postlayout: {parameter: startup, netlist: rc, set: {corner: [typ], vtune: [0.6]}}}
   post_tuning:
     display: Post-layout tuning
     points: 2

@@ -65,7 +65,10 @@ def pex_labels(lay: vco.VcoLayout) -> dict[str, tuple]:
     """A label per routed net at its M2 track (extraction copy only): nets come out by name."""
     from ubrio.layout import geometry, kit
     ld = kit.text_layer(geometry.L["m2"])
-    return {net: (ld, t.left + 0.5, t.center().y) for net, t in lay.tracks.items()}
+    out = {net: (ld, t.left + 0.5, t.center().y) for net, t in lay.tracks.items()}
+    for net, (key, x, y) in lay.labels.items():      # tank nets: wired outside the channel
+        out.setdefault(net, (kit.text_layer(geometry.L[key]), x, y))
+    return out
 
 
 def lvs_reference(netlist: Path, out: Path) -> Path:

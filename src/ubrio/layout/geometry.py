@@ -8,6 +8,7 @@ Conventions: x/y in um, origin of each generator = lower-left of its active/plat
 """
 from __future__ import annotations
 
+from contextlib import contextmanager
 from dataclasses import dataclass, field
 
 import klayout.db as db
@@ -17,7 +18,7 @@ from ubrio.layout.kit import rule, snap
 
 L = {  # the kit deck's layer names used here
     "activ": "activ_drw", "poly": "gatpoly_drw", "cont": "cont_drw", "psd": "psd_drw",
-    "m1": "metal1_drw", "m2": "metal2_drw", "m3": "metal3_drw", "tm1": "topmetal1_drw",
+    "m1": "metal1_drw", "m2": "metal2_drw", "m3": "metal3_drw", "m4": "metal4_drw", "tm1": "topmetal1_drw",
     "tm2": "topmetal2_drw", "m5": "metal5_drw",
 }
 STACK = {"m1": "Metal1", "m2": "Metal2", "m3": "Metal3", "m5": "Metal5", "tm1": "TopMetal1",
@@ -29,6 +30,7 @@ class Pin:
     net: str
     pad: db.DBox          # M3 landing pad
     up: bool = True       # vertical leaves the pad upwards (devices) or downwards (inductor)
+    width: float | None = None   # this pin's M3 vertical width (None: the router's width for its net)
 
 
 @dataclass
@@ -40,6 +42,7 @@ class Placed:
     core: bool = False    # MOS devices: must sit inside the guard ring
     active: db.DBox | None = None   # MOS: active area (absolute)
     gates: list[db.DBox] = field(default_factory=list)  # MOS: gate poly over active (absolute)
+    boxes: dict[str, db.DBox] = field(default_factory=dict)  # named shapes (absolute), e.g. S_bar
 
 
 def column_pitch() -> float:
@@ -116,9 +119,9 @@ def m3_pad(cv: Canvas, x: float, y: float) -> db.DBox:
     return pad
 
 
-def land_m2(cv: Canvas, x: float, y: float, m2_pad: bool = True) -> db.DBox:
-    """Via2 row from an M2 shape at (x, y) up to an M3 landing pad (one row: M2 bars are thin)."""
-    cv.stack("m2", "m3", x, y, via_count(vertical_width()), 1)
+def land_m2(cv: Canvas, x: float, y: float, m2_pad: bool = True, rows: int = 1) -> db.DBox:
+    """Via2 array from an M2 shape at (x, y) up to an M3 landing pad (one row on thin M2 bars)."""
+    cv.stack("m2", "m3", x, y, via_count(vertical_width()), rows)
     if m2_pad:  # flat pad (short resistors have their contacts close) meeting the M2 area rule Mn.d
         w = vertical_width()
         h = snap(max(rule("Vn_a") + 2 * rule("Vn_c1"), rule("Mn_d") / w) + 0.01)
@@ -128,15 +131,21 @@ def land_m2(cv: Canvas, x: float, y: float, m2_pad: bool = True) -> db.DBox:
 
 # ----------------------------------------------------------------------------------------- MOS
 def mos(cv: Canvas, name: str, x: float, y: float, w: float, l: float, ng: int,
-        nets: dict[str, str]) -> Placed:
+        nets: dict[str, str], bar: float | None = None, gate_strap: str = "full",
+        gate_pad: float | None = None) -> Placed:
     """Kit nmos PCell (total width w, ng fingers) with its fingers strapped.
 
     Gate: poly bar below the active with a contact row (M1, M2). Sources (even M1 strips) and
     drains (odd strips) strapped by two M2 bars across the active. Each of G/S/D gets its own M3
-    landing column; the bars are stretched so the three columns fit.
+    landing column; the bars are stretched so the three columns fit. `bar`: S/D strap height (um;
+    default the minimum for one via): taller bars carry a column of vias per strip and a via2
+    array at the landing (lower R for the tail and mirror sources). gate_strap="pad": the gate's
+    Metal2 is only the landing pad at the gate column, not a bar along the block (less gate C,
+    none of it beside the source strap; the M1 bar over the contact row joins the fingers);
+    `gate_pad`: that landing's size (um, M2 and M3; default the vertical width).
     """
     wf = w / ng
-    bar = snap(max(rule("Mn_a"), rule("V1_a") + 2 * rule("V1_c1")))       # M2 bar height
+    bar = snap(max(rule("Mn_a"), rule("V1_a") + 2 * rule("V1_c1"), bar or 0.0))       # M2 bar height
     if wf < 2 * bar + rule("Mn_b") + 2 * 0.05:
         raise ValueError(f"{name}: finger width {wf:.3g} um too small for two M2 straps: use fewer fingers")
     cell = kit.pcell(cv.ly, "nmos", {"w": kit.um(w), "l": kit.um(l), "ng": str(ng)})
@@ -174,78 +183,65 @@ def mos(cv: Canvas, name: str, x: float, y: float, w: float, l: float, ng: int,
     cv.box("m1", m1g)
     # via1 row on the gate bar, M2 gate bar across the block
     va, vb = rule("V1_a"), rule("V1_b")
-    nv = max(1, int((gx1 - gx0 - 2 * rule("V1_c1") + vb) // (va + vb)))
-    vx = (gx0 + gx1 - (nv * va + (nv - 1) * vb)) / 2
     ymid = oy + (gb_bot + gb_top) / 2
+    pitch = column_pitch()
+    width = max(act.width(), 3 * pitch)
+    x0 = ox + act.left - (width - act.width()) / 2
+    col0 = snap(x0 + pitch * 0.5 + (width - 3 * pitch) / 2)
+    if gate_strap == "pad":
+        vw = gate_pad or vertical_width()
+        m2g = db.DBox(snap(col0 - vw / 2), oy + gb_bot, snap(col0 + vw / 2), oy + gb_top)
+        if m2g.left < gx0 or m2g.right > gx1:      # the M1 bar reaches under the landing
+            m1g = m1g + m2g
+            cv.box("m1", m1g)
+        lo, hi = max(m2g.left, gx0), min(m2g.right, gx1)
+    else:
+        m2g = db.DBox(x0, oy + gb_bot, x0 + width, oy + gb_top)
+        lo, hi = gx0, gx1
+    nv = max(1, int((hi - lo - 2 * rule("V1_c1") + vb) // (va + vb)))
+    vx = (lo + hi - (nv * va + (nv - 1) * vb)) / 2
     for i in range(nv):
         v0 = snap(vx + i * (va + vb))
         cv.box("via1_drw", db.DBox(v0, ymid - va / 2, v0 + va, ymid + va / 2))
-    cv.box("m2", db.DBox(x0, oy + gb_bot, x0 + width, oy + gb_top))
+    cv.box("m2", m2g)
     # S/D straps: M1 pads on strips + via1, M2 bars
     ys, yd = oy + bar / 2 + 0.05, oy + wf - bar / 2 - 0.05
     pw = snap(va + 2 * rule("V1_c"))
+    nvb = max(1, int((bar - 2 * rule("V1_c1") + vb) // (va + vb)))     # vias per strip
     for i, s in enumerate(strips):
         yc = ys if i % 2 == 0 else yd
         xc = ox + s.center().x
         cv.box("m1", db.DBox(xc - pw / 2, yc - bar / 2, xc + pw / 2, yc + bar / 2))
-        cv.box("via1_drw", db.DBox(xc - va / 2, yc - va / 2, xc + va / 2, yc + va / 2))
-    for yc in (ys, yd):
-        cv.box("m2", db.DBox(x0, yc - bar / 2, x0 + width, yc + bar / 2))
+        for k in range(nvb):
+            v0 = snap(yc - (nvb * va + (nvb - 1) * vb) / 2 + k * (va + vb))
+            cv.box("via1_drw", db.DBox(xc - va / 2, v0, xc + va / 2, v0 + va))
+    bars = {}
+    for key, yc in (("S_bar", ys), ("D_bar", yd)):
+        bars[key] = db.DBox(x0, yc - bar / 2, x0 + width, yc + bar / 2)
+        cv.box("m2", bars[key])
     cols = [x0 + pitch * (i + 0.5) + (width - 3 * pitch) / 2 for i in range(3)]
-    pins = [Pin(nets["G"], land_m2(cv, snap(cols[0]), ymid, False)),
-            Pin(nets["S"], land_m2(cv, snap(cols[1]), ys, False)),
-            Pin(nets["D"], land_m2(cv, snap(cols[2]), yd, False))]
+    rows = max(1, via_count(bar + 2 * rule("Vn_c1") - 0.05)) if bar > 0.5 else 1
+    if gate_strap == "pad" and gate_pad:
+        via_array(cv, 1, m2g)
+        gpin = sq(snap(cols[0]), ymid, gate_pad)
+        cv.box("m3", gpin)
+    else:
+        gpin = land_m2(cv, snap(cols[0]), ymid, False)
+    pins = [Pin(nets["G"], gpin),
+            Pin(nets["S"], land_m2(cv, snap(cols[1]), ys, False, rows)),
+            Pin(nets["D"], land_m2(cv, snap(cols[2]), yd, False, rows))]
     bb = db.DBox(x0, y, x0 + width, oy + max(act.top, wf) + 0.2)
     mv = db.DVector(ox, oy)
+    bars["G_bar"] = m2g
+    bars["G_m1"] = m1g
     return Placed(name, "nmos", bb, pins, core=True, active=act.moved(mv),
-                  gates=[gt.moved(mv) for gt in gates])
-
-
-def nmos_pair_common_centroid(cv: Canvas, x: float, y: float, w: float, l: float, nf: int,
-                              dummies: int, nets_a: dict[str, str], nets_b: dict[str, str],
-                              names=("A", "B"), dummy_net: str = "VSS") -> list[Placed]:
-    """Differential pair as A B B A halves (each w/2, nf/2 fingers): common centroid along x.
-
-    `dummies` dummy poly stripes (gate length l, at the finger pitch) flank the outer fingers so
-    every real finger sees the same poly neighbourhood. They lie on field oxide, not on Activ,
-    so they are not transistors: the schematic needs no dummy devices for LVS."""
-    if nf % 2:
-        raise ValueError(f"common-centroid split needs an even finger count, got nf={nf}")
-    gap = snap(rule("Act_b") + 2 * column_pitch())
-    out: list[Placed] = []
-    half = {"A": (nets_a, names[0]), "B": (nets_b, names[1])}
-    pitch_g = None
-    cx = x + snap(dummies * (l + 0.5)) + 0.5
-    for k, tag in enumerate("ABBA"):
-        nets, nm = half[tag]
-        p = mos(cv, f"{nm}.{k}", cx, y, w / 2, l, nf // 2, nets)
-        out.append(p)
-        cx = p.bbox.right + gap
-        if len(p.gates) > 1:
-            pitch_g = p.gates[1].left - p.gates[0].left
-    pitch_g = snap(pitch_g or (l + 2 * rule("Gat_b")))
-    for end, sign in ((out[0], -1), (out[-1], +1)):
-        a, gt = end.active, end.gates[0]
-        edge = a.left - rule("Gat_d") if sign < 0 else a.right + rule("Gat_d")
-        stripes = []
-        for k in range(dummies):
-            x_in = edge + sign * k * pitch_g
-            x_out = x_in + sign * l
-            sb = db.DBox(snap(min(x_in, x_out)), gt.bottom, snap(max(x_in, x_out)), gt.top)
-            cv.box("poly", sb)
-            stripes.append(sb)
-        if stripes:
-            bb = stripes[0]
-            for sb in stripes[1:]:
-                bb = bb + sb
-            out.append(Placed(f"dummy_{'left' if sign < 0 else 'right'}", "dummy",
-                              db.DBox(bb.left, end.bbox.bottom, bb.right, end.bbox.top), core=True))
-    return out
+                  gates=[gt.moved(mv) for gt in gates], boxes=bars)
 
 
 # -------------------------------------------------------------------------------- guard ring
-def guard_ring(cv: Canvas, inner: db.DBox, width: float, net: str = "VSS") -> Placed:
-    """Closed ptap ring (Activ + pSD + contacts + M1) around `inner` (its hole)."""
+def guard_ring(cv: Canvas, inner: db.DBox, width: float, net: str = "VSS", pins_at: str = "top") -> Placed:
+    """Closed ptap ring (Activ + pSD + contacts + M1) around `inner` (its hole); VSS landings at the
+    two corners of the `pins_at` ("top" or "bottom") edge."""
     if width < rule("Cnt_a") + 2 * rule("Cnt_c"):
         raise ValueError(f"ring width {width} um below one contact plus Activ enclosure")
     outer = inner.enlarged(width, width)
@@ -280,8 +276,8 @@ def guard_ring(cv: Canvas, inner: db.DBox, width: float, net: str = "VSS") -> Pl
                     cv.box("cont", db.DBox(snap(x0), yc, snap(x0) + ca, yc + ca))
     # VSS landings on the top edge, at both ends
     pins = []
-    ym = inner.top + width / 2
-    # over the ring's top corners: outside every device column
+    ym = inner.top + width / 2 if pins_at == "top" else inner.bottom - width / 2
+    # over the ring's corners: outside every device column
     for xc in (inner.left - width / 2, inner.right + width / 2):
         cv.stack("m1", "m2", snap(xc), snap(ym))
         pins.append(Pin(net, land_m2(cv, snap(xc), snap(ym))))
@@ -326,53 +322,23 @@ def rppd(cv: Canvas, name: str, x: float, y: float, w: float, l: float, b: int,
     pads.sort(key=lambda b: b.bottom)
     bot, top = pads[0], pads[-1]
     xb = snap(top.center().x - pitch)        # one column left of the top pin: verticals never meet
-    cv.stack("m1", "m2", snap(bot.center().x), snap(bot.center().y))
-    h = vertical_width()
-    cv.box("m2", db.DBox(xb - h / 2, bot.center().y - 0.15, bot.center().x + 0.145, bot.center().y + 0.15))
-    pin_b = land_m2(cv, xb, snap(bot.center().y))
-    cv.stack("m1", "m2", snap(top.center().x), snap(top.center().y))
-    pin_t = land_m2(cv, snap(top.center().x), snap(top.center().y))
-    box = db.DBox(x, y, ox + bb.right + 0.3, oy + bb.top)
+    # each head: via1 array along the whole head; M2/M3 landing pads reach 1 um beyond the head
+    # (outside the body) for a via2 array: the heads carry the core's DC current (RL, RD)
+    vw, ext = vertical_width(), 1.0
+    for head in (bot, top):
+        cv.box("m2", head)
+        via_array(cv, 0, head)
+    bx1 = snap(xb + vw / 2)
+    pad_b = db.DBox(snap(min(bot.left, xb - vw / 2)), snap(bot.bottom - ext), bx1, bot.top)
+    cv.box("m2", db.DBox(pad_b.left, bot.bottom, bot.right, bot.top))      # jog to the bottom pin's column
+    tower(cv, "m2", "m3", pad_b)
+    pin_b = pad_b
+    tx0 = snap(max(top.left, bx1 + rule("Mn_b") + 0.04))
+    pad_t = db.DBox(tx0, top.bottom, snap(max(top.right, tx0 + vw)), snap(top.top + ext))
+    tower(cv, "m2", "m3", pad_t)
+    pin_t = pad_t
+    box = db.DBox(x, min(y, pad_b.bottom), ox + bb.right + 0.3, max(oy + bb.top, pad_t.top))
     return Placed(name, "rppd", box, [Pin(nets["P"], pin_b), Pin(nets["M"], pin_t)])
-
-
-def inductor(cv: Canvas, name: str, xc: float, y: float, w: float, s: float, d: float,
-             nr_r: int, nets: dict[str, str], centre_tap: bool = True, ext: float = 6.0) -> Placed:
-    """Kit inductor3 (or inductor2) PCell, centred at xc with its port edge at y.
-
-    Ports are extended `ext` um outward on their own metal (TM1 for LA/LB, TM2 for LC) and
-    brought down to M3 by kit via stacks, outside the inductor's keep-out (IND) area."""
-    pc = "inductor3" if centre_tap else "inductor2"
-    for par, val in (("Smin", s), ("Wmin", w)):
-        lim = float(kit.pcell_default(pc, par).rstrip("u"))
-        if val < lim - 1e-6:
-            # measured: inductor3 w=10u s=2u d=180u nr_r=4 gives 18 TM2.b markers on the 45-degree
-            # segments (snapping), s=2.1u none. Drawn as the schematic says; DRC reports it.
-            print(f"warning: {name}: {par[0].lower()}={val:g}u is below the kit PCell's {par}="
-                  f"{lim:g}u: expect TM2.b markers on the spiral (fix the schematic)")
-    cell = kit.pcell(cv.ly, pc, {"w": kit.um(w), "s": kit.um(s), "d": kit.um(d), "nr_r": int(nr_r)})
-    ind = max(cv.shapes_of(cell, "ind_drw"), key=lambda b: b.area())
-    oy = y + ext - ind.bottom
-    cv.inst(cell, xc, oy)
-    pins = []
-    texts = [t for t in cell.shapes(cv.ly.layer(*kit.text_layer("ind_drw"))).each()]
-    for t in texts:
-        port = t.dtext.string.upper()
-        px, py = t.dtext.x, t.dtext.y
-        for key, stack_top in (("tm1", "tm1"), ("tm2", "tm2")):
-            pinb = [b for b in _pin_boxes(cv, cell, key) if b.contains(db.DPoint(px, py))]
-            if not pinb:
-                continue
-            b = pinb[0].moved(db.DVector(xc, oy))
-            ys = snap(b.bottom - ext + 1.0)
-            cv.box(key, db.DBox(b.left, ys - 1.0, b.right, b.top))
-            nv = max(2, via_count(vertical_width()))
-            cv.stack("m3", stack_top, snap(b.center().x), ys, nv, nv)
-            pins.append(Pin(nets[port], m3_pad(cv, snap(b.center().x), ys), up=False))
-    if len(pins) != (3 if centre_tap else 2):
-        raise RuntimeError(f"{name}: found ports {[p.net for p in pins]} on the {pc} PCell")
-    box = cell.dbbox().moved(db.DVector(xc, oy)) + db.DBox(xc - 1, y, xc + 1, y + 1)
-    return Placed(name, pc, box, pins)
 
 
 def _pin_boxes(cv: Canvas, cell: db.Cell, key: str) -> list[db.DBox]:
@@ -388,39 +354,181 @@ def track_space(track_w: float, wanted: float = 0.0) -> float:
 
 
 def route_tracks(cv: Canvas, pins: list[Pin], y0: float, track_w: float,
-                 order: list[str] | None = None, space: float = 0.0) -> dict[str, db.DBox]:
-    """One horizontal M2 track per net above y0; every pin reaches its net's track by a
-    straight M3 vertical and a via2. Returns net -> track box."""
+                 order: list[str] | None = None, space: float = 0.0,
+                 widths: dict[str, float] | None = None,
+                 vwidths: dict[str, float] | None = None) -> dict[str, db.DBox]:
+    """One horizontal M2 track per net above y0 (width `track_w`, or widths[net]); every pin reaches
+    its net's track by a straight M3 vertical (vertical_width(), or vwidths[net]) and a via2 array.
+    Returns net -> track box."""
     nets = list(order or sorted({p.net for p in pins}))
     nets += sorted({p.net for p in pins} - set(nets))
-    sp = track_space(track_w, space)
-    pitch = snap(track_w + sp)
+    nets = [n for n in nets if any(p.net == n for p in pins)]
+    wid = {n: (widths or {}).get(n, track_w) for n in nets}
     wv = vertical_width()
     tracks: dict[str, db.DBox] = {}
+    yb_of, y = {}, y0
+    for i, net in enumerate(nets):
+        if i:
+            y += max(track_space(wid[nets[i - 1]], space), track_space(wid[net], space))
+        yb_of[net] = snap(y)
+        y += wid[net]
     # verticals of different nets must not touch (they share M3): check before drawing
-    yc_of = {net: snap(y0 + i * pitch + track_w / 2) for i, net in enumerate(nets)}
-    vert = [(p.net, db.DBox(p.pad.center().x - wv / 2, min(p.pad.bottom, yc_of[p.net] - wv / 2),
-                            p.pad.center().x + wv / 2, max(p.pad.top, yc_of[p.net] + wv / 2))) for p in pins]
+    yc_of = {net: snap(yb_of[net] + wid[net] / 2) for net in nets}
+    vwid = {n: (vwidths or {}).get(n, wv) for n in nets}
+    def pw(p):
+        return p.width or vwid[p.net]
+    vert = [(p.net, db.DBox(p.pad.center().x - pw(p) / 2, min(p.pad.bottom, yc_of[p.net] - pw(p) / 2),
+                            p.pad.center().x + pw(p) / 2, max(p.pad.top, yc_of[p.net] + pw(p) / 2)))
+            for p in pins]
     m3_space = rule("Mn_b")
     for i, (na, a) in enumerate(vert):
         for nb, b in vert[i + 1:]:
             if na != nb and a.enlarged(m3_space - 0.001, m3_space - 0.001).overlaps(b):
                 raise ValueError(f"router: M3 verticals of {na} and {nb} collide near x={a.center().x:.2f} um "
                                  f"(y {a.bottom:.1f}..{a.top:.1f} / {b.bottom:.1f}..{b.top:.1f})")
-    for i, net in enumerate(nets):
+    for net in nets:
         xs = [p.pad.center().x for p in pins if p.net == net]
-        if not xs:
-            continue
-        yb = snap(y0 + i * pitch)
-        t = db.DBox(min(xs) - wv, yb, max(max(xs) + wv, min(xs) + 4 * wv), yb + track_w)
+        yb, tw, wv = yb_of[net], wid[net], vwid[net]
+        t = db.DBox(min(xs) - wv / 2, yb, max(max(xs) + wv / 2, min(xs) + 4 * wv), snap(yb + tw))
         cv.box("m2", t)
         tracks[net] = t
-        yc = snap(yb + track_w / 2)
+        yc = yc_of[net]
         for p in pins:
             if p.net != net:
                 continue
-            xc = p.pad.center().x
-            cv.box("m3", db.DBox(xc - wv / 2, min(p.pad.bottom, yc - wv / 2), xc + wv / 2,
-                                 max(p.pad.top, yc + wv / 2)))
-            cv.stack("m2", "m3", xc, yc, via_count(wv), via_count(track_w))
+            xc, w_ = p.pad.center().x, pw(p)
+            cv.box("m3", db.DBox(xc - w_ / 2, min(p.pad.bottom, yc - w_ / 2), xc + w_ / 2,
+                                 max(p.pad.top, yc + w_ / 2)))
+            cv.stack("m2", "m3", xc, yc, via_count(w_), via_count(tw))
     return tracks
+
+
+# ------------------------------------------------------------------ oriented placement (compact plan)
+ORIENT = {  # (flip: y -> -y, mirror: x -> -x) -> (rotation quarter turns, mirror at x axis first)
+    (False, False): (0, False), (True, False): (0, True), (False, True): (2, True), (True, True): (2, False)}
+
+
+@contextmanager
+def subcell(cv: Canvas, name: str):
+    """Draw into a new cell of the layout (the generators draw into cv.top)."""
+    saved = cv.top
+    sub = cv.ly.create_cell(name)
+    cv.top = sub
+    try:
+        yield sub
+    finally:
+        cv.top = saved
+
+
+def oriented(cv: Canvas, name: str, draw, x: float, y: float, flip: bool = False,
+             mirror: bool = False) -> Placed:
+    """`draw(cv)` builds one Placed at the origin in its own cell; the cell is instanced flipped
+    (y -> -y) and/or mirrored (x -> -x) with the lower-left of the Placed's box at (x, y).
+    Returns the Placed with every box in absolute coordinates."""
+    with subcell(cv, name) as sub:
+        p = draw(cv)
+    rot, mx = ORIENT[(flip, mirror)]
+    t0 = db.DTrans(rot, mx, db.DVector())
+    bb = t0 * p.bbox
+    t = db.DTrans(rot, mx, db.DVector(snap(x - bb.left), snap(y - bb.bottom)))
+    cv.top.insert(db.DCellInstArray(sub.cell_index(), t))
+    return Placed(p.name, p.kind, t * p.bbox, [Pin(q.net, t * q.pad, q.up) for q in p.pins], p.core,
+                  t * p.active if p.active is not None else None, [t * b for b in p.gates],
+                  {k: t * b for k, b in p.boxes.items()})
+
+
+def cmim_plain(cv: Canvas, name: str, x: float, y: float, w: float, l: float,
+               nets: dict[str, str]) -> Placed:
+    """Kit cmim PCell alone, Metal5 plate (bottom, net M) lower-left at (x, y); boxes: 'plate' (M5),
+    'top' (TopMetal1 over the MIM, net P). The caller wires the plates where they are needed."""
+    cell = kit.pcell(cv.ly, "cmim", {"w": kit.um(w), "l": kit.um(l)})
+    bb = cell.dbbox()
+    v = db.DVector(snap(x - bb.left), snap(y - bb.bottom))
+    cv.inst(cell, v.x, v.y)
+    plate = bb.moved(v)
+    top = cv.shapes_of(cell, "tm1")[0].moved(v)
+    return Placed(name, "cmim", plate, [], boxes={"plate": plate, "top": top})
+
+
+def rppd_horizontal(cv: Canvas, name: str, x: float, y: float, w: float, l: float,
+                    p_right: bool = True) -> Placed:
+    """Kit rppd PCell turned to lie along x, lower-left of its box at (x, y). Pin 'P' (the PCell's
+    bottom contact) on the right (p_right) or left; boxes 'P'/'M' are the Metal1 heads."""
+    cell = kit.pcell(cv.ly, "rppd", {"w": kit.um(w), "l": kit.um(l), "b": "0"})
+    rot = 1 if p_right else 3                      # 90 degrees: the PCell's bottom goes right
+    bb = db.DTrans(rot, False, db.DVector()) * cell.dbbox()
+    t = db.DTrans(rot, False, db.DVector(snap(x - bb.left), snap(y - bb.bottom)))
+    cv.top.insert(db.DCellInstArray(cell.cell_index(), t))
+    heads = sorted((t * b for b in cv.shapes_of(cell, "m1")), key=lambda b: b.center().x)
+    left, right = heads[0], heads[-1]
+    return Placed(name, "rppd", t * cell.dbbox(), [],
+                  boxes={"P": right, "M": left} if p_right else {"P": left, "M": right})
+
+
+def inductor_ports(cv: Canvas, name: str, xc: float, y: float, w: float, s: float, d: float,
+                   nr_r: int, centre_tap: bool = True) -> tuple[Placed, dict[str, tuple[str, db.DBox]]]:
+    """Kit inductor3 (or inductor2) PCell centred at xc with the bottom of its port pins at y.
+    Returns the Placed and {port: (metal key, pin box)}: the caller extends the ports itself."""
+    pc = "inductor3" if centre_tap else "inductor2"
+    for par, val in (("Smin", s), ("Wmin", w)):
+        lim = float(kit.pcell_default(pc, par).rstrip("u"))
+        if val < lim - 1e-6:
+            print(f"warning: {name}: {par[0].lower()}={val:g}u is below the kit PCell's {par}="
+                  f"{lim:g}u: expect TM2.b markers on the spiral (fix the schematic)")
+    cell = kit.pcell(cv.ly, pc, {"w": kit.um(w), "s": kit.um(s), "d": kit.um(d), "nr_r": int(nr_r)})
+    pins_all = [(key, b) for key in ("tm1", "tm2") for b in _pin_boxes(cv, cell, key)]
+    bottom = min(b.bottom for _, b in pins_all)
+    v = db.DVector(snap(xc), snap(y - bottom))
+    cv.inst(cell, v.x, v.y)
+    ports = {}
+    for t in cell.shapes(cv.ly.layer(*kit.text_layer("ind_drw"))).each():
+        p = db.DPoint(t.dtext.x, t.dtext.y)
+        for key, b in pins_all:
+            if b.contains(p):
+                ports[t.dtext.string.upper()] = (key, b.moved(v))
+    if len(ports) != (3 if centre_tap else 2):
+        raise RuntimeError(f"{name}: found ports {sorted(ports)} on the {pc} PCell")
+    ind = max(cv.shapes_of(cell, "ind_drw"), key=lambda b: b.area()).moved(v)
+    return Placed(name, pc, cell.dbbox().moved(v), [], boxes={"ind": ind}), ports
+
+
+# ------------------------------------------------------------------------------ via towers
+METALS = ["m1", "m2", "m3", "m4", "m5", "tm1", "tm2"]
+# via between METALS[i] and METALS[i+1]: layer, size, array space, lower and upper metal enclosure
+VIAS = [("via1_drw", "V1_a", "V1_b1", "V1_c1", "V1_c1"), ("via2_drw", "Vn_a", "Vn_b1", "Vn_c1", "Vn_c1"),
+        ("via3_drw", "Vn_a", "Vn_b1", "Vn_c1", "Vn_c1"), ("via4_drw", "Vn_a", "Vn_b1", "Vn_c1", "Vn_c1"),
+        ("topvia1_drw", "TV1_a", "TV1_b", "TV1_c", "TV1_d"), ("topvia2_drw", "TV2_a", "TV2_b", "TV2_c", "TV2_d")]
+
+
+def via_array(cv: Canvas, via: int, box: db.DBox) -> int:
+    """Fill `box` (the overlap of the two metals) with an array of via number `via` (index in VIAS)
+    at the kit size/space, keeping both metal enclosures. Returns the via count."""
+    layer, a, b, c_lo, c_hi = VIAS[via]
+    a, b, enc = rule(a), rule(b), max(rule(c_lo), rule(c_hi))
+    nx = int((box.width() - 2 * enc + b + 1e-6) // (a + b))
+    ny = int((box.height() - 2 * enc + b + 1e-6) // (a + b))
+    if nx < 1 or ny < 1:
+        raise ValueError(f"{layer}: box {box} too small for one via with enclosure {enc}")
+    x0 = box.center().x - (nx * a + (nx - 1) * b) / 2
+    y0 = box.center().y - (ny * a + (ny - 1) * b) / 2
+    for i in range(nx):
+        for j in range(ny):
+            xv, yv = snap(x0 + i * (a + b)), snap(y0 + j * (a + b))
+            cv.box(layer, db.DBox(xv, yv, xv + a, yv + a))
+    return nx * ny
+
+
+def tower(cv: Canvas, bottom: str, top: str, box: db.DBox) -> db.DBox:
+    """The same pad `box` on every metal from `bottom` to `top` and full via arrays between them."""
+    i0, i1 = METALS.index(bottom), METALS.index(top)
+    for k in range(i0, i1 + 1):
+        cv.box(METALS[k], box)
+    for k in range(i0, i1):
+        via_array(cv, k, box)
+    return box
+
+
+def sq(x: float, y: float, size: float) -> db.DBox:
+    """A size x size box centred at (x, y), on grid."""
+    h = size / 2
+    return db.DBox(snap(x - h), snap(y - h), snap(x + h), snap(y + h))

@@ -179,6 +179,46 @@ def _farads(text: str) -> float:
     return float(m[1]) * {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6}[m[2]]
 
 
+def _net_of(node: str) -> str:
+    """Net of an extresist node name: gp.t2 / gp.n14 -> gp."""
+    return re.sub(r"\.[tn]\d+$", "", node)
+
+
+def undo_extresist_coupling(text: str, ground: str = "VSS") -> tuple[str, float]:
+    """Magic's extresist re-adds each net's coupling capacitance to ground: measured on two parallel
+    Metal3 strips (60 x 1 um, 1 um apart), lumped A-sub 2.95 fF and A-B 2.35 fF, extresist A-sub 5.30 fF
+    (= 2.95 + 2.35) with A-B still 2.35 fF. Per net, its caps to `ground` are scaled down by the sum of
+    its coupling caps to the other nets (distribution kept; the totals then equal the lumped
+    extraction's). Returns the text and the capacitance removed (F)."""
+    lines = text.splitlines()
+    caps = []
+    for i, line in enumerate(lines):
+        if line.startswith("C"):
+            f = line.split()
+            caps.append((i, f, _net_of(f[1]), _net_of(f[2]), _farads(f[3])))
+    coup: dict[str, float] = {}
+    gnd: dict[str, float] = {}
+    for _, _, a, b, c in caps:
+        if a == b:
+            continue
+        if ground in (a, b):
+            n = b if a == ground else a
+            gnd[n] = gnd.get(n, 0.0) + c
+        else:
+            coup[a] = coup.get(a, 0.0) + c
+            coup[b] = coup.get(b, 0.0) + c
+    scale = {n: max(0.0, g - coup.get(n, 0.0)) / g for n, g in gnd.items() if g > 0}
+    removed = 0.0
+    for i, f, a, b, c in caps:
+        if a != b and ground in (a, b):
+            n = b if a == ground else a
+            new = c * scale[n]
+            removed += c - new
+            f[3] = f"{new:.6g}"
+            lines[i] = " ".join(f)
+    return "\n".join(lines) + "\n", removed
+
+
 def eliminate_floating(text: str, ports: list[str]) -> tuple[str, int, float]:
     """Remove nodes reached only by capacitors (Magic names the rppd body and floating dummy poly as
     such nodes; ngspice finds no DC path and stops). Star-mesh elimination: a node with caps C_i to
@@ -255,6 +295,9 @@ def wrap(core_spice: Path, block: Block, out: Path, lib: Path | None,
         print(f"warning: extraction: block pin {pin} is shorted to {eq}")
     text = re.sub(rf"\b{re.escape(core_name)}\b", f"{block.name}_core_rc", text)
     text, n_rf = add_rfmode(text, block, rf or set())
+    c_dbl = 0.0
+    if not merge:      # the RC variant (extresist): coupling C counted twice, see undo_extresist_coupling
+        text, c_dbl = undo_extresist_coupling(text, "VSS")
     text, n_fl, c_fl = eliminate_floating(text, core_pins)
     n_merged = 0
     if merge:
@@ -276,6 +319,8 @@ def wrap(core_spice: Path, block: Block, out: Path, lib: Path | None,
             "* (same nets/w/l/rfmode, ad/as/pd/ps averaged). The full RC netlist is vco_pex.spice."]
           if merge else []),
         f"* rfmode=1 restored on {n_rf} extracted MOS fingers (schematic devices with rfmode=1).",
+        *([f"* extresist puts each net's coupling C to ground a second time: {c_dbl * 1e15:.1f} fF taken back",
+           "* (caps to VSS scaled per net by its coupling total; pex.undo_extresist_coupling)."] if not merge else []),
         "",
         text.strip(),
         "",
@@ -301,3 +346,28 @@ def extract(gds: Path, block: Block, run_dir: Path, out: Path, labels: dict | No
     body = rc.read_text().splitlines()
     return PexResult(out, sum(l.startswith("R") for l in body), sum(l.startswith("C") for l in body),
                      sum(l.startswith("X") for l in body), time.monotonic() - t0)
+
+
+def net_caps(text: str) -> dict[str, dict[str, float]]:
+    """Extracted C between nets (F) of a pex netlist's core subckt: {net: {other net: C}} (extresist
+    node names gp.t2 / gp.n14 folded into their net)."""
+    core = text.split(".subckt vco VDD")[0]
+    out: dict[str, dict[str, float]] = {}
+    for line in core.splitlines():
+        if line.startswith("C"):
+            f = line.split()
+            a, b, c = _net_of(f[1]), _net_of(f[2]), _farads(f[3])
+            if a == b:
+                continue
+            out.setdefault(a, {})[b] = out.get(a, {}).get(b, 0.0) + c
+            out.setdefault(b, {})[a] = out.get(b, {}).get(a, 0.0) + c
+    return out
+
+
+if __name__ == "__main__":   # python -m ubrio.layout.pex NETLIST [NET ...]: extracted C per net
+    import sys
+    caps = net_caps(Path(sys.argv[1]).read_text())
+    for net in sys.argv[2:] or sorted(caps):
+        row = sorted(caps.get(net, {}).items(), key=lambda kv: -kv[1])
+        print(f"{net:6s} {sum(c for _, c in row) * 1e15:6.1f} fF: "
+              + ", ".join(f"{k} {c * 1e15:.1f}" for k, c in row[:6]))

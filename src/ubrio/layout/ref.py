@@ -80,8 +80,9 @@ def ref(args) -> tuple[bool, float, float, str]:
             ov["corner"] = corners         # mc keeps its own corner (mc)
         lab3_rows = [m[1] for m in members]
         tag = f"post_{kind}_{'_'.join(lab3_rows)}"
+        # the full RC netlist (~3000 R) runs ~10x slower than the lumped one: a longer ceiling
         results = runner.run_datasheet(post.LAB3_SHEET, out_dir=out / "post" / tag, overrides=ov,
-                                       only=lab3_rows, jobs=jobs, timeout=timeout,
+                                       only=lab3_rows, jobs=jobs, timeout=timeout * (2 if kind == "rc" else 1),
                                        dut_netlist=out / NETLISTS[kind])
         for v in judge.judge(lab3, results):
             name = next(m[0] for m in members if m[1] == v.parameter)

@@ -1,81 +1,153 @@
 # Lab 5: pre- vs post-layout figures of the lab-3 VCO
 
-Measured 16 Dec 2026 on `labs/lab3_vco/xschem/vco.sch` sha1 `72dfef34` (working tree, 03:52) and its
-layout by `src/ubrio/layout/` (build/lab5/vco.gds, 0.180 mm²). Limits are lab 3's own
-(`labs/lab3_vco/cace/vco.yaml`, rows with spec_row come from spec/specification.yaml); the same
+Measured 16 Dec 2026 on `labs/lab3_vco/xschem/vco.sch` sha1 `535cedb9` (commit aac15a7, inductor3
+w=10u s=2.1u d=180u nr_r=4) and its layout by `src/ubrio/layout/` (compact floor plan,
+`vco_plan.py`; build/lab5/vco.gds, 332.7 x 483.0 um = 0.161 mm² with the spiral). Limits are lab 3's
+own (`labs/lab3_vco/cace/vco.yaml`; rows with spec_row come from spec/specification.yaml); the same
 bench decks ran on both netlists (`.include CACE{DUT_path}`). Worst value over the Vtune points of
 each corner; margin = distance of the post-layout worst value to the limit (negative = fails).
 
-Post-layout netlist: `build/lab5/vco_pex_c.spice` = Magic extraction of the layout **without the
-spiral** (Magic sees the kit inductor as one net), our inductor3 pi model (models/ubrio_inductor.lib)
-re-attached at the port nets gp/VDD/gn; **lumped** (all extracted C, no wire R; parallel fingers
-folded into m=). The full RC netlist (`vco_pex.spice`) was run for start-up only (below).
+Post-layout netlists (`make lab5-checks`): Magic extraction of the layout **without the spiral**
+(Magic sees the kit inductor as one net), our inductor3 pi model (models/ubrio_inductor.lib)
+re-attached at gp/VDD/gn. `vco_pex_c.spice` = **lumped** (all extracted C, no wire R, parallel
+fingers folded into m=): the lab-3 rows below. `vco_pex.spice` = **full RC** (1808 R; C per net
+equal to the lumped one after `pex.undo_extresist_coupling`, see labs/lab5_layout/README.md): the
+RC section below.
 
-Commands: `python -m ubrio.layout.post --pre` (pre), `ubrio ref lab5` (post, same rows),
-`python -m ubrio.layout.compare build/lab5/post/pre2 build/lab5/post/post_lumped_current_startup_tuning_swing_h2`.
-Run times on the shared, loaded machine (load average 15-30): pre 1724 s, post 1958 s, 2 jobs each.
+Commands (machine load average 2-15 during these runs):
+
+    make gds && make lab5-checks                      # DRC 0, LVS match, ring pass, 0.1607 mm2 (DRC 104 s, LVS 14 s)
+    python -m ubrio.layout.post --pre --jobs 2 --tag pre                           # pre-layout rows, 105 s
+    python -m ubrio.layout.post --pre --only mc --set seed=1,2,3,4,5 --tag pre_mc  # 25 s
+    ubrio ref lab5 --jobs 3                           # 12/14 points: layout 125 s, benches 601 s
+    python -m ubrio.layout.compare build/lab5/post/pre build/lab5/post/post_lumped_current_startup_tuning_swing_h2
+    python -m ubrio.layout.pex build/lab5/vco_pex_c.spice gp gn vgp vgn sp sn   # C per net
+    ubrio faults lab5                                 # all 3 caught, 286 s
+
+## Pre- vs post-layout (lumped extraction, every lab-3 row, typ/ff/ss)
 
 | figure | limit | corner | pre-layout | post-layout | post margin |
 | --- | --- | --- | --- | --- | --- |
 | current.idd_op_a | <= 4 mA | typ | 3.465 mA | 3.465 mA | 534.9 uA |
 | current.idd_op_a | <= 4 mA | ff | 3.638 mA | 3.638 mA | 361.6 uA |
 | current.idd_op_a | <= 4 mA | ss | 3.278 mA | 3.278 mA | 721.8 uA |
-| current.idd_osc_a | <= 4 mA | typ | 3.459 mA | 3.453 mA | 546.6 uA |
-| current.idd_osc_a | <= 4 mA | ff | 3.666 mA | 3.711 mA | 289 uA |
-| current.idd_osc_a | <= 4 mA | ss | 3.324 mA | 3.296 mA | 703.6 uA |
-| startup.startup_s | <= 20 ns | typ | 4.603 ns | 8.649 ns | 11.35 ns |
-| startup.startup_s | <= 20 ns | ff | 4.328 ns | 7.541 ns | 12.46 ns |
-| startup.startup_s | <= 20 ns | ss | 5.308 ns | 10.31 ns | 9.693 ns |
-| tuning.f_low_hz | <= 5 GHz | typ | 4.667 GHz | 3.853 GHz | 1.147 GHz |
-| tuning.f_low_hz | <= 5 GHz | ff | 4.698 GHz | 3.878 GHz | 1.122 GHz |
-| tuning.f_low_hz | <= 5 GHz | ss | 4.629 GHz | 3.827 GHz | 1.173 GHz |
-| tuning.f_high_hz | >= 5 GHz | typ | 5.347 GHz | 4.174 GHz | -825.6 MHz |
-| tuning.f_high_hz | >= 5 GHz | ff | 5.436 GHz | 4.22 GHz | -779.6 MHz |
-| tuning.f_high_hz | >= 5 GHz | ss | 5.252 GHz | 4.125 GHz | -875.1 MHz |
-| tuning.tuning_pct | >= 10 % | typ | 13.58 % | 7.996 % | -2.004 % |
-| tuning.tuning_pct | >= 10 % | ff | 14.58 % | 8.457 % | -1.543 % |
-| tuning.tuning_pct | >= 10 % | ss | 12.61 % | 7.505 % | -2.495 % |
-| tuning.kvco_hz_per_v | <= 3 GHz/V | typ | 1.114 GHz/V | 580.9 MHz/V | 2.419 GHz/V |
-| tuning.kvco_hz_per_v | <= 3 GHz/V | ff | 1.275 GHz/V | 579.5 MHz/V | 2.421 GHz/V |
-| tuning.kvco_hz_per_v | <= 3 GHz/V | ss | 1.12 GHz/V | 600.9 MHz/V | 2.399 GHz/V |
-| swing.swing_diff_vpp | >= 400 mV | typ | 758.4 mV | 756 mV | 356 mV |
-| swing.swing_diff_vpp | >= 400 mV | ff | 724.2 mV | 715.7 mV | 315.7 mV |
-| swing.swing_diff_vpp | >= 400 mV | ss | 793.9 mV | 788.7 mV | 388.7 mV |
-| swing.peak_oxide_v | <= 1.65 V | typ | 1.378 V | 1.269 V | 381 mV |
-| swing.peak_oxide_v | <= 1.65 V | ff | 1.43 V | 1.322 V | 327.9 mV |
-| swing.peak_oxide_v | <= 1.65 V | ss | 1.306 V | 1.202 V | 448 mV |
-| h2.h2_diff_dbc | <= -30 dBc | typ | -82.72 dBc | - (1 of 1 gave no figure) | - |
-| h2.h2_diff_dbc | <= -30 dBc | ff | -78.9 dBc | - (1 of 1 gave no figure) | - |
-| h2.h2_diff_dbc | <= -30 dBc | ss | -88.47 dBc | - (1 of 1 gave no figure) | - |
+| current.idd_osc_a | <= 4 mA | typ | 3.463 mA | 3.48 mA | 520.3 uA |
+| current.idd_osc_a | <= 4 mA | ff | 3.664 mA | 3.719 mA | 281.1 uA |
+| current.idd_osc_a | <= 4 mA | ss | 3.322 mA | 3.29 mA | 710.1 uA |
+| startup.startup_s | <= 20 ns | typ | 4.603 ns | 5.477 ns | 14.52 ns |
+| startup.startup_s | <= 20 ns | ff | 4.327 ns | 4.974 ns | 15.03 ns |
+| startup.startup_s | <= 20 ns | ss | 5.309 ns | 6.225 ns | 13.78 ns |
+| tuning.f_low_hz | <= 5 GHz | typ | 4.668 GHz | 4.461 GHz | 539.3 MHz |
+| tuning.f_low_hz | <= 5 GHz | ff | 4.699 GHz | 4.488 GHz | 512.4 MHz |
+| tuning.f_low_hz | <= 5 GHz | ss | 4.631 GHz | 4.427 GHz | 572.6 MHz |
+| tuning.f_high_hz | >= 5 GHz | typ | 5.348 GHz | 5.037 GHz | 36.85 MHz |
+| tuning.f_high_hz | >= 5 GHz | ff | 5.438 GHz | 5.11 GHz | 109.5 MHz |
+| **tuning.f_high_hz** | **>= 5 GHz** | **ss** | 5.254 GHz | **4.958 GHz** | **-42.07 MHz** |
+| tuning.tuning_pct | >= 10 % | typ | 13.58 % | 12.13 % | 2.132 % |
+| tuning.tuning_pct | >= 10 % | ff | 14.58 % | 12.96 % | 2.961 % |
+| tuning.tuning_pct | >= 10 % | ss | 12.61 % | 11.31 % | 1.305 % |
+| tuning.kvco_hz_per_v | <= 3 GHz/V | typ | 1.116 GHz/V | 941.2 MHz/V | 2.059 GHz/V |
+| tuning.kvco_hz_per_v | <= 3 GHz/V | ff | 1.277 GHz/V | 1.04 GHz/V | 1.96 GHz/V |
+| tuning.kvco_hz_per_v | <= 3 GHz/V | ss | 1.122 GHz/V | 959.4 MHz/V | 2.041 GHz/V |
+| swing.swing_diff_vpp | >= 400 mV | typ | 758.3 mV | 768.4 mV | 368.4 mV |
+| swing.swing_diff_vpp | >= 400 mV | ff | 724.1 mV | 737.4 mV | 337.4 mV |
+| swing.swing_diff_vpp | >= 400 mV | ss | 793.9 mV | 804.2 mV | 404.2 mV |
+| swing.peak_oxide_v | <= 1.65 V | typ | 1.377 V | 1.346 V | 304.5 mV |
+| swing.peak_oxide_v | <= 1.65 V | ff | 1.429 V | 1.399 V | 251 mV |
+| swing.peak_oxide_v | <= 1.65 V | ss | 1.304 V | 1.275 V | 375.5 mV |
+| h2.h2_diff_dbc | <= -30 dBc | typ | -82.98 dBc | -58.13 dBc | 28.13 dB |
+| h2.h2_diff_dbc | <= -30 dBc | ff | -78.99 dBc | -56.68 dBc | 26.68 dB |
+| h2.h2_diff_dbc | <= -30 dBc | ss | -88.59 dBc | -60.97 dBc | 30.97 dB |
+| mc.h2_diff_dbc (5 seeds) | <= -30 dBc | mc | -73.31 .. -45.17 dBc | -52.86 .. -42.48 dBc | 12.48 dB |
+| mc.swing_diff_vpp (5 seeds) | >= 400 mV | mc | 787.3 .. 796.3 mV | 766.7 .. 786.6 mV | 366.7 mV |
 
-h2 (post): the coherent-FFT bench counts 10 rising zero crossings after 3.5 ns inside a 6 ns
-transient (sized for ~5 GHz); at 3.85-4.2 GHz it does not find them, writes no figure and the row
-fails. It is a consequence of the frequency failure, not a separate measurement of H2.
-The H2 Monte Carlo short form (`mc`, seeds 1-5, `--only mc --set seed=1,2,3,4,5`): pre-layout H2 diff
--73.5 to -45.2 dBc (limit <= -30 dBc, margin >= 15.2 dB), f 5.135-5.141 GHz, swing 787-796 mV, 458 s;
-post-layout no figure in any seed, for the same reason (row fails).
+(`compare` prints the mc rows as "no figure": it reads the 40-seed condition list; the 5-seed short
+form's figures above are from `ubrio ref lab5` and the pre_mc run.) Post-layout H2 rises from -80 to
+-57..-61 dBc (the ABBA pair's two gate buses and the two source routes are not exact mirror images
+of each other in C: 0.4-3 fF), 27 dB inside the limit.
 
-## Reading
+**One figure fails: f_high at ss, 4.958 GHz (-42 MHz, -0.8 %).** typ passes by 37 MHz (0.7 %), ff
+by 110 MHz. Everything else passes with room (start-up <= 6.2 ns, swing >= 737 mV, tuning range >=
+11.3 %, oxide <= 1.40 V, H2 <= -42 dBc). `ubrio ref lab5`: 12/14 points (post_tuning is the only
+failing row).
 
-- **Fails post-layout: `f_high >= 5 GHz` (-0.78 to -0.88 GHz) and `tuning range >= 10 %` (-1.5 to
-  -2.5 %) at typ, ff and ss.** The whole band moves down ~18-22 %: routing capacitance on the tank
-  side. Extracted (lumped) C per net: gp 110 fF, gn 120 fF (61 fF of gp's to substrate: the 2 um M2
-  track ~500 um², M3 verticals ~930 um², MIM top-plate stacks ~1000 um² of TM1), vgp/vgn ~90 fF
-  (varactor node, in series with the 30x30 um coupling cap), sp/sn 115-140 fF (through C1).
-  The varactor swing is a smaller share of a larger tank, so the tuning range shrinks too.
-- Passes post-layout: core current (margin >= 0.29 mA), start-up (<= 10.3 ns, margin >= 9.7 ns; about
-  twice the schematic's), swing (>= 716 mV, margin >= 316 mV), peak oxide voltage, Kvco.
-- Layout changes tried and measured (typ, lumped): keeping the two half-circuits' tracks apart
-  (gp-gn coupling 33 fF -> 2.4 fF) and moving the port nets to the top of the channel helped little;
-  1 um wires instead of 2 um: f 4.02-4.40 GHz instead of 3.85-4.17 GHz, still far from 5 GHz, and
-  more R. Recovering ~20 % needs a compact floor plan (devices and capacitors around the spiral's
-  ports, tank nets a few tens of um instead of ~300 um) and, in lab 3, a tank sized with room for
-  layout C: the schematic's f_high margin is 0.25-0.44 GHz (5-8 %).
-- **Full RC netlist (wire R kept), typ, Vtune 0.6 V: does not start** (differential amplitude 0 at
-  25 ns; lumped: starts in 8.6 ns). Operating point, RC vs lumped: core current 3.06 vs 3.47 mA,
-  IREF 550 vs 535 mV, tail node tp 369 vs 411 mV: the tails' source current (1.7 mA each) flows
-  through thin M2 strap bars, a via row, the M3 vertical and the VSS track, which the mirror diode
-  MR's does not, so the mirror ratio drops. Not fixed: the tails and MR need a shared wide source
-  strap (Kelvin) and wider straps. The lumped rows above do not see this effect.
-- DRC is 18 (TM2.b inside the kit inductor3 PCell: the schematic's s=2u is below the PCell's
-  Smin=2.1u); LVS match, guard ring pass, area 0.180 mm² <= 0.25 mm². See labs/lab5_layout/README.md.
+## Extracted C per net, before and after (lumped, `python -m ubrio.layout.pex`)
+
+| net | sensitivity of f_high (typ) | one-row plan (before) | compact plan (after) |
+| --- | --- | --- | --- |
+| gp / gn (tank, core gates) | -8.2 MHz/fF | 109.8 / 119.5 fF | 21.0 / 21.4 fF |
+| vgp / vgn (varactor gates) | -7.5 MHz/fF | 87.3 / 90.2 fF | 20.1 / 20.1 fF |
+| sp / sn (core sources) | -1.2 MHz/fF | 115.5 / 141.6 fF | 49.9 / 46.9 fF |
+| tp / tn (tail drains) | -1.0 MHz/fF | 58.2 / 60.9 fF | 20.4 / 20.0 fF |
+| OUTP / OUTN (drains) | +0.3 MHz/fF | 61.9 / 73.4 fF | 31.3 / 29.9 fF |
+| gp-gn coupling (counts twice) | | 3.4 fF | 0.7 fF |
+
+Sensitivities: +20 fF on both halves of one net in the schematic netlist, typ, Vtune 1.2 V
+(5.348 GHz): gp -165 MHz, vgp -151, sp -23, tp -20, OUTP +6; gp-sp -71, sp-OUTP -26, vgp-VTUNE -151.
+
+**What is left on the tank nets is mostly the devices, not the wires** (Magic on each device alone,
+same rules): per half, gp carries 4.2 fF from CCC's top plate (TM1 fringe past its Metal5 plate),
+1.4 fF from C1's top plate and 2 x 3.5 fF from the two core blocks' gate bars and landings =
+12.6 fF of 21.0; vgp carries 10.4 fF from CCC's 31 x 31 um Metal5 bottom plate and 5.6 fF from the
+varactor's gate bar = 16.0 fF of 20.1. **Routing C left: 8.4 fF on gp** (LA lead, feed, 44 um Metal5
+bus to the far A block, drops, towers) **and 4.1 fF on vgp** (drop, tower, RRG head) per half, about
+100 MHz of f_high at typ; the device-intrinsic part about 230 MHz; sp, tp and couplings the rest of
+the 311 MHz (5.348 -> 5.037 GHz). Tried and measured (typ, lumped, f_high): one-row plan 4.17 GHz;
+compact plan first cut 4.97; tank gates on a pad instead of an M2 bar, buses apart 4.98 -> 5.02;
+1 um towers 5.03; M5 plate margin 1-4 um around CCC (to catch its top plate's fringe): vgp +1.1 to
++4.9 fF for gp -0.3 to -1.1 fF, worse, not kept.
+
+## Full RC netlist (wire R kept)
+
+Operating point, typ (`vco_pex.spice` vs lumped): core current 3.370 vs 3.465 mA (-2.7 %; the old
+one-row layout: 3.06 mA, -12 %), IREF 543 vs 535 mV. The Kelvin strap works: source potential of
+the tail fingers 6.4-7.1 mV (p) and 8.4-9.1 mV (n), of the two mirror fingers 6.3 and 8.3 mV,
+each beside its own tail: the mirror sees its tail's source to within 0.8 mV (the old layout had the
+tails' 1.7 mA in thin straps and the VSS track that the mirror's source did not share: -12 %). The remaining -2.7 % is the tails' lower Vds (IR drop in the load, source and rppd
+heads: tail drain 373-393 vs 411 mV).
+
+| RC netlist figure | typ | ff | ss |
+| --- | --- | --- | --- |
+| start-up, Vtune 0.6 V (lab-3 start-up bench; limit 20 ns) | 6.34 ns (`ubrio ref lab5` row post_startup_rc) | 5.07 ns | 8.69 ns |
+| settled differential amplitude (half Vpp) | 386 mV | 369 mV | 394 mV |
+| f at Vtune 0 / 1.2 V (tuning-deck method, 2 points) | 4.465 / 5.010 GHz | 4.495 / 5.079 GHz | 4.428 / 4.933 GHz |
+
+ff and ss start-up and the f columns: the same deck text run by hand on `vco_pex.spice` (ngspice,
+load average 2-15, 8-14 min per run). The RC netlist starts at every corner (the old one did not),
+about 1.6-2x slower than the lumped one at Vtune 0.6 V (3.5 / 3.3 / 4.2 ns), with the same settled
+amplitude (384 / 369 / 404 mV lumped); its band
+sits 25-30 MHz below the lumped one (series R of the tank's caps): f_high at ss misses by 67 MHz on
+the RC netlist, typ passes by 10 MHz.
+
+## The remaining gap needs a tank change in lab 3 (proposed, not made here)
+
+vco.sch feeds labs 1, 2 and 4: it is not edited by lab 5. Its tank was sized with 5 % of f_high
+margin at ss (5.254 GHz) and a compact layout takes 5.6 % (lumped) to 6.1 % (RC). Options measured on
+the post-layout netlist (the same extraction with the one size changed: the plate parasitics of the
+changed cap are left as drawn, a slight overestimate), ss, f_low / f_high / range:
+
+| change in vco.sch | ss f_low | ss f_high | ss range | note |
+| --- | --- | --- | --- | --- |
+| none (as laid out) | 4.427 GHz | 4.958 GHz | 11.3 % | fails f_high |
+| **C1 (CC1p/CC1n) 11x11 -> 10x10 um** | 4.506 GHz | **5.075 GHz** | 11.9 % | recommended |
+| inductor3 d 180 -> 172 um | 4.544 GHz | 5.092 GHz | 11.4 % | changes L, Q: labs 1, 2, 4 |
+| varactors m 17 -> 15 | 4.505 GHz | 4.998 GHz | 10.4 % | not enough |
+| CCC 30x30 -> 27x27 um | 4.449 GHz | 4.967 GHz | 11.6 % | not enough |
+
+**Proposed: C1 = 10x10 um (both halves).** Post-layout short form (lumped, every row, typ/ff/ss,
+`post.short_sheet`): all pass, f_high 5.145 / 5.208 / 5.075 GHz (typ/ff/ss, ss margin +75 MHz,
+1.5 %), f_low 4.532 / 4.552 / 4.506 GHz, range 12.7 / 13.5 / 11.9 %, start-up 3.6 / 3.2 / 4.3 ns,
+swing 797 / 764 / 829 mV, oxide <= 1.02 V, H2 <= -57 dBc. RC netlist, ss: 4.509 / 5.049 GHz (+49 MHz).
+Pre-layout (schematic with C1 10x10): f 4.745-5.474 (typ), 4.767-5.551 (ff), 4.717-5.389 GHz (ss),
+i.e. 7.8 % of f_high margin at ss, room for the ~6 % a layout takes. Lab 3 must re-run its own table
+(and labs 1, 2, 4 their checks) with it; lab 5 then re-runs unchanged (the flow reads every size).
+
+## CI short form
+
+`tests/test_layout_flow.py` (module docstring): DRC, LVS, ring, area, extraction, tank-net C, the
+lab-3 rows current/startup/tuning/swing/h2 at typ/ff/ss on the lumped extraction (start-up and swing
+at Vtune 0.6 V only, tuning on 4 Vtune points), the three faults. f_high at ss is a strict xfail
+(`KNOWN_GAPS`) until lab 3's tank has room. Measured with `taskset -c 2,3` on the shared machine:
+**2 min 59 s** wall (3.6 min CPU; 18 passed, 1 xfailed) at load average 3-6; 10 min 37 s at load
+average 12-18 (DRC alone then took 383 s). Largest items at the lower load: short-form benches 63 s,
+DRC 55 s (+ 38 s for the spacing-cut fault's DRC), the shorted VCO's extraction and start-up 18 s.
