@@ -62,7 +62,9 @@ def require(*names: str) -> None:
 def tool_env() -> dict[str, str]:
     """Environment for child tools: kit forced, one thread per simulator process."""
     env = dict(os.environ)
-    env.update(PDK_ROOT=str(pdk_root()), PDK=KIT, OMP_NUM_THREADS="1",
+    # OMP_WAIT_POLICY: an idle OpenMP thread sleeps instead of spinning (ngspice ignores OMP_NUM_THREADS;
+    # write_spiceinit's num_threads=1 is the main fix, this covers decks run without our .spiceinit)
+    env.update(PDK_ROOT=str(pdk_root()), PDK=KIT, OMP_NUM_THREADS="1", OMP_WAIT_POLICY="passive",
                KLAYOUT_PATH=str(klayout_path()))
     return env
 

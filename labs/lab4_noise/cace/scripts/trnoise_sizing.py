@@ -92,7 +92,7 @@ def _ngspice(deck: Path, timeout_s: float) -> None:
     with open(log, "w") as out:
         # passive OpenMP wait: ngspice-45's second thread spins on a loaded machine (vco_trnoise_post._env)
         code = subprocess.run([env.tool("ngspice"), "-b", deck.name], cwd=deck.parent,
-                              env=dict(env.tool_env(), OMP_WAIT_POLICY="passive"),
+                              env=env.tool_env(),
                               stdout=out, stderr=subprocess.STDOUT, timeout=timeout_s).returncode
     text = log.read_text(errors="replace")
     if code != 0 or "error" in text.lower() and "no error" not in text.lower():

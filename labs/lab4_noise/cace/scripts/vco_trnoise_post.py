@@ -130,15 +130,8 @@ def _circuit(bench_deck: Path) -> str:
     return text[:text.index(".control")]
 
 
-def _env() -> dict[str, str]:
-    """env.tool_env plus a passive OpenMP wait: ngspice-45 runs 2 OpenMP threads unless told otherwise, and
-    with more runnable processes than cores the idle one spins: a 150 ns run took 6 min 40 s instead of
-    53 s here (load ~40 on 8 cores). The decks also `set num_threads=1`."""
-    return dict(env.tool_env(), OMP_WAIT_POLICY="passive")
-
-
 def _ngspice(deck: Path, timeout_s: float) -> str:
-    proc = subprocess.run([env.tool("ngspice"), "-b", deck.name], cwd=deck.parent, env=_env(),
+    proc = subprocess.run([env.tool("ngspice"), "-b", deck.name], cwd=deck.parent, env=env.tool_env(),
                           capture_output=True, text=True, timeout=timeout_s, stdin=subprocess.DEVNULL)
     log = proc.stdout + proc.stderr
     deck.with_suffix(".log").write_text(log)
