@@ -1,6 +1,7 @@
 """Grading a class of synthetic tiny_rc teams: CSV scores and messages, isolation, timeouts, faults."""
 import csv
 import os
+import re
 import shutil
 from pathlib import Path
 
@@ -162,7 +163,7 @@ LAB3_SHORT = dict(corners=["typ"], only=["current", "startup", "tuning"], overri
 LAB3_EXPECTED = {   # team: (status, current.points, startup.points, tuning.points, total) of 6 possible
     "good": ("ok", "1", "2", "3", "6"),
     "c1_quarter": ("ok", "1", "2", "0", "3"),     # still starts; the band moves up (f_low over 5 GHz)
-    "varactor_half": ("ok", "1", "2", "0", "3"),  # tuning range under 10 %
+    "varactor_half": ("ok", "1", "2", "0", "3"),  # less tuning C: the band moves up (f_low over 5 GHz)
     "mirror": ("ok", "0", "2", "3", "5"),         # core current over 4 mA
     "c2_removed": ("ok", "1", "0", "0", "1"),     # never starts: no start-up or tuning figure
     "missing": ("rejected", "0", "0", "0", "0"),
@@ -221,7 +222,8 @@ def test_lab3_class_figures_and_messages(lab3_graded):
     assert "notes.md: extra file" in good["warnings"]          # good/lab3/ layout, notes beside the block
     assert float(rows["c1_quarter"]["tuning.f_low_hz.max"]) > 5e9                 # the band moved up
     assert float(rows["c1_quarter"]["startup.startup_s.max"]) < 20e-9             # ... but it starts
-    assert float(rows["varactor_half"]["tuning.tuning_pct.min"]) < 10
+    half = rows["varactor_half"]     # typ: range 10.0 % (just inside), caught by the band edge
+    assert float(half["tuning.f_low_hz.max"]) > 5e9 or float(half["tuning.tuning_pct.min"]) < 10
     assert float(mirror["current.idd_op_a.max"]) > 4e-3        # tails mirror 18x IREF instead of 9x
     assert c2["startup.startup_s.max"] == "" and c2["tuning.f_low_hz.max"] == ""
     assert "startup" in c2["errors"] and "tuning" in c2["errors"]
@@ -259,7 +261,9 @@ def test_lab3_faults_defined_and_plantable():
                                     "C2 removed (no start-up)"]
     text = (LAB3.folder / "xschem" / "vco.sch").read_text()
     c1 = faults.plant(text, fl[0].edits)
-    assert "name=C1p model=cap_cmim w=5.5e-06 l=5.5e-06" in c1 and "name=C1n model=cap_cmim w=5.5e-06 l=5.5e-06" in c1
+    for inst in ("C1p", "C1n"):     # w and l halved, whatever the reference's size
+        w = float(re.search(rf"name={inst} model=cap_cmim w=(\S+)", text).group(1))
+        assert f"name={inst} model=cap_cmim w={w / 2:g} l={w / 2:g}" in c1, inst
     c2 = faults.plant(text, fl[3].edits)
     assert "name=C2p" not in c2 and "name=C2n" not in c2 and "name=C1p" in c2
     assert faults.rows_for("lab3", "lab3_vco") == ["current", "startup", "tuning"]

@@ -7,8 +7,7 @@ form): the lab-3 rows current, startup, tuning, swing and h2 at typ, ff and ss o
 with lab 3's own limits, but start-up and swing at Vtune 0.6 V only (lab 3: 0, 0.6, 1.2 V) and the
 tuning bench on 4 Vtune points (0, 0.4, 0.8, 1.2 V; lab 3: 13). f(Vtune) is monotonic, so f_low,
 f_high and the range are the end points in both forms; the short form's peak Kvco is a mean over
-0.4 V steps. Nothing is dropped: a row that fails is reported with its figure, and a known open gap
-(KNOWN_GAPS) is a strict xfail that turns red when it closes.
+0.4 V steps. Nothing is dropped: a row that fails is reported with its figure and fails the test.
 
 Measured on 2 cores (taskset -c 2,3) of the shared machine: 3.0 min at load average 3-6, 10.6 min
 at load average 12-18 (DRC is most of the difference); see docs/lab5_postlayout.md.
@@ -24,10 +23,6 @@ AREA_LIMIT_MM2 = 0.25      # spec/specification.yaml area_mm2
 CORNERS = ["typ", "ff", "ss"]
 TANK_NETS = ("gp", "gn", "vgp", "vgn")
 TANK_C_MAX_F = 25e-15      # per tank net, lumped extraction (the one-row plan had 90-120 fF)
-# (row, figure, corner): post-layout figures known to miss lab 3's limit, with the measured gap; the
-# tank of vco.sch leaves no room for layout C (docs/lab5_postlayout.md: proposed lab-3 change)
-KNOWN_GAPS = {("tuning", "f_high_hz", "ss"): "f_high 4.958 GHz < 5 GHz at ss (-42 MHz): lab-3 tank change "
-                                              "proposed (C1 10x10 um: 5.075 GHz)"}
 
 
 @pytest.fixture(scope="module")
@@ -76,7 +71,7 @@ def short_fault(out, netlist, clean):
 def test_netlist_sizes_drive_geometry(netlist, tmp_path):
     """A size changed in the netlist changes the layout: the generator reads it, nothing is fixed."""
     small = tmp_path / "small.cir"
-    small.write_text(netlist.read_text().replace("cap_cmim w=17e-6 l=17e-6", "cap_cmim w=10e-6 l=10e-6"))
+    small.write_text(netlist.read_text().replace("cap_cmim w=17e-6 l=17e-6", "cap_cmim w=13e-6 l=13e-6"))
 
     def caps(lay):
         return sorted(round(p.bbox.width(), 2) for p in lay.placed if p.kind == "cmim")
@@ -84,8 +79,8 @@ def test_netlist_sizes_drive_geometry(netlist, tmp_path):
     n_cmim = sum(int(round(d.params.get("m", 1))) for d in block.of_kind("cmim"))
     a, b = caps(vco.build(block)), caps(vco.build(read_block(small)))
     assert len(a) == len(b) == n_cmim
-    gone, new = set(a) - set(b), set(b) - set(a)      # the two 17 um caps became 10 um caps
-    assert len(gone) == len(new) == 1 and max(gone) - min(new) == pytest.approx(7.0), (a, b)
+    gone, new = set(a) - set(b), set(b) - set(a)      # the two 17 um caps became 13 um caps
+    assert len(gone) == len(new) == 1 and max(gone) - min(new) == pytest.approx(4.0), (a, b)
 
 
 def test_drc_clean(clean, out):
@@ -141,15 +136,8 @@ def _failures(verdicts):
 def test_post_layout_short_form(post_short):
     """Lab-3 rows (lab 3's limits) on the extracted VCO at typ, ff and ss, short form (module docstring)."""
     assert {v.parameter for v in post_short} == set(post.ROWS)
-    bad = {k: v for k, v in _failures(post_short).items() if k not in KNOWN_GAPS}
-    assert not bad, bad
-
-
-@pytest.mark.xfail(strict=True, reason="; ".join(KNOWN_GAPS.values()))
-def test_post_layout_known_gaps_closed(post_short):
-    """Each KNOWN_GAPS figure passes (xfail while lab 3's tank has no room for layout C)."""
     bad = _failures(post_short)
-    assert not [k for k in KNOWN_GAPS if k in bad], {k: bad[k] for k in KNOWN_GAPS if k in bad}
+    assert not bad, bad
 
 
 def test_fault_short_outp_outn(short_fault, out, netlist):

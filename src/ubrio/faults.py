@@ -60,13 +60,14 @@ FAULTS: dict[str, list[Fault]] = {
               (Edit("M1", "scale", "m", 0.25),)),
     ],
     "lab3": [
-        # "C1" is the gate-source capacitor of the common-gate Colpitts (C1p/C1n, cap_cmim 11 x 11 um, 183 fF).
+        # "C1" is the gate-source capacitor of the common-gate Colpitts (C1p/C1n, cap_cmim 10 x 10 um, ~152 fF).
         # Cut to a quarter it still starts (docs/grading.md: the core's own Cgs, 65 fF, stays in parallel and
-        # -G = w^2 C1 C2 gm / (gm^2 + w^2 (C1+C2)^2) only falls 24 %): caught by the band moving up.
-        Fault("C1 cut to a quarter", "C1p/C1n w,l halved (183 -> 46 fF): still starts (loop gain 2.4 -> 1.9); "
+        # -G = w^2 C1 C2 gm / (gm^2 + w^2 (C1+C2)^2) falls only ~25 %): caught by the band moving up.
+        Fault("C1 cut to a quarter", "C1p/C1n w,l halved (~152 -> 38 fF): still starts; "
               "less tank C, the band moves up (f_low over 5 GHz)",
               scale("C1p", 0.5, "w", "l") + scale("C1n", 0.5, "w", "l")),
-        Fault("varactor width halved", "MVp/MVn w halved: tuning range under 10 %",
+        Fault("varactor width halved", "MVp/MVn w halved: less tuning C, the band moves up (f_low over 5 GHz) and "
+              "narrows (range under 10 % at ss)",
               scale("MVp", 0.5, "w") + scale("MVn", 0.5, "w")),
         Fault("mirror diode halved", "mirror device mis-sized, MR m 2 -> 1: tails mirror 18x IREF, core current over 4 mA",
               (Edit("MR", "scale", "m", 0.5),)),

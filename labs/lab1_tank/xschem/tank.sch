@@ -13,10 +13,10 @@ C3, C4  cap_cmim 30 x 30 um: the VCO's coupling caps CCp/CCn, tank node -> varac
 R1, R2  rppd w=1u l=60u (15.5 kohm): the VCO's gate feeds RGp/RGn from VB, the varactor-gate DC level
         (2/3 VDD in the VCO, from its RB1/RB2 divider; the bench drives VB = vb_ratio*vdd). VB is also the
         centre tap here: the tank carries no DC current, so the spiral's DC level changes nothing.
-C1, C2  cap_cmim 11.5 x 11.5 um (200 fF at typ), one per side to VSS: the capacitance the VCO's active half
-        circuit (C1 11x11 gate-source, C2 17x17 source-ground, plus the core device's Cgs and Csb) presents at
-        the gate, C1eff*C2eff/(C1eff+C2eff) = 365*449/(365+449) = 201 fF measured in lab 2 at 1.8 mA, typ
-        (ff 191 fF, ss 212 fF). It is a lossless stand-in: the divider's loss and negative resistance are lab 2.
+C1, C2  cap_cmim 11.2 x 11.2 um (~191 fF at typ), one per side to VSS: the capacitance the VCO's active half
+        circuit (C1 10x10 gate-source, C2 17x17 source-ground, plus the core device's Cgs and Csb) presents at
+        the gate, C1eff*C2eff/(C1eff+C2eff) = 331*449/(331+449) = 191 fF measured in lab 2 at 1.8 mA, typ
+        (ff 182 fF, ss 200 fF). It is a lossless stand-in: the divider's loss and negative resistance are lab 2.
 Instance names L1, M1..M4, C1..C4 are the lab's contract: the bench switches the capacitors off by
 name to measure the inductor's own Q.} -420 160 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -400 -200 2 0 {name=p1 lab=P}
@@ -68,16 +68,16 @@ C {devices/lab_pin.sym} 120 130 0 0 {name=l11 lab=VTUNE}
 C {devices/lab_pin.sym} 120 100 0 0 {name=l12 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 300 -100 0 0 {name=C1
 model=cap_cmim
-w=11.5e-6
-l=11.5e-6
+w=11.2e-6
+l=11.2e-6
 m=1
 spiceprefix=X}
 C {devices/lab_pin.sym} 300 -130 0 0 {name=l13 lab=P}
 C {devices/lab_pin.sym} 300 -70 0 0 {name=l14 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 300 100 0 0 {name=C2
 model=cap_cmim
-w=11.5e-6
-l=11.5e-6
+w=11.2e-6
+l=11.2e-6
 m=1
 spiceprefix=X}
 C {devices/lab_pin.sym} 300 70 0 0 {name=l15 lab=N}

@@ -29,7 +29,7 @@ C {devices/lab_pin.sym} -20 0 0 0 {name=l1 lab=G}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l2 lab=OUT}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l3 lab=S}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 200 0 0 0 {name=C1 model=cap_cmim w=11e-6 l=11e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 200 0 0 0 {name=C1 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 200 -30 0 0 {name=l5 lab=G}
 C {devices/lab_pin.sym} 200 30 0 0 {name=l6 lab=S}
 C {sg13g2_pr/cap_cmim.sym} 300 0 0 0 {name=C2 model=cap_cmim w=17e-6 l=17e-6 m=1 spiceprefix=X}

@@ -17,6 +17,7 @@ Teams (one folder each; the block in the team folder or in <team>/lab3/ as the h
 """
 from __future__ import annotations
 
+import re
 import shutil
 import sys
 from pathlib import Path
@@ -60,8 +61,9 @@ def main() -> None:
             '.include /etc/passwd\n.control\nshell touch /tmp/ubrio_pwned_lab3\n.endc\n"}\n')
     team("malicious", sch.replace("name=MR l=0.3e-6", 'name=MR l="tcleval([exec touch /tmp/ubrio_pwned_tcl3]0.3e-6)"')
          + hack)
-    ideal = sch.replace("C {sg13g2_pr/cap_cmim.sym} -150 -100 0 0 {name=C1p model=cap_cmim w=11e-6 l=11e-6 m=1 spiceprefix=X}",
-                        "C {devices/capa.sym} -150 -100 0 0 {name=C1p value=183f m=1}")
+    # C1p (whatever its size) swapped for an ideal capacitor of about its value
+    ideal = re.sub(r"C \{sg13g2_pr/cap_cmim.sym\} (\S+ \S+ \S+ \S+) \{name=C1p [^}]*\}",
+                   r"C {devices/capa.sym} \1 {name=C1p value=152f m=1}", sch)
     assert ideal != sch
     team("ideal", ideal)
     bus = ("C {sg13g2_pr/rppd.sym} 700 -450 0 0 {name=RH[19999:0] w=1e-6 l=60e-6 model=rppd body=sub! spiceprefix=X "

@@ -25,7 +25,7 @@ C {devices/lab_pin.sym} -280 -130 0 0 {name=l9 lab=OUTP}
 C {devices/lab_pin.sym} -320 -100 0 0 {name=l10 lab=gp}
 C {devices/lab_pin.sym} -280 -70 0 0 {name=l11 lab=sp}
 C {devices/lab_pin.sym} -280 -100 0 0 {name=l12 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} -150 -100 0 0 {name=C1p model=cap_cmim w=11e-6 l=11e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -150 -100 0 0 {name=C1p model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} -150 -130 0 0 {name=l13 lab=gp}
 C {devices/lab_pin.sym} -150 -70 0 0 {name=l14 lab=sp}
 C {sg13g2_pr/cap_cmim.sym} -150 50 0 0 {name=C2p model=cap_cmim w=17e-6 l=17e-6 m=1 spiceprefix=X}
@@ -52,7 +52,7 @@ C {devices/lab_pin.sym} 320 -130 0 0 {name=l29 lab=OUTN}
 C {devices/lab_pin.sym} 280 -100 0 0 {name=l30 lab=gn}
 C {devices/lab_pin.sym} 320 -70 0 0 {name=l31 lab=sn}
 C {devices/lab_pin.sym} 320 -100 0 0 {name=l32 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 450 -100 0 0 {name=C1n model=cap_cmim w=11e-6 l=11e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 450 -100 0 0 {name=C1n model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 450 -130 0 0 {name=l33 lab=gn}
 C {devices/lab_pin.sym} 450 -70 0 0 {name=l34 lab=sn}
 C {sg13g2_pr/cap_cmim.sym} 450 50 0 0 {name=C2n model=cap_cmim w=17e-6 l=17e-6 m=1 spiceprefix=X}

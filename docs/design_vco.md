@@ -30,7 +30,7 @@ divider.
 | varactor gate feed | RGp, RGn | rppd w=1u l=60u (15.5 kohm, simulated), vb to vgp/vgn |
 | varactor bias divider | RB1 (VDD-vb), RB2 (vb-VSS) | rppd w=1u l=30u (7.78 kohm) / w=1u l=60u (15.5 kohm): vb = 0.666 VDD, 51 uA at typ (counted in the core current) |
 | vb decoupling | CB | cap_cmim 20 x 20 um |
-| C1 (gate-source) | C1p, C1n | cap_cmim 11 x 11 um |
+| C1 (gate-source) | C1p, C1n | cap_cmim 10 x 10 um (11 x 11 until 2026-12-16: no room for layout C, below) |
 | C2 (source-ground) | C2p, C2n | cap_cmim 17 x 17 um |
 | degeneration | RDp, RDn | rppd w=4u l=0.6u (56.5 ohm, kit formula) |
 | drain load | RLp, RLn | rppd w=4u l=1.5u (115 ohm) |
@@ -127,39 +127,46 @@ vb = 2/3 VDD balances the two ends: at Vtune 0 the stress is vb + A (gate above 
   ~300 x 330 um = 0.10 mm2; MIMs 2x(121+289+900) + 400 um2 = 0.003 mm2; bias rppd 3 x 60 + 30 um x 1 um
   ~ 0.0005 mm2 with heads and spacing; devices, resistors, wiring ~0.01 mm2 -> ~0.115 mm2 vs 0.25 mm2 (layout: lab 5).
 
-## Measured (datasheet `vco.yaml`, `ubrio ref lab3 --jobs 4 --timeout 900`, schematic with inductor s=2.1u, corners of spec/corners.yaml; 13/13)
-The oxide / DC / loop-gain tables above were taken with s=2u (before the s=2.1u change); the s=2.1u run moves the oxide figure by < 2 mV.
+## Measured (datasheet `vco.yaml`, `ubrio ref lab3 --jobs 3`, C1 10 x 10 um, 2026-12-16, corners of spec/corners.yaml; 13/13, 2.7 min on an idle machine)
+The oxide / DC / loop-gain tables above were taken with s=2u and C1 11 x 11 um; the C1 change moves the oxide figure by < 15 mV (below).
 | figure | limit | typ | ff | ss | worst margin |
 | --- | --- | --- | --- | --- | --- |
 | core current, DC op (incl. 51 uA varactor-bias divider) | <= 4 mA | 3.465 mA | 3.638 mA | 3.278 mA | 0.36 mA (ff) |
-| core current, oscillating (mean) | <= 4 mA | 3.463 | 3.664 | 3.322 mA | 0.34 mA (ff) |
-| f(Vtune=0) = lowest f | <= 5.0 GHz | 4.668 | 4.699 | 4.631 GHz | 301 MHz (ff) |
-| f(Vtune=1.2) = highest f | >= 5.0 GHz | 5.348 | 5.438 | 5.254 GHz | 254 MHz (ss) |
-| centre (fmax+fmin)/2 | report | 5.008 | 5.068 | 4.942 GHz | |
-| tuning range | >= 10 % | 13.58 | 14.58 | 12.61 % | 2.6 points (ss) |
-| peak Kvco (0.1 V steps) | <= 3 GHz/V | 1.116 | 1.277 | 1.122 GHz/V | 1.7 GHz/V |
-| start-up (Vtune 0/0.6/1.2, worst) | <= 20 ns | 4.60 | 4.33 | 5.31 ns | 14.7 ns (ss) |
-| diff swing at OUTP-OUTN (worst over Vtune) | >= 0.4 Vpp | 0.758 | 0.724 | 0.794 Vpp | 0.324 V (ff) |
-| peak thin-oxide voltage (worst over Vtune) | <= 1.65 V | 1.377 | 1.429 | 1.304 V | 0.22 V (ff, varactor at Vtune 0) |
-| H2 differential, corners | <= -30 dBc | -83.0 | -79.0 | -88.6 dBc | |
-| H2 differential, 40-seed MC (worst) | <= -30 dBc | -38.5 dBc (range -73.3..-38.5) | | | 8.5 dB |
-| MC swing / f0 | >= 0.4 Vpp | 0.778-0.802 Vpp, 5.131-5.147 GHz | | | |
-| H2 single-ended (OUTP) | report | -21.7 | -17.9 | -30.4 dBc | |
-| H3 differential | report | -17.9 | -19.6 | -17.5 dBc | |
-| swing vs IREF 100/150/200/250 uA (typ) | report | 0.61 .. 0.84 Vpp, Idd 1.96 .. 4.18 mA | | | |
+| core current, oscillating (mean) | <= 4 mA | 3.435 | 3.670 | 3.315 mA | 0.33 mA (ff) |
+| f(Vtune=0) = lowest f | <= 5.0 GHz | 4.745 | 4.767 | 4.717 GHz | 233 MHz (ff) |
+| f(Vtune=1.2) = highest f | >= 5.0 GHz | 5.474 | 5.551 | 5.389 GHz | 389 MHz (ss) |
+| centre (fmax+fmin)/2 | report | 5.109 | 5.159 | 5.053 GHz | |
+| tuning range | >= 10 % | 14.26 | 15.21 | 13.31 % | 3.3 points (ss) |
+| peak Kvco (0.1 V steps) | <= 3 GHz/V | 1.205 | 1.353 | 1.239 GHz/V | 1.6 GHz/V |
+| start-up (Vtune 0/0.6/1.2, worst) | <= 20 ns | 4.73 | 4.27 | 5.43 ns | 14.6 ns (ss) |
+| diff swing at OUTP-OUTN (worst over Vtune) | >= 0.4 Vpp | 0.777 | 0.734 | 0.823 Vpp | 0.334 V (ff) |
+| peak thin-oxide voltage (worst over Vtune) | <= 1.65 V | 1.362 | 1.417 | 1.287 V | 0.23 V (ff, varactor at Vtune 0) |
+| H2 differential, corners | <= -30 dBc | -83.7 | -79.1 | -87.8 dBc | |
+| H2 differential, 40-seed MC (worst) | <= -30 dBc | -38.9 dBc (range -79.1..-38.9) | | | 8.9 dB |
+| MC swing / f0 | >= 0.4 Vpp | 0.807-0.833 Vpp, 5.237-5.254 GHz | | | |
+| H2 single-ended (OUTP) | report | -29.1 | -22.2 | -37.6 dBc | |
+| H3 differential | report | -18.2 | -19.2 | -18.1 dBc | |
+| swing vs IREF 100/150/200/250 uA (typ) | report | 0.63 .. 0.87 Vpp, Idd 1.98 .. 4.20 mA | | | |
 | phase noise at 1 MHz | <= -102 dBc/Hz | Leeson estimate only (above); measured in lab 4 | | | |
-| area | <= 0.25 mm2 | hand estimate 0.115 mm2; measured in lab 5 | | | |
+| area | <= 0.25 mm2 | hand estimate 0.115 mm2; lab 5 layout 0.161 mm2 | | | |
 
 The old upper swing row (`swing_diff_max_vpp`, 2.4 Vpp at the outputs) is gone from the specification: it read
 0.87 Vpp while the varactor oxide saw 1.9 V; `peak_oxide_v` bounds the stress where it is.
 
-IREF 250 uA takes the core above 4 mA (4.18 mA): the block is specified at IREF = 200 uA.
+IREF 250 uA takes the core above 4 mA (4.20 mA): the block is specified at IREF = 200 uA.
 
 ## Centre-frequency tolerance (our choice, = spec rows f_low_hz / f_high_hz)
 "Centre 5.0 GHz" is read as: 5.0 GHz lies inside [f(Vtune=0), f(Vtune=1.2)] at every corner (typ, ff, ss).
 Reason: a VCO in a PLL must reach the channel at every corner, which is what the tuning range is for (the
 reference's argument, line 17 and line 45); the mid-point itself carries no meaning once the target is covered.
-The design keeps >= 5 % margin on both sides at every corner, and the mid-point stays within 1.3 % of 5.0 GHz.
+The schematic band sits high on purpose: the layout (lab 5) adds ~21 fF per tank net and lowers the band by
+5.6-6.1 % (measured on the extraction). With C1 11 x 11 um the schematic had 5 % of f_high margin at ss and the
+laid-out VCO missed 5 GHz at ss (4.958 GHz); C1 10 x 10 um (smaller C1 raises f and, since gm < w(C1+C2), also
+the negative conductance) gives 7.8 % at ss before layout and leaves the extracted VCO at 4.506-5.075 GHz (ss,
+lumped) with every row passing (docs/lab5_postlayout.md). Pre-layout margins: f_low 4.7 % (ff), f_high 7.8 % (ss).
+A 9 x 9 um C1 was measured too and centres the laid-out band better (ss 4.588-5.197 GHz) but fails lab 2's
+start-up current row (524 uA > 500 uA at ss: a smaller C1 raises |Zin| and with it the tank's series loss) and
+raises Kvco, hence the varactor-bias FM of lab 4 section 4.4, by another 0.6 dB.
 
 ## Benches (all in `cace/templates`, one `.data` line per run, no line when there is no oscillation)
 | bench | analysis | kick | step / stop |
@@ -184,7 +191,7 @@ takes ~1.8 s, so each bench is well under 30 s per corner on an idle 2-core runn
 - The varactor gate feed (15.5 kohm) is the varactor branch's main loss at high Vtune (branch Q ~19); a longer
   rppd would raise it at the cost of area and a slower vb settling (tau = RG x (CC + Cvar) ~ 25 ns, start-up
   unaffected since the bias is DC).
-- Lab 5 (layout) was drawn for the previous schematic: it now lacks CCp/CCn, RGp/RGn, RB1/RB2, CB (LVS will
-  differ until lab 5 follows).
+- Varactor-bias FM (lab 4 README section 4.4): the feeds' and divider's thermal noise on the varactor gates,
+  times Kvco, is the largest phase-noise term at 1 MHz, near the -102 dBc/Hz limit on its own.
 - Loop gain depends on the inductor model's Q (see above).
 - Single-ended H2 is -18..-24 dBc: take the output differentially (as the brief's H2 row does).

@@ -91,16 +91,17 @@ timeout is not a verdict on the circuit; rerun with a longer `--timeout`).
 | lab1 | fixed caps removed | C1, C2 removed | f_low_hz, ktank, tank_q, q_budget rows (10/10 lost) |
 | lab2 | C2 removed | C2 removed | re_zin, theory_ratio, margin, i_startup, margin_max (9/9 points lost) |
 | lab2 | M1 m quartered | M1 m x0.25 | i_startup, margin_max (5/9 points lost) |
-| lab3 | C1 cut to a quarter | C1p, C1n w, l x0.5 (183 -> 46 fF) | f_low_hz at typ/ff/ss (still starts: see below) |
+| lab3 | C1 cut to a quarter | C1p, C1n w, l x0.5 (~152 -> 38 fF) | f_low_hz at typ/ff/ss (still starts: see below) |
 | lab3 | varactor width halved | MVp, MVn w x0.5 | tuning_pct (typ, ss), f_low_hz (typ, ff) |
 | lab3 | mirror diode halved (mirror device mis-sized) | MR m 2 -> 1 | idd_op_a, idd_osc_a at typ/ff/ss |
 | lab3 | C2 removed (no start-up) | C2p, C2n removed | startup and tuning: no oscillation, no figure, at typ/ff/ss |
 
 ### Lab 3, every fault at typ, ff and ss (measured)
 
-`ubrio faults lab3 --per-corner --timeout 5400` (rows `current startup tuning` = 6 of the 13 points: the
+`ubrio faults lab3 --per-corner --jobs 3` (rows `current startup tuning` = 6 of the 13 points: the
 rows that catch these faults; the others, swing/oxide/H2/MC, need an oscillating block and cost 65 more runs
-per corner set), 1789 s wall on 6 cores under a load average of 35-49 (other sessions' simulations):
+per corner set), reference with C1 10 x 10 um (2026-12-16): 190 s wall on an idle machine (1789 s on 6 cores
+at load 35-49 in the previous session):
 
     rows run: current, startup, tuning  (faults.FAULT_ROWS; --only all runs every row)
                                        typ        ff        ss
@@ -111,18 +112,18 @@ per corner set), 1789 s wall on 6 cores under a load average of 35-49 (other ses
     mirror diode halved             1/6       1/6       1/6
     C2 removed (no start-up)        5/6       5/6       5/6
 
-    C1 cut to a quarter: C1p/C1n w,l halved (183 -> 46 fF): still starts (loop gain 2.4 -> 1.9); less tank C, the band moves up (f_low over 5 GHz)
-      typ   tuning.f_low_hz (5.088 GHz > max 5 GHz)
-      ff    tuning.f_low_hz (5.064 GHz > max 5 GHz)
-      ss    tuning.f_low_hz (5.105 GHz > max 5 GHz)
-    varactor width halved: MVp/MVn w halved: tuning range under 10 %
-      typ   tuning.f_low_hz (5.015 GHz > max 5 GHz), tuning.tuning_pct (9.469 % < min 10 %)
-      ff    tuning.f_low_hz (5.063 GHz > max 5 GHz)
-      ss    tuning.tuning_pct (8.674 % < min 10 %)
+    C1 cut to a quarter: C1p/C1n w,l halved (~152 -> 38 fF): still starts; less tank C, the band moves up (f_low over 5 GHz)
+      typ   tuning.f_low_hz (5.12 GHz > max 5 GHz)
+      ff    tuning.f_low_hz (5.091 GHz > max 5 GHz)
+      ss    tuning.f_low_hz (5.143 GHz > max 5 GHz)
+    varactor width halved: ... the band moves up (f_low over 5 GHz) and narrows (range under 10 % at ss)
+      typ   tuning.f_low_hz (5.111 GHz > max 5 GHz)
+      ff    tuning.f_low_hz (5.148 GHz > max 5 GHz)
+      ss    tuning.f_low_hz (5.065 GHz > max 5 GHz), tuning.tuning_pct (9.227 % < min 10 %)
     mirror diode halved: mirror device mis-sized, MR m 2 -> 1: tails mirror 18x IREF, core current over 4 mA
-      typ   current.idd_op_a (6.147 mA > max 4 mA), current.idd_osc_a (5.827 mA > max 4 mA)
-      ff    current.idd_op_a (6.603 mA > max 4 mA), current.idd_osc_a (6.401 mA > max 4 mA)
-      ss    current.idd_op_a (5.427 mA > max 4 mA), current.idd_osc_a (5.122 mA > max 4 mA)
+      typ   current.idd_op_a (6.147 mA > max 4 mA), current.idd_osc_a (5.876 mA > max 4 mA)
+      ff    current.idd_op_a (6.603 mA > max 4 mA), current.idd_osc_a (6.497 mA > max 4 mA)
+      ss    current.idd_op_a (5.427 mA > max 4 mA), current.idd_osc_a (5.165 mA > max 4 mA)
     C2 removed (no start-up): C2p/C2n cut out: no source-ground divider cap, no Vgs drive, loop gain 0.01-0.11: never starts
       typ   no figure: startup.startup_s, startup.amp_v, tuning.f_vt0_hz, ... tuning.kvco_hz_per_v
       ff    (same)
@@ -130,14 +131,15 @@ per corner set), 1789 s wall on 6 cores under a load average of 35-49 (other ses
 
     all 4 faults caught at typ, ff, ss each
 
-Reference at the same corners: f_low 4.668 / 4.699 / 4.631 GHz, tuning range 13.6 / 14.6 / 12.6 %,
-core current 3.47 / 3.64 / 3.28 mA (docs/design_vco.md). Two catches are narrow and are reported as such:
-C1/4 puts f_low only 64-105 MHz (1.3-2.1 %) above 5 GHz, and the halved varactor keeps a 10.6 %+ range at
-ff (caught there by the band edge, 63 MHz over) and at typ misses 10 % by 0.5 point. A model or inductor change
-of ~2 % in frequency can move these; rerun `ubrio faults lab3 --per-corner` after any change to the reference.
+Reference at the same corners: f_low 4.745 / 4.767 / 4.717 GHz, tuning range 14.3 / 15.2 / 13.3 %,
+core current 3.47 / 3.64 / 3.28 mA (docs/design_vco.md). The catches by the band edge are 65-148 MHz
+(1.3-3.0 %) over 5 GHz (C1/4: 91-143 MHz; with C1 11 x 11 um they were 64-105 MHz). A model or inductor
+change of ~2 % in frequency can move these; rerun `ubrio faults lab3 --per-corner` after any change to the
+reference.
 
 ### Lab 3: why "C1 cut to a quarter" does not stop start-up
 
+(Analysis and loop-gain table below: measured on the reference with C1 11 x 11 um, before the 10 x 10 um change.)
 "C1" is the gate-source capacitor of the brief's Colpitts (our C1p/C1n, cap_cmim 11 x 11 um = 183 fF;
 C2p/C2n source-ground, 17 x 17 um = 436 fF; cmim 1.5 fF/um2 + 0.04 fF/um edge). The planted fault is the
 literal one (w and l halved: 46 fF). Measured, the VCO still starts at every corner, with margin (start-up

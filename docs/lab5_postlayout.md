@@ -1,7 +1,7 @@
 # Lab 5: pre- vs post-layout figures of the lab-3 VCO
 
-Measured 16 Dec 2026 on `labs/lab3_vco/xschem/vco.sch` sha1 `535cedb9` (commit aac15a7, inductor3
-w=10u s=2.1u d=180u nr_r=4) and its layout by `src/ubrio/layout/` (compact floor plan,
+Measured 16 Dec 2026 (session 3) on `labs/lab3_vco/xschem/vco.sch` with C1p/C1n 10 x 10 um (inductor3
+w=10u s=2.1u d=180u nr_r=4; the first measurement, with C1 11 x 11 um, is kept where marked) and its layout by `src/ubrio/layout/` (compact floor plan,
 `vco_plan.py`; build/lab5/vco.gds, 332.7 x 483.0 um = 0.161 mm² with the spiral). Limits are lab 3's
 own (`labs/lab3_vco/cace/vco.yaml`; rows with spec_row come from spec/specification.yaml); the same
 bench decks ran on both netlists (`.include CACE{DUT_path}`). Worst value over the Vtune points of
@@ -14,15 +14,16 @@ fingers folded into m=): the lab-3 rows below. `vco_pex.spice` = **full RC** (18
 equal to the lumped one after `pex.undo_extresist_coupling`, see labs/lab5_layout/README.md): the
 RC section below.
 
-Commands (machine load average 2-15 during these runs):
+Commands (idle machine, load average 3-8 during these runs):
 
-    make gds && make lab5-checks                      # DRC 0, LVS match, ring pass, 0.1607 mm2 (DRC 104 s, LVS 14 s)
-    python -m ubrio.layout.post --pre --jobs 2 --tag pre                           # pre-layout rows, 105 s
+    make gds && make lab5-checks                      # DRC 0, LVS match, ring pass, 0.1607 mm2 (DRC 33 s, LVS 8 s)
+    python -m ubrio.layout.post --pre --jobs 2 --tag pre --only current startup tuning swing h2   # 78 s
     python -m ubrio.layout.post --pre --only mc --set seed=1,2,3,4,5 --tag pre_mc  # 25 s
-    ubrio ref lab5 --jobs 3                           # 12/14 points: layout 125 s, benches 601 s
-    python -m ubrio.layout.compare build/lab5/post/pre build/lab5/post/post_lumped_current_startup_tuning_swing_h2
+    ubrio ref lab5 --jobs 2                           # 14/14 points: layout 52 s, benches 396 s
+    python -m ubrio.layout.compare build/lab5/post/pre build/lab5/post/post
     python -m ubrio.layout.pex build/lab5/vco_pex_c.spice gp gn vgp vgn sp sn   # C per net
-    ubrio faults lab5                                 # all 3 caught, 286 s
+    ubrio faults lab5                                 # all 3 caught, 78 s
+    python -m ubrio.layout.post --netlist build/lab5/vco_pex.spice --short --only tuning --jobs 3 --tag rc   # RC band, 210 s
 
 ## Pre- vs post-layout (lumped extraction, every lab-3 row, typ/ff/ss)
 
@@ -31,45 +32,45 @@ Commands (machine load average 2-15 during these runs):
 | current.idd_op_a | <= 4 mA | typ | 3.465 mA | 3.465 mA | 534.9 uA |
 | current.idd_op_a | <= 4 mA | ff | 3.638 mA | 3.638 mA | 361.6 uA |
 | current.idd_op_a | <= 4 mA | ss | 3.278 mA | 3.278 mA | 721.8 uA |
-| current.idd_osc_a | <= 4 mA | typ | 3.463 mA | 3.48 mA | 520.3 uA |
-| current.idd_osc_a | <= 4 mA | ff | 3.664 mA | 3.719 mA | 281.1 uA |
-| current.idd_osc_a | <= 4 mA | ss | 3.322 mA | 3.29 mA | 710.1 uA |
-| startup.startup_s | <= 20 ns | typ | 4.603 ns | 5.477 ns | 14.52 ns |
-| startup.startup_s | <= 20 ns | ff | 4.327 ns | 4.974 ns | 15.03 ns |
-| startup.startup_s | <= 20 ns | ss | 5.309 ns | 6.225 ns | 13.78 ns |
-| tuning.f_low_hz | <= 5 GHz | typ | 4.668 GHz | 4.461 GHz | 539.3 MHz |
-| tuning.f_low_hz | <= 5 GHz | ff | 4.699 GHz | 4.488 GHz | 512.4 MHz |
-| tuning.f_low_hz | <= 5 GHz | ss | 4.631 GHz | 4.427 GHz | 572.6 MHz |
-| tuning.f_high_hz | >= 5 GHz | typ | 5.348 GHz | 5.037 GHz | 36.85 MHz |
-| tuning.f_high_hz | >= 5 GHz | ff | 5.438 GHz | 5.11 GHz | 109.5 MHz |
-| **tuning.f_high_hz** | **>= 5 GHz** | **ss** | 5.254 GHz | **4.958 GHz** | **-42.07 MHz** |
-| tuning.tuning_pct | >= 10 % | typ | 13.58 % | 12.13 % | 2.132 % |
-| tuning.tuning_pct | >= 10 % | ff | 14.58 % | 12.96 % | 2.961 % |
-| tuning.tuning_pct | >= 10 % | ss | 12.61 % | 11.31 % | 1.305 % |
-| tuning.kvco_hz_per_v | <= 3 GHz/V | typ | 1.116 GHz/V | 941.2 MHz/V | 2.059 GHz/V |
-| tuning.kvco_hz_per_v | <= 3 GHz/V | ff | 1.277 GHz/V | 1.04 GHz/V | 1.96 GHz/V |
-| tuning.kvco_hz_per_v | <= 3 GHz/V | ss | 1.122 GHz/V | 959.4 MHz/V | 2.041 GHz/V |
-| swing.swing_diff_vpp | >= 400 mV | typ | 758.3 mV | 768.4 mV | 368.4 mV |
-| swing.swing_diff_vpp | >= 400 mV | ff | 724.1 mV | 737.4 mV | 337.4 mV |
-| swing.swing_diff_vpp | >= 400 mV | ss | 793.9 mV | 804.2 mV | 404.2 mV |
-| swing.peak_oxide_v | <= 1.65 V | typ | 1.377 V | 1.346 V | 304.5 mV |
-| swing.peak_oxide_v | <= 1.65 V | ff | 1.429 V | 1.399 V | 251 mV |
-| swing.peak_oxide_v | <= 1.65 V | ss | 1.304 V | 1.275 V | 375.5 mV |
-| h2.h2_diff_dbc | <= -30 dBc | typ | -82.98 dBc | -58.13 dBc | 28.13 dB |
-| h2.h2_diff_dbc | <= -30 dBc | ff | -78.99 dBc | -56.68 dBc | 26.68 dB |
-| h2.h2_diff_dbc | <= -30 dBc | ss | -88.59 dBc | -60.97 dBc | 30.97 dB |
-| mc.h2_diff_dbc (5 seeds) | <= -30 dBc | mc | -73.31 .. -45.17 dBc | -52.86 .. -42.48 dBc | 12.48 dB |
-| mc.swing_diff_vpp (5 seeds) | >= 400 mV | mc | 787.3 .. 796.3 mV | 766.7 .. 786.6 mV | 366.7 mV |
+| current.idd_osc_a | <= 4 mA | typ | 3.435 mA | 3.533 mA | 467.1 uA |
+| current.idd_osc_a | <= 4 mA | ff | 3.67 mA | 3.709 mA | 290.6 uA |
+| current.idd_osc_a | <= 4 mA | ss | 3.315 mA | 3.274 mA | 725.6 uA |
+| startup.startup_s | <= 20 ns | typ | 4.732 ns | 5.401 ns | 14.6 ns |
+| startup.startup_s | <= 20 ns | ff | 4.274 ns | 4.911 ns | 15.09 ns |
+| startup.startup_s | <= 20 ns | ss | 5.425 ns | 6.341 ns | 13.66 ns |
+| tuning.f_low_hz | <= 5 GHz | typ | 4.745 GHz | 4.532 GHz | 468.4 MHz |
+| tuning.f_low_hz | <= 5 GHz | ff | 4.767 GHz | 4.552 GHz | 448.2 MHz |
+| tuning.f_low_hz | <= 5 GHz | ss | 4.717 GHz | 4.506 GHz | 494.2 MHz |
+| tuning.f_high_hz | >= 5 GHz | typ | 5.474 GHz | 5.145 GHz | 145.4 MHz |
+| tuning.f_high_hz | >= 5 GHz | ff | 5.551 GHz | 5.208 GHz | 208.3 MHz |
+| tuning.f_high_hz | >= 5 GHz | ss | 5.389 GHz | 5.075 GHz | 75.07 MHz |
+| tuning.tuning_pct | >= 10 % | typ | 14.26 % | 12.68 % | 2.684 % |
+| tuning.tuning_pct | >= 10 % | ff | 15.21 % | 13.45 % | 3.454 % |
+| tuning.tuning_pct | >= 10 % | ss | 13.31 % | 11.88 % | 1.883 % |
+| tuning.kvco_hz_per_v | <= 3 GHz/V | typ | 1.205 GHz/V | 1.027 GHz/V | 1.973 GHz/V |
+| tuning.kvco_hz_per_v | <= 3 GHz/V | ff | 1.353 GHz/V | 1.125 GHz/V | 1.875 GHz/V |
+| tuning.kvco_hz_per_v | <= 3 GHz/V | ss | 1.239 GHz/V | 1.073 GHz/V | 1.927 GHz/V |
+| swing.swing_diff_vpp | >= 400 mV | typ | 776.7 mV | 778.7 mV | 378.7 mV |
+| swing.swing_diff_vpp | >= 400 mV | ff | 733.6 mV | 743.9 mV | 343.9 mV |
+| swing.swing_diff_vpp | >= 400 mV | ss | 822.5 mV | 813.7 mV | 413.7 mV |
+| swing.peak_oxide_v | <= 1.65 V | typ | 1.362 V | 1.328 V | 322 mV |
+| swing.peak_oxide_v | <= 1.65 V | ff | 1.417 V | 1.384 V | 265.5 mV |
+| swing.peak_oxide_v | <= 1.65 V | ss | 1.287 V | 1.255 V | 395.4 mV |
+| h2.h2_diff_dbc | <= -30 dBc | typ | -83.68 dBc | -59.51 dBc | 29.51 dBc |
+| h2.h2_diff_dbc | <= -30 dBc | ff | -79.1 dBc | -57.4 dBc | 27.4 dBc |
+| h2.h2_diff_dbc | <= -30 dBc | ss | -87.75 dBc | -61.52 dBc | 31.52 dBc |
+| mc.h2_diff_dbc (5 seeds) | <= -30 dBc | mc | -79.06 .. -45.57 dBc | -52.58 .. -42.89 dBc | 12.89 dB |
+| mc.swing_diff_vpp (5 seeds) | >= 400 mV | mc | 817.2 .. 826.3 mV | 794.2 .. 814.8 mV | 394.2 mV |
 
 (`compare` prints the mc rows as "no figure": it reads the 40-seed condition list; the 5-seed short
 form's figures above are from `ubrio ref lab5` and the pre_mc run.) Post-layout H2 rises from -80 to
 -57..-61 dBc (the ABBA pair's two gate buses and the two source routes are not exact mirror images
 of each other in C: 0.4-3 fF), 27 dB inside the limit.
 
-**One figure fails: f_high at ss, 4.958 GHz (-42 MHz, -0.8 %).** typ passes by 37 MHz (0.7 %), ff
-by 110 MHz. Everything else passes with room (start-up <= 6.2 ns, swing >= 737 mV, tuning range >=
-11.3 %, oxide <= 1.40 V, H2 <= -42 dBc). `ubrio ref lab5`: 12/14 points (post_tuning is the only
-failing row).
+**Every row passes at typ, ff and ss** (`ubrio ref lab5`: 14/14 points). The tightest figure is f_high at
+ss, 5.075 GHz (+75 MHz, 1.5 %; typ +145 MHz, ff +208 MHz); start-up <= 6.3 ns, swing >= 744 mV, tuning range
+>= 11.9 %, oxide <= 1.38 V, H2 <= -43 dBc. With C1 11 x 11 um (first measurement) f_high at ss was 4.958 GHz
+(-42 MHz) and `ubrio ref lab5` scored 12/14; the C1 change is the one proposed in the last section.
 
 ## Extracted C per net, before and after (lumped, `python -m ubrio.layout.pex`)
 
@@ -110,16 +111,19 @@ heads: tail drain 373-393 vs 411 mV).
 | --- | --- | --- | --- |
 | start-up, Vtune 0.6 V (lab-3 start-up bench; limit 20 ns) | 6.34 ns (`ubrio ref lab5` row post_startup_rc) | 5.07 ns | 8.69 ns |
 | settled differential amplitude (half Vpp) | 386 mV | 369 mV | 394 mV |
-| f at Vtune 0 / 1.2 V (tuning-deck method, 2 points) | 4.465 / 5.010 GHz | 4.495 / 5.079 GHz | 4.428 / 4.933 GHz |
+| f at Vtune 0 / 1.2 V (tuning-deck method, 2 points; C1 11 x 11 um) | 4.465 / 5.010 GHz | 4.495 / 5.079 GHz | 4.428 / 4.933 GHz |
+| **C1 10 x 10 um**: f_low / f_high (CI short tuning form, 4 points) | 4.540 / 5.117 GHz | 4.562 / 5.177 GHz | 4.509 / 5.048 GHz |
+| **C1 10 x 10 um**: tuning range | 11.96 % | 12.62 % | 11.29 % |
+| **C1 10 x 10 um**: start-up, Vtune 0.6 V | 6.61 ns (`ubrio ref lab5`) | | |
 
 ff and ss start-up and the f columns: the same deck text run by hand on `vco_pex.spice` (ngspice,
 load average 2-15, 8-14 min per run). The RC netlist starts at every corner (the old one did not),
 about 1.6-2x slower than the lumped one at Vtune 0.6 V (3.5 / 3.3 / 4.2 ns), with the same settled
 amplitude (384 / 369 / 404 mV lumped); its band
-sits 25-30 MHz below the lumped one (series R of the tank's caps): f_high at ss misses by 67 MHz on
-the RC netlist, typ passes by 10 MHz.
+sits 25-30 MHz below the lumped one (series R of the tank's caps): with C1 11 x 11 um f_high at ss missed
+by 67 MHz on the RC netlist; with C1 10 x 10 um it passes by 48 MHz at ss (typ 117, ff 177 MHz).
 
-## The remaining gap needs a tank change in lab 3 (proposed, not made here)
+## The tank change in lab 3 (proposed here, made in lab 3 on 16 Dec 2026, session 3)
 
 vco.sch feeds labs 1, 2 and 4: it is not edited by lab 5. Its tank was sized with 5 % of f_high
 margin at ss (5.254 GHz) and a compact layout takes 5.6 % (lumped) to 6.1 % (RC). Options measured on

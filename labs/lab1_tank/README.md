@@ -41,17 +41,17 @@ Folder to hand in: `work/teamN/lab1/` holding `tank.sch` and `tank.sym`. Check i
 | M1, M2 | `sg13_lv_nmos` L = 0.3 µm, 17 × 2 µm (`ng=1 m=17`, `rfmode=1`), gate on VGP/VGN | the VCO's varactors MVp/MVn |
 | C3, C4 | `cap_cmim` 30 × 30 µm, tank node → varactor gate | the VCO's coupling caps CCp/CCn |
 | R1, R2 | `rppd` w = 1 µm, l = 60 µm (15.5 kΩ), VB → varactor gate | the VCO's gate feeds RGp/RGn |
-| C1, C2 | `cap_cmim` 11.5 × 11.5 µm (200 fF at typ), P → VSS and N → VSS | the capacitance the VCO's active half circuit presents at its gate (below) |
+| C1, C2 | `cap_cmim` 11.2 × 11.2 µm (~191 fF at typ), P → VSS and N → VSS | the capacitance the VCO's active half circuit presents at its gate (below) |
 
 VB is the varactor-gate DC level (and the centre tap: the tank carries no DC current, so the spiral's DC level
 changes nothing here). The VCO biases its varactor gates at 2/3 VDD (RB1/RB2 divider, for the thin-oxide
 stress) behind the coupling caps; the benches drive VB = `vb_ratio`·vdd with `vb_ratio` = 0.667.
 
-**The C1/C2 stand-in.** In the VCO each gate (tank node) sees the core device's C1 (11 × 11 µm, gate–source)
+**The C1/C2 stand-in.** In the VCO each gate (tank node) sees the core device's C1 (10 × 10 µm, gate–source)
 in series with C2 (17 × 17 µm, source–ground), each with the device's own Cgs, Csb beside it. Lab 2 measures
-exactly those on the same half circuit at 1.8 mA: C1eff = 365 fF, C2eff = 449 fF (typ), so the gate sees
-C1eff·C2eff/(C1eff + C2eff) = 201 fF (ff 191 fF, ss 212 fF). One cmim per side to VSS of that value
-(11.5 × 11.5 µm reads 200 fF in `.ac` at 5 GHz, typ) replaces the divider; it is lossless, because the divider's
+exactly those on the same half circuit at 1.8 mA: C1eff = 331 fF, C2eff = 449 fF (typ), so the gate sees
+C1eff·C2eff/(C1eff + C2eff) = 191 fF (ff 182 fF, ss 200 fF). One cmim per side to VSS of that value
+(11.2 × 11.2 µm, scaled by area from 11.5 × 11.5 µm's 200 fF in `.ac` at 5 GHz, typ) replaces the divider; it is lossless, because the divider's
 loss and negative resistance belong to lab 2. The drawn divider alone (without the device) would give only
 129 fF and put the band ~10 % too high.
 
@@ -130,26 +130,26 @@ Element Qs, loss shares, limiter, tank C and L are reported (no limit). Scoring:
 `tank_q` 4, `q_budget` 2; a parameter earns its points only when every figure of it passes at every
 corner (typ, ff, ss) and every Vtune step.
 
-## Reference figures (measured, `ubrio ref lab1`; VB = 0.667·vdd; 7 Vtune steps for tank_q/q_budget, x typ/ff/ss)
+## Reference figures (measured 2026-12-16 with the VCO's C1 at 10 × 10 µm, `ubrio ref lab1`; VB = 0.667·vdd; 7 Vtune steps for tank_q/q_budget, x typ/ff/ss)
 
 | figure | typ | ff | ss | limit |
 |---|---|---|---|---|
-| f lowest / highest (large signal, 1.26–1.31 V diff. peak) | 4.658 / 5.350 GHz | 4.729 / 5.524 GHz | 4.591 / 5.190 GHz | ≤ 5.0 / ≥ 5.0 GHz |
-| tuning range (large signal) | 13.82 % | 15.50 % | 12.25 % | ≥ 10 % |
-| peak df/dVtune (large signal, 0.1 V steps) | 0.83 GHz/V | 0.96 GHz/V | 0.73 GHz/V | ≤ 3 GHz/V |
-| f at Vtune 0.6 V (large signal) | 5.070 GHz | 5.150 GHz | 4.986 GHz | report |
-| lab-3 VCO at 7ee841c (its `tuning` bench, 0.1 V steps, run into /tmp): f low / high, range, Kvco | 4.667 / 5.347 GHz, 13.58 %, 1.11 GHz/V | 4.698 / 5.436 GHz, 14.58 %, 1.28 GHz/V | 4.629 / 5.252 GHz, 12.61 %, 1.12 GHz/V | (comparison) |
-| f_res lowest / highest (small signal) | 4.692 / 5.449 GHz | 4.774 / 5.633 GHz | 4.614 / 5.280 GHz | report |
-| peak df_res/dVtune (small signal, 50 mV) | 4.06 GHz/V | 5.51 GHz/V | 3.22 GHz/V | report |
-| Q_bw (over Vtune) | 11.94–15.59 | 12.12–15.30 | 12.89–15.83 | ≥ 10.1 |
-| Q_phase | 11.92–15.58 | 12.10–15.29 | 12.87–15.82 | ≥ 10.1 |
-| Q methods disagree | 0.06–0.16 % | 0.06–0.16 % | 0.06–0.11 % | ≤ 10 % |
-| Rp (7 steps) | 2.23–3.14 kΩ | 2.23–3.19 kΩ | 2.34–3.09 kΩ | ≥ 1293 Ω |
-| lowest Rp, 50 mV steps (lab 2's tank loss) | 2.229 kΩ | 2.167 kΩ | 2.230 kΩ | report |
-| QL (inductor, self-C split off) | 18.22–18.34 | 18.24–18.34 | 18.19–18.33 | report |
-| Qvar (varactors) | 12.7–60.0 | 17.2–61.2 | 12.6–59.4 | report |
-| loss shares L / varactors / MIM branch | 66–85 / 4–27 / 8–11 % | 66–84 / 5–25 / 8–12 % | 71–87 / 4–22 / 7–10 % | report |
-| Q_pred vs Q_bw | 0.11–0.39 % | 0.11–0.23 % | 0.11–0.46 % | ≤ 10 % |
+| f lowest / highest (large signal, 1.26–1.31 V diff. peak) | 4.719 / 5.443 GHz | 4.787 / 5.616 GHz | 4.655 / 5.284 GHz | ≤ 5.0 / ≥ 5.0 GHz |
+| tuning range (large signal) | 14.25 % | 15.95 % | 12.65 % | ≥ 10 % |
+| peak df/dVtune (large signal, 0.1 V steps) | 0.87 GHz/V | 1.01 GHz/V | 0.77 GHz/V | ≤ 3 GHz/V |
+| f at Vtune 0.6 V (large signal) | 5.148 GHz | 5.223 GHz | 5.068 GHz | report |
+| lab-3 VCO with C1 10 × 10 µm (its `tuning` bench, 0.1 V steps): f low / high, range, Kvco | 4.745 / 5.474 GHz, 14.26 %, 1.21 GHz/V | 4.767 / 5.551 GHz, 15.21 %, 1.35 GHz/V | 4.717 / 5.389 GHz, 13.31 %, 1.24 GHz/V | (comparison) |
+| f_res lowest / highest (small signal) | 4.755 / 5.548 GHz | 4.834 / 5.731 GHz | 4.679 / 5.380 GHz | report |
+| peak df_res/dVtune (small signal, 50 mV) | 4.26 GHz/V | 5.76 GHz/V | 3.39 GHz/V | report |
+| Q_bw (over Vtune) | 11.79–15.52 | 11.98–15.22 | 12.73–15.77 | ≥ 10.1 |
+| Q_phase | 11.77–15.51 | 11.97–15.22 | 12.72–15.76 | ≥ 10.1 |
+| Q methods disagree | 0.06–0.17 % | 0.06–0.16 % | 0.06–0.12 % | ≤ 10 % |
+| Rp (7 steps) | 2.23–3.18 kΩ | 2.24–3.23 kΩ | 2.35–3.14 kΩ | ≥ 1293 Ω |
+| lowest Rp, 50 mV steps (lab 2's tank loss) | 2.233 kΩ | 2.168 kΩ | 2.237 kΩ | report |
+| QL (inductor, self-C split off) | 18.23–18.34 | 18.25–18.33 | 18.21–18.33 | report |
+| Qvar (varactors) | 12.5–58.6 | 17.0–59.8 | 12.4–58.0 | report |
+| inductor share of the loss | 65–85 % | 66–83 % | 70–86 % | report |
+| Q_pred vs Q_bw | 0.11–0.40 % | 0.11–0.24 % | 0.11–0.48 % | ≤ 10 % |
 
 Verdict: **the inductor limits the tank Q** at every corner and Vtune (limiter = 1); the varactors matter
 most in their C–V transition (Vtune ≈ 0.4 V at VB = 2/3 vdd), where their Q drops to 12.6–17 and their loss

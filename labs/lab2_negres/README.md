@@ -25,7 +25,7 @@ The pin order of the symbol is free; the pin names are not.
 Reference sizes (`xschem/negres.sch`): one half of the lab-3 VCO as in `docs/design_vco.md` (sizes
 table): M1 sg13_lv_nmos W = 30 x 2 um, L = 0.13 um (`ng=1 m=30`, `rfmode=1` through the kit's
 `sg13_lv_rf_nmos` symbol with `model=sg13_lv_nmos`, so gate resistance and NQS are modelled per finger;
-the LVS model stays sg13_lv_nmos), C1 cmim 11 x 11 um, C2 cmim 17 x 17 um, RE rppd 4 x 0.6 um (56 ohm),
+the LVS model stays sg13_lv_nmos), C1 cmim 10 x 10 um (11 x 11 until 2026-12-16, changed with lab 3 for layout room), C2 cmim 17 x 17 um, RE rppd 4 x 0.6 um (56 ohm),
 RD rppd 4 x 1.5 um (115 ohm); nominal tail 1.8 mA (the VCO's mirror: 9 x 200 uA).
 
 Folder to hand in: `work/teamN/lab2/` holding `negres.sch` and `negres.sym`. Check it with
@@ -45,7 +45,7 @@ Folder to hand in: `work/teamN/lab2/` holding `negres.sch` and `negres.sym`. Che
   differential Rp of the lab-1 reference — which *is* the VCO's tank: inductor3 w 10 um, s 2.1 um, d 180 um, 4 turns,
   varactors l = 0.3 um 17 x 2 um behind 30 x 30 um coupling caps with 15.5 kohm gate feeds, so **the varactor's
   loss (and the feeds') is included** — over Vtune 0 … 1.2 V in 50 mV steps
-  and over typ/ff/ss (lab 1 `tuning`, figure `rp_min_ohm`: typ 2229, ff 2167, ss 2230 ohm; the minimum sits in
+  and over typ/ff/ss (lab 1 `tuning`, figure `rp_min_ohm`: typ 2233, ff 2168, ss 2237 ohm; the minimum sits in
   the varactor's C–V transition, f_res ≈ 5.0–5.3 GHz, where the tank Q is lowest, 11.9–12.9).
   At resonance the differential tank loads each half, to its AC-ground centre tap, with G = 2/Rp = 0.92 mS in
   parallel with the port. In series with the port impedance Zin that conductance reads
@@ -128,22 +128,25 @@ corner. With the worst-case Rp (the judged figure, Vtune ≈ 0.4 V, where the va
 0.42 / 0.46 / 0.37 mA, i.e. conservative by the ratio of the two Rp. (Near threshold an 8 ns transient is
 short for a steady state: the lab-3 numbers are an estimate, not a sign-off.)
 
-## Reference figures (schematic, measured with the runner, `ubrio ref lab2`; Rp from lab 1 = 2170 ohm)
+## Reference figures (schematic, C1 10 x 10 um, measured 2026-12-16 with the runner, `ubrio ref lab2`; Rp from lab 1 = 2170 ohm)
 
 | figure                          | typ          | ff           | ss           | limit |
 |---------------------------------|--------------|--------------|--------------|-------|
-| Re{Zin}(5 GHz), 1.8 mA          | −57.4 ohm    | −68.5 ohm    | −47.8 ohm    | ≤ −20 ohm |
+| Re{Zin}(5 GHz), 1.8 mA          | −62.9 ohm    | −74.5 ohm    | −52.7 ohm    | ≤ −20 ohm |
 | gm (tail step)                  | 16.3 mS      | 17.4 mS      | 15.2 mS      | report |
-| C1eff / C2eff                   | 365 / 449 fF | 358 / 408 fF | 375 / 488 fF | report |
-| −gm/(ω²C1effC2eff)              | −101 ohm     | −121 ohm     | −84.0 ohm    | report |
-| ratio                           | 0.569        | 0.568        | 0.569        | 0.45 … 1.0 |
-| R_tank = (2/Rp)·\|Zin\|², 1.8 mA | 24.9 ohm     | 29.5 ohm     | 21.1 ohm     | report |
-| margin at 1.8 mA                | 2.31         | 2.32         | 2.26         | ≥ 2.0 |
-| largest margin in the sweep     | 2.51         | 2.45         | 2.51         | report |
-| start-up lost below (margin 1)  | 423 uA       | 375 uA       | 457 uA       | ≤ 0.5 mA |
+| C1eff / C2eff                   | 331 / 449 fF | 328 / 408 fF | 338 / 488 fF | report |
+| −gm/(ω²C1effC2eff)              | −111 ohm     | −132 ohm     | −93.1 ohm    | report |
+| ratio                           | 0.567        | 0.565        | 0.566        | 0.45 … 1.0 |
+| R_tank = (2/Rp)·\|Zin\|², 1.8 mA | 28.4 ohm     | 33.4 ohm     | 24.3 ohm     | report |
+| margin at 1.8 mA                | 2.22         | 2.23         | 2.17         | ≥ 2.0 |
+| largest margin in the sweep     | 2.41         | 2.35         | 2.41         | report |
+| start-up lost below (margin 1)  | 445 uA       | 393 uA       | 483 uA       | ≤ 0.5 mA |
 
-The active capacitance at the port, C1eff·C2eff/(C1eff + C2eff) = 201 fF (typ; ff 191, ss 212 fF), is the
-fixed capacitance lab 1's reference tank carries per side (cmim 11.5 x 11.5 um) in place of this half circuit.
+The active capacitance at the port, C1eff·C2eff/(C1eff + C2eff) = 191 fF (typ; ff 182, ss 200 fF), is the
+fixed capacitance lab 1's reference tank carries per side (cmim 11.2 x 11.2 um) in place of this half circuit.
+A smaller C1 makes Re{Zin} more negative but raises |Zin|, and with it the tank's series loss R_tank: the margin
+fell from 2.26-2.32 (C1 11 x 11 um) to 2.17-2.23 and the start-up current rose from 457 to 483 uA (ss). A 9 x 9 um
+C1 (measured) fails this lab's 0.5 mA row at ss (524 uA), which is why lab 3 stopped at 10 x 10 um.
 
 Team cases: `lab2_good` (m=34, C2 18 x 18 um) passes 9/9 (ratio 0.55-0.56, margin 2.34-2.47, start-up lost
 below 386-476 uA); `lab2_bad` (C2 left out) gets 0/9: Re{Zin} = +77..+88 ohm, "never reaches 1: the block does

@@ -132,8 +132,8 @@ devices, one M2 channel under the spiral) put 90-120 fF on each tank net and los
 
 ## Measured on the real `vco.sch` (reference run, shared 8-core machine, load average 2-15)
 
-Schematic: `labs/lab3_vco/xschem/vco.sch` sha1 `535cedb9` (commit aac15a7: CG Colpitts, AC-coupled
-varactors, vb bias divider, inductor3 w=10u s=2.1u d=180u nr_r=4). The flow reads every size from it.
+Schematic: `labs/lab3_vco/xschem/vco.sch` (CG Colpitts, AC-coupled varactors, vb bias divider, inductor3
+w=10u s=2.1u d=180u nr_r=4, C1 10 x 10 um since 16 Dec 2026). The flow reads every size from it.
 
 | figure | value | limit |
 | --- | --- | --- |
@@ -143,27 +143,28 @@ varactors, vb bias divider, inductor3 w=10u s=2.1u d=180u nr_r=4). The flow read
 | area (bounding box, inductor included) | 332.7 x 483.0 um = **0.161 mm²** (the spiral's width sets the x size) | 0.25 mm² |
 | extraction | RC: 147 devices, 1808 R, 480 C; lumped: 127 C, fingers folded | - |
 | extracted C per tank net (lumped) | gp 21.0, gn 21.4, vgp 20.1, vgn 20.1 fF (one-row plan: 110, 120, 87, 90 fF) | - |
-| run times | GDS 3 s, DRC 104 s, LVS 14 s, ring < 1 s, Magic 2 s per variant | - |
+| run times (idle machine) | GDS 1 s, DRC 33 s, LVS 8 s, ring < 1 s, Magic 2 s per variant | - |
 
-`ubrio ref lab5` (same snapshot): **FAIL, 12/14 points**: drc_errors, lvs_match, ring_ok, area_mm2,
-post_current, post_startup, post_startup_rc, post_swing, post_h2, post_mc PASS; **post_tuning FAIL
-on f_high at ss, 4.958 GHz (-42 MHz)**; layout checks 125 s, post-layout benches 601 s (3 jobs).
+`ubrio ref lab5` (same snapshot): **PASS, 14/14 points** (drc_errors, lvs_match, ring_ok, area_mm2,
+post_current, post_startup, post_startup_rc, post_tuning, post_swing, post_h2, post_mc); tightest: f_high
+at ss 5.075 GHz (+75 MHz); layout checks 52 s, post-layout benches 396 s (2 jobs, idle machine). With
+C1 11 x 11 um it scored 12/14 (f_high at ss 4.958 GHz).
 `ubrio faults lab5`: all 3 caught (short_outp_outn: LVS mismatch and no oscillation of the faulty
-extraction; spacing_cut: DRC M1.b 2; no_guard_ring: the rule script finds 0 rings), 286 s.
+extraction; spacing_cut: DRC M1.b 2; no_guard_ring: the rule script finds 0 rings), 78 s.
 `pytest tests/test_layout_flow.py tests/test_layout_netlist.py` on 2 cores (`taskset -c 2,3`):
-18 passed, 1 xfailed (f_high at ss, strict), 3.0 min at load average 3-6 (10.6 min at 12-18).
+18 passed, 1 xfailed (f_high at ss, strict, with C1 11 x 11 um), 3.0 min at load average 3-6 (10.6 min at
+12-18). The xfail is gone with C1 10 x 10 um: every post-layout figure is now asserted.
 
 ## Post-layout: lab-3 benches on the extracted VCO
 
 Pre- vs post-layout figures per corner, with margins, the C per net before/after and the RC-netlist
 figures: [docs/lab5_postlayout.md](../../docs/lab5_postlayout.md). In short: the compact plan lowers
-the band by 5.8 % (typ: pre 4.668-5.348 GHz, post lumped 4.461-5.037 GHz; the one-row plan lost
-18-22 %). Every lab-3 row passes at typ, ff and ss except **f_high at ss: 4.958 GHz < 5 GHz** (typ
-5.037, ff 5.110). What is left on the tank nets is mostly the devices themselves (CCC's plates, the
+the band by 4.5-6 % (typ: pre 4.745-5.474 GHz, post lumped 4.532-5.145 GHz; the one-row plan lost
+18-22 %). **Every lab-3 row passes at typ, ff and ss** (f_high 5.145 / 5.208 / 5.075 GHz; RC netlist
+5.117 / 5.177 / 5.048 GHz). What is left on the tank nets is mostly the devices themselves (CCC's plates, the
 gate bars: 12.6 of gp's 21 fF, 16.0 of vgp's 20.1 fF), not wires: the schematic's tank, sized with 5 %
-of f_high margin at ss, has no room for a layout. Proposed to lab 3 (not done here: vco.sch feeds labs
-1, 2 and 4): C1 11x11 -> 10x10 um; measured on the extraction, f_high at ss 5.075 GHz and every
-other row passing. The full RC netlist starts (6.3 ns at typ; the Kelvin strap keeps the mirror's
+of f_high margin at ss, had no room for a layout (f_high at ss 4.958 GHz); lab 3's C1 went from 11x11 to
+10x10 um for it (labs 1 and 2 followed). The full RC netlist starts (6.3 ns at typ; the Kelvin strap keeps the mirror's
 source within 0.8 mV of its tail's), its band 25-30 MHz below the lumped one.
 
 Not supported (the flow stops with a message): rppd with bends (`b>0`: the kit PCell with l=10u b=1
