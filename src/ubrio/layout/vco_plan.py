@@ -59,6 +59,7 @@ class Roles:
     sides: list[Side]    # [left (LA), right (LB)]
     mirror: Device | None
     rest: list[Device]   # bias network and anything else: bottom row, centre
+    mcaps: list[Device]  # MOS capacitors (S = D = bulk on VSS): rows inside the ring, under the MOS row
 
 
 def _other(d: Device, net: str) -> str | None:
@@ -106,10 +107,14 @@ def roles(block: Block, pair: tuple[Device, Device]) -> Roles:
         if mirror is not None:
             used.add(mirror.name)
     rest = [d for d in block.devices if d.name not in used]
+    # a MOS with S, D and bulk on VSS is a decoupling capacitor on its gate net (e.g. the varactor-bias
+    # low-pass MCB): it is a gate, so it goes inside the guard ring
+    mcaps = [d for d in rest if d.kind == "nmos" and d.nets["S"] == d.nets["D"] and d.nets["S"] in VSS]
+    rest = [d for d in rest if d not in mcaps]
     for d in rest:
         if d.kind == "nmos":
-            raise ValueError(f"compact plan: MOS {d.name} has no place (core, varactor, tail, mirror)")
-    return Roles(ind, sides, mirror, rest)
+            raise ValueError(f"compact plan: MOS {d.name} has no place (core, varactor, tail, mirror, MOS cap)")
+    return Roles(ind, sides, mirror, rest, mcaps)
 
 
 # ------------------------------------------------------------------------------------ the plan
@@ -300,6 +305,7 @@ class Plan:
                         lo_, hi_ = (bm, bt) if sign < 0 else (bt, bm)
                         cv.box("m2", db.DBox(lo_.right - 0.1, bt.bottom, hi_.left + 0.1, bt.top))
         self.core_names = [a.name, b.name]
+        mcaps = self._place_mcaps(row, dummies, ports.get("LC"))
         # ---- tank wiring in the band
         gp_x = {}
         for side, sign in ((left, -1), (right, +1)):
@@ -343,11 +349,13 @@ class Plan:
             cv.box("m5", db.DBox(snap(xv - tp / 2), y_g, snap(xv + tp / 2), snap(plate.bottom + 0.5)))
             g.tower(cv, "m3", "m5", g.sq(xv, y_g, tp))
         # ---- guard ring around the MOS row
-        mos_boxes = [p.bbox for side in row.values() for p in side.values()] + dummies
+        mos_boxes = [p.bbox for side in row.values() for p in side.values()] + dummies + [p.bbox for p in mcaps]
         hole = mos_boxes[0]
         for bx in mos_boxes[1:]:
             hole = hole + bx
         hole = hole.enlarged(opt.ring_clearance, opt.ring_clearance)
+        xh = max(-hole.left, hole.right)       # symmetric about the centre tap even if the MOS caps are not
+        hole = db.DBox(-xh, hole.bottom, xh, hole.top)
         hole = db.DBox(snap(hole.left), snap(hole.bottom), snap(hole.right), snap(hole.top))
         if opt.fault != "no_guard_ring":
             self.ring = g.guard_ring(cv, hole, opt.ring_width, "VSS", pins_at="bottom")
@@ -413,6 +421,8 @@ class Plan:
                                 lcb.bottom + 1.0))
             pad = g.tower(cv, "m3", key, g.sq(lcb.center().x, y_pin, wl))
             self.upper.append(g.Pin(ind.nets["LC"], pad))
+        if self.ring is not None:
+            self._strap_mcaps(mcaps, hole)
         # ---- channel and bottom row
         upper_bottom = min(p.pad.bottom for p in self.upper)
         nets = {p.net for p in self.upper}
@@ -436,6 +446,66 @@ class Plan:
         self.tracks = g.route_tracks(cv, self.upper + self.lower, y0, opt.track_width, order, opt.track_space,
                                      widths, {n: opt.supply_vertical_width for n in widths})
         return self
+
+    def _place_mcaps(self, row, dummies, lc_port) -> list[g.Placed]:
+        """MOS capacitors (S = D = VSS, e.g. MCB on vbf): `opt.mcap_rows` blocks stacked under the MOS
+        row, inside the guard ring (the ring rule wants every gate in it). Each block is shifted along x
+        until its three M3 landings clear every column that comes down from the MOS row (its pins and
+        the C1 drops, the centre-tap tower): the row's verticals then pass over the blocks' M2 straps untouched. Only the gate
+        landing becomes a channel pin; S/D are strapped to the ring's sides (_strap_mcaps)."""
+        opt, out = self.opt, []
+        boxes = [p.bbox for sd in row.values() for p in sd.values()] + dummies
+        y_next = min(b.bottom for b in boxes) - opt.device_gap
+        taken = [q.pad.center().x for sd in row.values() for p in sd.values() for q in p.pins]
+        for sd in row.values():      # the C1 drops run between the A and B blocks (see build)
+            a_, b_ = sd["A"].bbox, sd["B"].bbox
+            taken.append((a_.right + b_.left) / 2 if a_.center().x < b_.center().x else (b_.right + a_.left) / 2)
+        clear = self.vw + rule("Mn_b") + 0.05
+        drops = {len(taken) - 2, len(taken) - 1}       # indices of the (wider) C1 drops
+        need = [clear + (opt.tank_drop_width - self.vw) / 2 if i in drops else clear for i in range(len(taken))]
+        if lc_port is not None:     # the centre tap's tower (tap_width wide) sits on the channel's pin row
+            taken.append(lc_port[1].center().x)
+            need.append(clear + (opt.tap_width - self.vw) / 2)
+        for d in self.r.mcaps:
+            wt, ngt = _m_total(d)
+            rows = max(1, min(opt.mcap_rows, ngt))
+            if ngt % rows:
+                raise ValueError(f"compact plan: MOS cap {d.name}: {ngt} fingers do not split into {rows} rows")
+            draw = _mos_draw(d.name, wt / rows, d.params["l"] * UM, ngt // rows, d.nets)
+            p0 = _probe(draw)
+            cols = [q.pad.center().x - p0.bbox.center().x for q in p0.pins]
+            for step in range(400):     # 0, +0.5, -0.5, +1, ...: the smallest shift that clears
+                dx = snap(0.5 * ((step + 1) // 2) * (1 if step % 2 else -1))
+                if all(abs(c + dx - t) >= n for c in cols for t, n in zip(taken, need)):
+                    break
+            else:
+                raise ValueError(f"compact plan: no free columns for {d.name}'s landings")
+            # the blocks stacked at the same x: their gate landings share one column, joined on M3
+            # (nothing else crosses it), and only the lowest one is the channel pin
+            prev = None
+            for k in range(rows):
+                p = self.place(f"{d.name}.{k}", draw, snap(dx - p0.bbox.width() / 2), snap(y_next - p0.bbox.height()))
+                out.append(p)
+                gp = p.pins[0].pad
+                if prev is not None:
+                    self.cv.box("m3", db.DBox(gp.left, gp.center().y, gp.right, prev.center().y))
+                prev = gp
+                y_next = p.bbox.bottom - opt.device_gap
+            self.upper.append(out[-1].pins[0])
+        return out
+
+    def _strap_mcaps(self, mcaps, hole) -> None:
+        """S and D straps (M2) of each MOS-cap block out to both sides of the ring, via1 arrays on its
+        Metal1: VSS straight from the ptap ring, no channel track or vertical."""
+        cv, w = self.cv, self.opt.ring_width
+        h = snap(rule("V1_a") + 2 * rule("V1_c1") + 0.2)
+        for p in mcaps:
+            for key, up in (("S_bar", True), ("D_bar", False)):
+                bar = p.boxes[key]
+                y0, y1 = (bar.bottom, snap(bar.bottom + h)) if up else (snap(bar.top - h), bar.top)
+                for xr0, xr1, xb in ((hole.left - w, hole.left, bar.left), (hole.right, hole.right + w, bar.right)):
+                    cv.box("m2", db.DBox(min(xr0, xb), y0, max(xr1, xb), y1))
+                    g.via_array(cv, 0, db.DBox(xr0, y0, xr1, y1))
 
     def _bottom_devices(self):
         """(device, side) for the bottom row: per side C2, RD, RL; centre: the rest (bias network)."""
