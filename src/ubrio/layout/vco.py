@@ -45,7 +45,8 @@ class Options:
     supply_track_width: float = 3.0   # VDD/VSS channel tracks (the C2 and tail return), um
     current_track_width: float = 2.0  # core source/drain and tail-drain tracks (1.7 mA each), um
     supply_vertical_width: float = 1.0  # VDD/VSS M3 verticals, um (<= the column pitch allows)
-    mcap_rows: int = 2          # MOS capacitors (S = D = VSS) drawn as this many blocks under the MOS row
+    mcap_place: str = "ends"    # MOS capacitors (S = D = VSS): "ends" of the MOS row or "under" it (in the ring)
+    mcap_rows: int = 3          # blocks stacked per end ("ends") or under the row ("under")
     fault: str = ""             # "" | short_outp_outn | spacing_cut | no_guard_ring
 
 

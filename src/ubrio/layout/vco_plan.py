@@ -153,6 +153,7 @@ class Plan:
         self.ring: g.Placed | None = None
         self.vw = g.vertical_width()
         self.c1_drop: dict[str, float] = {}
+        self.rg_far: dict[str, g.Pin] = {}   # varactor bias resistors' far (bias) ends: channel pins
 
     # ---------------------------------------------------------------- helpers
     def place(self, name, draw, x, y, flip=False, mirror=False) -> g.Placed:
@@ -305,7 +306,6 @@ class Plan:
                         lo_, hi_ = (bm, bt) if sign < 0 else (bt, bm)
                         cv.box("m2", db.DBox(lo_.right - 0.1, bt.bottom, hi_.left + 0.1, bt.top))
         self.core_names = [a.name, b.name]
-        mcaps = self._place_mcaps(row, dummies, ports.get("LC"))
         # ---- tank wiring in the band
         gp_x = {}
         for side, sign in ((left, -1), (right, +1)):
@@ -348,27 +348,8 @@ class Plan:
                 raise ValueError("compact plan: varactor gate drop too close to the tank feed")
             cv.box("m5", db.DBox(snap(xv - tp / 2), y_g, snap(xv + tp / 2), snap(plate.bottom + 0.5)))
             g.tower(cv, "m3", "m5", g.sq(xv, y_g, tp))
-        # ---- guard ring around the MOS row
-        mos_boxes = [p.bbox for side in row.values() for p in side.values()] + dummies + [p.bbox for p in mcaps]
-        hole = mos_boxes[0]
-        for bx in mos_boxes[1:]:
-            hole = hole + bx
-        hole = hole.enlarged(opt.ring_clearance, opt.ring_clearance)
-        xh = max(-hole.left, hole.right)       # symmetric about the centre tap even if the MOS caps are not
-        hole = db.DBox(-xh, hole.bottom, xh, hole.top)
-        hole = db.DBox(snap(hole.left), snap(hole.bottom), snap(hole.right), snap(hole.top))
-        if opt.fault != "no_guard_ring":
-            self.ring = g.guard_ring(cv, hole, opt.ring_width, "VSS", pins_at="bottom")
-            self.upper += self.ring.pins
-        ring_out = hole.enlarged(opt.ring_width, opt.ring_width)
-        for side in row.values():
-            for key, p in side.items():
-                for pin in p.pins:
-                    if key in ("A", "B", "V") and pin is p.pins[0]:
-                        continue            # gate of core/varactor: tank net, wired above
-                    self.upper.append(pin)
-        y_pin = snap(ring_out.bottom - 1.0 - vw / 2)
         # ---- varactor bias resistors along x in the band, their tank end on the coupling cap's plate
+        rg_boxes = []
         for side, sign in ((left, -1), (right, +1)):
             rg = side.rg
             if rg is None:
@@ -383,8 +364,7 @@ class Plan:
             x_r = snap(plate.left - 1.5 - pr.bbox.width()) if sign < 0 else snap(plate.right + 1.5)
             rp = g.rppd_horizontal(cv, rg.name, x_r, y_r, rg.params["w"] * UM, rg.params["l"] * UM, p_right)
             self.placed.append(rp)
-            if rp.bbox.bottom < ring_out.top + 0.5 and (rp.bbox.right > ring_out.left and rp.bbox.left < ring_out.right):
-                raise ValueError(f"compact plan: {rg.name} overlaps the guard ring")
+            rg_boxes.append((rg.name, rp.bbox))
             head = rp.boxes[vg_pin]
             hb = g.tower(cv, "m1", "m5", g.sq(head.center().x, head.center().y, 0.9))
             if sign < 0:
@@ -392,7 +372,32 @@ class Plan:
             else:
                 cv.box("m5", db.DBox(plate.right - 1.0, hb.bottom, hb.right, plate.bottom + 0.5))
             far = rp.boxes["M" if vg_pin == "P" else "P"]
-            self.pin_pad(rg.nets["M" if vg_pin == "P" else "P"], snap(far.center().x), snap(far.center().y), "m1")
+            self.rg_far[side.port] = self.pin_pad(rg.nets["M" if vg_pin == "P" else "P"], snap(far.center().x),
+                                                  snap(far.center().y), "m1")
+        mcaps = self._place_mcaps(row, dummies, ports.get("LC"))
+        # ---- guard ring around the MOS row
+        mos_boxes = [p.bbox for side in row.values() for p in side.values()] + dummies + [p.bbox for p in mcaps]
+        hole = mos_boxes[0]
+        for bx in mos_boxes[1:]:
+            hole = hole + bx
+        hole = hole.enlarged(opt.ring_clearance, opt.ring_clearance)
+        xh = max(-hole.left, hole.right)       # symmetric about the centre tap even if the MOS caps are not
+        hole = db.DBox(-xh, hole.bottom, xh, hole.top)
+        hole = db.DBox(snap(hole.left), snap(hole.bottom), snap(hole.right), snap(hole.top))
+        if opt.fault != "no_guard_ring":
+            self.ring = g.guard_ring(cv, hole, opt.ring_width, "VSS", pins_at="bottom")
+            self.upper += self.ring.pins
+        ring_out = hole.enlarged(opt.ring_width, opt.ring_width)
+        for name, bx in rg_boxes:
+            if bx.bottom < ring_out.top + 0.5 and (bx.right > ring_out.left and bx.left < ring_out.right):
+                raise ValueError(f"compact plan: {name} overlaps the guard ring")
+        for side in row.values():
+            for key, p in side.items():
+                for pin in p.pins:
+                    if key in ("A", "B", "V") and pin is p.pins[0]:
+                        continue            # gate of core/varactor: tank net, wired above
+                    self.upper.append(pin)
+        y_pin = snap(ring_out.bottom - 1.0 - vw / 2)
         # ---- C1 bottom plate (core source): Metal3 straight down through the gap between the A and B
         # blocks of the pair (no M3 there) to the channel, right over the core's own sources
         for side, sign in ((left, -1), (right, +1)):
@@ -454,6 +459,8 @@ class Plan:
         the C1 drops, the centre-tap tower): the row's verticals then pass over the blocks' M2 straps untouched. Only the gate
         landing becomes a channel pin; S/D are strapped to the ring's sides (_strap_mcaps)."""
         opt, out = self.opt, []
+        if opt.mcap_place == "ends":
+            return self._place_mcaps_ends(row, dummies)
         boxes = [p.bbox for sd in row.values() for p in sd.values()] + dummies
         y_next = min(b.bottom for b in boxes) - opt.device_gap
         taken = [q.pad.center().x for sd in row.values() for p in sd.values() for q in p.pins]
@@ -494,6 +501,49 @@ class Plan:
             self.upper.append(out[-1].pins[0])
         return out
 
+    def _place_mcaps_ends(self, row, dummies) -> list[g.Placed]:
+        """MOS capacitors split over both ends of the MOS row (mirror images), `opt.mcap_rows` blocks
+        stacked down from the row's top, inside the ring: the row's verticals run down beside them,
+        crossing no MOS-cap poly (they would pick up C on the core source/drain nets). The blocks'
+        gate landings share one M3 column, joined by a jog to the varactor-bias resistor's far end (same
+        net, vbf) above them; the lowest landing is the one vbf pin per side: vbf stays at the row's end."""
+        opt, out = self.opt, []
+        boxes = [p.bbox for sd in row.values() for p in sd.values()] + dummies
+        edge = max(max(-b.left, b.right) for b in boxes) + opt.device_gap
+        top = max(b.top for b in boxes)
+        for d in self.r.mcaps:
+            wt, ngt = _m_total(d)
+            rows = max(1, opt.mcap_rows)
+            if ngt % (2 * rows):
+                raise ValueError(f"compact plan: MOS cap {d.name}: {ngt} fingers do not split into 2 x {rows} blocks")
+            draw = _mos_draw(d.name, wt / (2 * rows), d.params["l"] * UM, ngt // (2 * rows), d.nets)
+            p0 = _probe(draw)
+            w_, h_ = p0.bbox.width(), p0.bbox.height()
+            gcol = p0.pins[0].pad.center().x - p0.bbox.left
+            xl = -edge - w_
+            for k in range(rows):
+                y = snap(top - (k + 1) * h_ - k * opt.device_gap)
+                for port, mir, x in (("LA", False, xl), ("LB", True, -(xl + w_))):
+                    p = self.place(f"{d.name}.{port}{k}", draw, snap(x), y, False, mir)
+                    out.append(p)
+            for port in ("LA", "LB"):
+                gps = sorted((p.pins[0].pad for p in out if self._side_of(p) == port), key=lambda b: b.center().y)
+                hi = gps[-1].center().y
+                rgp = self.rg_far.get(port)
+                if rgp is not None and rgp.net == d.nets["G"]:
+                    # the resistor's end jogs (M3, above the ring) into the gate column: one vbf vertical
+                    self.upper.remove(rgp)
+                    r_ = rgp.pad
+                    hi = r_.top
+                    self.cv.box("m3", db.DBox(min(r_.left, gps[0].left), r_.bottom, max(r_.right, gps[0].right), r_.top))
+                self.cv.box("m3", db.DBox(gps[0].left, gps[0].center().y, gps[0].right, hi))
+                self.upper.append(g.Pin(d.nets["G"], gps[0]))
+        return out
+
+    @staticmethod
+    def _side_of(p: g.Placed) -> str:
+        return "LA" if p.bbox.center().x < 0 else "LB"
+
     def _strap_mcaps(self, mcaps, hole) -> None:
         """S and D straps (M2) of each MOS-cap block out to both sides of the ring, via1 arrays on its
         Metal1: VSS straight from the ptap ring, no channel track or vertical."""
@@ -504,6 +554,8 @@ class Plan:
                 bar = p.boxes[key]
                 y0, y1 = (bar.bottom, snap(bar.bottom + h)) if up else (snap(bar.top - h), bar.top)
                 for xr0, xr1, xb in ((hole.left - w, hole.left, bar.left), (hole.right, hole.right + w, bar.right)):
+                    if abs(xb - (xr0 + xr1) / 2) > self.opt.ring_clearance + w + 1.0:
+                        continue            # that side of the block faces the MOS row, not the ring
                     cv.box("m2", db.DBox(min(xr0, xb), y0, max(xr1, xb), y1))
                     g.via_array(cv, 0, db.DBox(xr0, y0, xr1, y1))
 
