@@ -46,7 +46,7 @@ class Options:
     current_track_width: float = 2.0  # core source/drain and tail-drain tracks (1.7 mA each), um
     supply_vertical_width: float = 1.0  # VDD/VSS M3 verticals, um (<= the column pitch allows)
     mcap_place: str = "ends"    # MOS capacitors (S = D = VSS): "ends" of the MOS row or "under" it (in the ring)
-    mcap_rows: int = 3          # blocks stacked per end ("ends") or under the row ("under")
+    mcap_rows: int = 2          # blocks stacked per end ("ends", fingers split evenly) or under the row ("under")
     fault: str = ""             # "" | short_outp_outn | spacing_cut | no_guard_ring
 
 

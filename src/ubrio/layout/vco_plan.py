@@ -503,41 +503,57 @@ class Plan:
 
     def _place_mcaps_ends(self, row, dummies) -> list[g.Placed]:
         """MOS capacitors split over both ends of the MOS row (mirror images), `opt.mcap_rows` blocks
-        stacked down from the row's top, inside the ring: the row's verticals run down beside them,
-        crossing no MOS-cap poly (they would pick up C on the core source/drain nets). The blocks'
-        gate landings share one M3 column, joined by a jog to the varactor-bias resistor's far end (same
-        net, vbf) above them; the lowest landing is the one vbf pin per side: vbf stays at the row's end."""
+        per end stacked down from the row's top (fingers split as evenly as they go, outer edges
+        aligned on the ring side), inside the ring: the row's verticals run down beside them, crossing
+        no MOS-cap poly (they would pick up C on the core source/drain nets). The varactor-bias
+        resistor's far end (same net, vbf) jogs on M3 into the top block's gate landing; each block's
+        gate landing is a vbf channel pin (a landing in the column of one above is joined to it instead:
+        that one's vertical passes through it)."""
         opt, out = self.opt, []
         boxes = [p.bbox for sd in row.values() for p in sd.values()] + dummies
         edge = max(max(-b.left, b.right) for b in boxes) + opt.device_gap
         top = max(b.top for b in boxes)
+        clear = self.vw + rule("Mn_b") + 0.05
         for d in self.r.mcaps:
             wt, ngt = _m_total(d)
             rows = max(1, opt.mcap_rows)
-            if ngt % (2 * rows):
+            if ngt % 2 or ngt // 2 < rows:
                 raise ValueError(f"compact plan: MOS cap {d.name}: {ngt} fingers do not split into 2 x {rows} blocks")
-            draw = _mos_draw(d.name, wt / (2 * rows), d.params["l"] * UM, ngt // (2 * rows), d.nets)
-            p0 = _probe(draw)
-            w_, h_ = p0.bbox.width(), p0.bbox.height()
-            gcol = p0.pins[0].pad.center().x - p0.bbox.left
-            xl = -edge - w_
-            for k in range(rows):
-                y = snap(top - (k + 1) * h_ - k * opt.device_gap)
-                for port, mir, x in (("LA", False, xl), ("LB", True, -(xl + w_))):
-                    p = self.place(f"{d.name}.{port}{k}", draw, snap(x), y, False, mir)
+            half = ngt // 2
+            split = [half // rows + (1 if k < half % rows else 0) for k in range(rows)]
+            draws = [_mos_draw(d.name, wt / ngt * n, d.params["l"] * UM, n, d.nets) for n in split]
+            probes = [_probe(dr) for dr in draws]
+            x_out = -edge - max(p0.bbox.width() for p0 in probes)      # the outer edge, left half
+            placed = {"LA": [], "LB": []}
+            y = top
+            for k, (dr, p0) in enumerate(zip(draws, probes)):
+                w_, h_ = p0.bbox.width(), p0.bbox.height()
+                y = snap(y - h_)
+                for port, mir, x in (("LA", False, x_out), ("LB", True, -(x_out + w_))):
+                    p = self.place(f"{d.name}.{port}{k}", dr, snap(x), y, False, mir)
                     out.append(p)
-            for port in ("LA", "LB"):
-                gps = sorted((p.pins[0].pad for p in out if self._side_of(p) == port), key=lambda b: b.center().y)
-                hi = gps[-1].center().y
+                    placed[port].append(p)
+                y -= opt.device_gap
+            for port, blocks in placed.items():
+                pins = []           # (gate landing, it is a channel pin)
+                for k, p in enumerate(blocks):
+                    gp = p.pins[0].pad
+                    for q in blocks[k + 1:]:   # this landing's vertical passes the blocks below
+                        for pin in q.pins[1:]:
+                            if abs(pin.pad.center().x - gp.center().x) < clear:
+                                raise ValueError(f"compact plan: {d.name} gate column meets a S/D landing below")
+                    same = next((c for c in pins if abs(c.center().x - gp.center().x) < 1e-3), None)
+                    if same is not None:
+                        self.cv.box("m3", db.DBox(gp.left, gp.center().y, gp.right, same.center().y))
+                        continue
+                    pins.append(gp)
+                    self.upper.append(g.Pin(d.nets["G"], gp))
                 rgp = self.rg_far.get(port)
                 if rgp is not None and rgp.net == d.nets["G"]:
-                    # the resistor's end jogs (M3, above the ring) into the gate column: one vbf vertical
                     self.upper.remove(rgp)
-                    r_ = rgp.pad
-                    hi = r_.top
-                    self.cv.box("m3", db.DBox(min(r_.left, gps[0].left), r_.bottom, max(r_.right, gps[0].right), r_.top))
-                self.cv.box("m3", db.DBox(gps[0].left, gps[0].center().y, gps[0].right, hi))
-                self.upper.append(g.Pin(d.nets["G"], gps[0]))
+                    t, r_ = blocks[0].pins[0].pad, rgp.pad
+                    self.cv.box("m3", db.DBox(min(r_.left, t.left), r_.bottom, max(r_.right, t.right), r_.top))
+                    self.cv.box("m3", db.DBox(t.left, t.center().y, t.right, r_.top))
         return out
 
     @staticmethod
