@@ -51,13 +51,12 @@ def run_drc(gds: Path, top: str, run_dir: Path) -> DrcResult:
            f"--run_dir={run_dir}", "--no_density"]
     proc = subprocess.run(cmd, cwd=run_dir, env=env.tool_env(), capture_output=True, text=True)
     (run_dir / "run.log").write_text(proc.stdout + proc.stderr)
-    reports = glob.glob(str(run_dir / "*_full.lyrdb")) or glob.glob(str(run_dir / "*.lyrdb"))
-    if proc.returncode != 0:
-        # a crashed table (seen: klayout signal 11 in the maximal deck) leaves the main table's report
-        # behind: reading it would count a partial deck as clean
-        raise RuntimeError(f"DRC run failed (exit {proc.returncode}); see {run_dir / 'run.log'}")
-    if not reports:
-        raise RuntimeError(f"DRC wrote no report (exit {proc.returncode}); see {run_dir / 'run.log'}")
+    # the runner merges its tables' reports into *_full.lyrdb (exit 1 = violations found). A crashed
+    # table (seen: klayout signal 11 in the maximal deck) leaves only the main table's report: reading
+    # that would count a partial deck as clean
+    reports = glob.glob(str(run_dir / "*_full.lyrdb"))
+    if not reports or proc.returncode not in (0, 1):
+        raise RuntimeError(f"DRC gave no full report (exit {proc.returncode}); see {run_dir / 'run.log'}")
     by_rule = dict(rdb.violations(Path(reports[0])))
     return DrcResult(sum(by_rule.values()), by_rule, time.monotonic() - t0, Path(reports[0]))
 
