@@ -3,7 +3,7 @@
 Floor plan: compact, the tank at the spiral's ports (see vco_plan.py for the drawing and the reasons):
     [ inductor3 ]
     [CCCp][C1p]  LC  [C1n][CCCn]          tank nets gp/gn/vgp/vgn: TM1 leads, M5/M4 buses, tens of um
-    ring[ MR Tp | Vp | A B B A | Vn | Tn MR ]ring
+    ring[MCB| MR Tp | Vp | A B B A | Vn | Tn MR |MCB]ring      MOS caps on vbf at the ends, inside the ring
     ---------------- M2 channel, one track per non-tank net ----------------
     [bias] [RLp RDp] [C2p][C2n] [RDn RLn]     C2 right under C1 (one straight M3 line between them)
 """

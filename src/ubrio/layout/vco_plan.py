@@ -5,7 +5,8 @@ their nets (`roles`), so the plan follows the schematic as long as its topology 
     y (um)                    [ inductor3, ports LA LC LB at y = 0 ]
       -2   [    CCCp    ][C1p]    |LC, TM2|    [C1n][    CCCn    ]   TM1 leads: LA on CCCp, LB on CCCn
   RRGp ~~~~~~~~~~~~~~~~~ gp bus (M5) / gn bus (M4) ~~~~~~~~~~~~~~~~~ RRGn   (varactor bias R along x)
-    ~-38   ring[ MRa Tp | Vp | A B : B A | Vn | Tn MRb ]ring     core + varactors flipped: gates on top
+    ~-38   ring[MCB| MRa Tp | Vp | A B : B A | Vn | Tn MRb |MCB]ring   core + varactors flipped: gates on top
+                [MCB|                                         |MCB]      MOS caps (S=D=VSS) stacked at the ends
            ---------- M2 channel: VSS VDD vb ... tp tn OUTP OUTN IREF sp VTUNE sn ----------
            [bias network][RLp RDp][ C2p ][ C2n ][RDn RLn]        C2 plates joined by an M5 bar
 

@@ -1,8 +1,16 @@
 # Lab 5: pre- vs post-layout figures of the lab-3 VCO
 
+**Session 4 (16 Dec 2026): after the varactor-bias low-pass.** vco.sch now feeds the varactor gates
+through RGp/RGn (rppd 1u x 30u, 7.78k) from vbf, with RF (1u x 60u, 15.5k) from vb to vbf and the MOS
+capacitor MCB (sg13_lv_nmos 10u x 10u, m=30, ~30 pF) on vbf. The layout places MCB inside the ring at the
+two ends of the MOS row (labs/lab5_layout/README.md, choice 10). Figures marked **(after)** in this file
+are from that layout (332.7 x 503.7 um = 0.168 mm²); the rest are from the session-3 layout before it
+(0.161 mm², RG from vb) and say so. Pre-layout = the new schematic: f_high +17 MHz at typ and ss.
+
 Measured 16 Dec 2026 (session 3) on `labs/lab3_vco/xschem/vco.sch` with C1p/C1n 10 x 10 um (inductor3
 w=10u s=2.1u d=180u nr_r=4; the first measurement, with C1 11 x 11 um, is kept where marked) and its layout by `src/ubrio/layout/` (compact floor plan,
-`vco_plan.py`; build/lab5/vco.gds, 332.7 x 483.0 um = 0.161 mm² with the spiral). Limits are lab 3's
+`vco_plan.py`; build/lab5/vco.gds, 332.7 x 483.0 um = 0.161 mm² with the spiral; **(after)** 332.7 x 503.7 um
+= 0.168 mm²). Limits are lab 3's
 own (`labs/lab3_vco/cace/vco.yaml`; rows with spec_row come from spec/specification.yaml); the same
 bench decks ran on both netlists (`.include CACE{DUT_path}`). Worst value over the Vtune points of
 each corner; margin = distance of the post-layout worst value to the limit (negative = fails).
@@ -14,74 +22,87 @@ fingers folded into m=): the lab-3 rows below. `vco_pex.spice` = **full RC** (18
 equal to the lumped one after `pex.undo_extresist_coupling`, see labs/lab5_layout/README.md): the
 RC section below.
 
-Commands (idle machine, load average 3-8 during these runs):
+Commands, **(after)**: 3 cores (`taskset -c 2,3,4`), load average 4-6 (before: idle machine):
 
-    make gds && make lab5-checks                      # DRC 0, LVS match, ring pass, 0.1607 mm2 (DRC 33 s, LVS 8 s)
+    make gds && make lab5-checks                      # DRC 0, LVS match, ring pass, 0.1676 mm2 (DRC 38 s, LVS 10 s; 59 s in all)
+    make lab5-post                                    # 109 s (post-layout lumped, typ/ff/ss)
     python -m ubrio.layout.post --pre --jobs 2 --tag pre --only current startup tuning swing h2   # 78 s
-    python -m ubrio.layout.post --pre --only mc --set seed=1,2,3,4,5 --tag pre_mc  # 25 s
-    ubrio ref lab5 --jobs 2                           # 14/14 points: layout 52 s, benches 396 s
+    python -m ubrio.layout.post --pre --only mc --set seed=1,2,3,4,5 --tag pre_mc  # 22 s
+    ubrio ref lab5 --jobs 2                           # 14/14 points, 7 min 58 s wall
     python -m ubrio.layout.compare build/lab5/post/pre build/lab5/post/post
     python -m ubrio.layout.pex build/lab5/vco_pex_c.spice gp gn vgp vgn sp sn   # C per net
-    ubrio faults lab5                                 # all 3 caught, 78 s
+    ubrio faults lab5                                 # all 3 caught, 54 s
     python -m ubrio.layout.post --netlist build/lab5/vco_pex.spice --short --only tuning --jobs 3 --tag rc   # RC band, 210 s
 
-## Pre- vs post-layout (lumped extraction, every lab-3 row, typ/ff/ss)
+## Pre- vs post-layout (lumped extraction, every lab-3 row, typ/ff/ss) (after)
 
 | figure | limit | corner | pre-layout | post-layout | post margin |
 | --- | --- | --- | --- | --- | --- |
-| current.idd_op_a | <= 4 mA | typ | 3.465 mA | 3.465 mA | 534.9 uA |
-| current.idd_op_a | <= 4 mA | ff | 3.638 mA | 3.638 mA | 361.6 uA |
-| current.idd_op_a | <= 4 mA | ss | 3.278 mA | 3.278 mA | 721.8 uA |
-| current.idd_osc_a | <= 4 mA | typ | 3.435 mA | 3.533 mA | 467.1 uA |
-| current.idd_osc_a | <= 4 mA | ff | 3.67 mA | 3.709 mA | 290.6 uA |
-| current.idd_osc_a | <= 4 mA | ss | 3.315 mA | 3.274 mA | 725.6 uA |
-| startup.startup_s | <= 20 ns | typ | 4.732 ns | 5.401 ns | 14.6 ns |
-| startup.startup_s | <= 20 ns | ff | 4.274 ns | 4.911 ns | 15.09 ns |
-| startup.startup_s | <= 20 ns | ss | 5.425 ns | 6.341 ns | 13.66 ns |
-| tuning.f_low_hz | <= 5 GHz | typ | 4.745 GHz | 4.532 GHz | 468.4 MHz |
-| tuning.f_low_hz | <= 5 GHz | ff | 4.767 GHz | 4.552 GHz | 448.2 MHz |
-| tuning.f_low_hz | <= 5 GHz | ss | 4.717 GHz | 4.506 GHz | 494.2 MHz |
-| tuning.f_high_hz | >= 5 GHz | typ | 5.474 GHz | 5.145 GHz | 145.4 MHz |
-| tuning.f_high_hz | >= 5 GHz | ff | 5.551 GHz | 5.208 GHz | 208.3 MHz |
-| tuning.f_high_hz | >= 5 GHz | ss | 5.389 GHz | 5.075 GHz | 75.07 MHz |
-| tuning.tuning_pct | >= 10 % | typ | 14.26 % | 12.68 % | 2.684 % |
-| tuning.tuning_pct | >= 10 % | ff | 15.21 % | 13.45 % | 3.454 % |
-| tuning.tuning_pct | >= 10 % | ss | 13.31 % | 11.88 % | 1.883 % |
-| tuning.kvco_hz_per_v | <= 3 GHz/V | typ | 1.205 GHz/V | 1.027 GHz/V | 1.973 GHz/V |
-| tuning.kvco_hz_per_v | <= 3 GHz/V | ff | 1.353 GHz/V | 1.125 GHz/V | 1.875 GHz/V |
-| tuning.kvco_hz_per_v | <= 3 GHz/V | ss | 1.239 GHz/V | 1.073 GHz/V | 1.927 GHz/V |
-| swing.swing_diff_vpp | >= 400 mV | typ | 776.7 mV | 778.7 mV | 378.7 mV |
-| swing.swing_diff_vpp | >= 400 mV | ff | 733.6 mV | 743.9 mV | 343.9 mV |
-| swing.swing_diff_vpp | >= 400 mV | ss | 822.5 mV | 813.7 mV | 413.7 mV |
-| swing.peak_oxide_v | <= 1.65 V | typ | 1.362 V | 1.328 V | 322 mV |
-| swing.peak_oxide_v | <= 1.65 V | ff | 1.417 V | 1.384 V | 265.5 mV |
-| swing.peak_oxide_v | <= 1.65 V | ss | 1.287 V | 1.255 V | 395.4 mV |
-| h2.h2_diff_dbc | <= -30 dBc | typ | -83.68 dBc | -59.51 dBc | 29.51 dBc |
-| h2.h2_diff_dbc | <= -30 dBc | ff | -79.1 dBc | -57.4 dBc | 27.4 dBc |
-| h2.h2_diff_dbc | <= -30 dBc | ss | -87.75 dBc | -61.52 dBc | 31.52 dBc |
-| mc.h2_diff_dbc (5 seeds) | <= -30 dBc | mc | -79.06 .. -45.57 dBc | -52.58 .. -42.89 dBc | 12.89 dB |
-| mc.swing_diff_vpp (5 seeds) | >= 400 mV | mc | 817.2 .. 826.3 mV | 794.2 .. 814.8 mV | 394.2 mV |
+| current.idd_op_a | <= 4 mA | typ | 3.465 mA | 3.465 mA | 534.8 uA |
+| current.idd_op_a | <= 4 mA | ff | 3.639 mA | 3.639 mA | 361.3 uA |
+| current.idd_op_a | <= 4 mA | ss | 3.278 mA | 3.278 mA | 721.7 uA |
+| current.idd_osc_a | <= 4 mA | typ | 3.51 mA | 3.523 mA | 476.9 uA |
+| current.idd_osc_a | <= 4 mA | ff | 3.704 mA | 3.674 mA | 325.6 uA |
+| current.idd_osc_a | <= 4 mA | ss | 3.254 mA | 3.316 mA | 684.1 uA |
+| startup.startup_s | <= 20 ns | typ | 4.93 ns | 5.83 ns | 14.17 ns |
+| startup.startup_s | <= 20 ns | ff | 4.468 ns | 5.128 ns | 14.87 ns |
+| startup.startup_s | <= 20 ns | ss | 5.823 ns | 6.779 ns | 13.22 ns |
+| tuning.f_low_hz | <= 5 GHz | typ | 4.755 GHz | 4.534 GHz | 466.1 MHz |
+| tuning.f_low_hz | <= 5 GHz | ff | 4.777 GHz | 4.554 GHz | 445.6 MHz |
+| tuning.f_low_hz | <= 5 GHz | ss | 4.726 GHz | 4.508 GHz | 492.1 MHz |
+| tuning.f_high_hz | >= 5 GHz | typ | 5.491 GHz | 5.152 GHz | 151.7 MHz |
+| tuning.f_high_hz | >= 5 GHz | ff | 5.57 GHz | 5.215 GHz | 214.6 MHz |
+| tuning.f_high_hz | >= 5 GHz | ss | 5.406 GHz | 5.081 GHz | 81.01 MHz |
+| tuning.tuning_pct | >= 10 % | typ | 14.37 % | 12.76 % | 2.756 % |
+| tuning.tuning_pct | >= 10 % | ff | 15.32 % | 13.52 % | 3.516 % |
+| tuning.tuning_pct | >= 10 % | ss | 13.41 % | 11.95 % | 1.954 % |
+| tuning.kvco_hz_per_v | <= 3 GHz/V | typ | 1.262 GHz/V | 1.073 GHz/V | 1.927 GHz/V |
+| tuning.kvco_hz_per_v | <= 3 GHz/V | ff | 1.427 GHz/V | 1.175 GHz/V | 1.825 GHz/V |
+| tuning.kvco_hz_per_v | <= 3 GHz/V | ss | 1.298 GHz/V | 1.129 GHz/V | 1.871 GHz/V |
+| swing.swing_diff_vpp | >= 400 mV | typ | 778.7 mV | 774.6 mV | 374.6 mV |
+| swing.swing_diff_vpp | >= 400 mV | ff | 731.1 mV | 738.1 mV | 338.1 mV |
+| swing.swing_diff_vpp | >= 400 mV | ss | 823.7 mV | 811.8 mV | 411.8 mV |
+| swing.peak_oxide_v | <= 1.65 V | typ | 1.337 V | 1.299 V | 351.1 mV |
+| swing.peak_oxide_v | <= 1.65 V | ff | 1.387 V | 1.352 V | 298.5 mV |
+| swing.peak_oxide_v | <= 1.65 V | ss | 1.266 V | 1.228 V | 421.8 mV |
+| h2.h2_diff_dbc | <= -30 dBc | typ | -78.62 dBc | -59.7 dBc | 29.7 dBc |
+| h2.h2_diff_dbc | <= -30 dBc | ff | -71.41 dBc | -56.66 dBc | 26.66 dBc |
+| h2.h2_diff_dbc | <= -30 dBc | ss | -83.51 dBc | -61.51 dBc | 31.51 dBc |
+| mc.h2_diff_dbc (5 seeds) | <= -30 dBc | mc | -73.57 .. -45.83 dBc | -58.72 .. -45.65 dBc | 15.65 dB |
+| mc.swing_diff_vpp (5 seeds) | >= 400 mV | mc | 817.8 .. 826.8 mV | 791.8 .. 803.4 mV | 391.8 mV |
 
 (`compare` prints the mc rows as "no figure": it reads the 40-seed condition list; the 5-seed short
 form's figures above are from `ubrio ref lab5` and the pre_mc run.) Post-layout H2 rises from -80 to
 -57..-61 dBc (the ABBA pair's two gate buses and the two source routes are not exact mirror images
 of each other in C: 0.4-3 fF), 27 dB inside the limit.
 
-**Every row passes at typ, ff and ss** (`ubrio ref lab5`: 14/14 points). The tightest figure is f_high at
+**(after)** Every row passes at typ, ff and ss (`ubrio ref lab5`: 14/14 points); the tightest figure is
+f_high at ss, **5.081 GHz (+81 MHz)**; start-up <= 6.8 ns, swing >= 738 mV, range >= 11.95 %, oxide <=
+1.35 V, H2 <= -56.7 dBc (the H2 rise from -80 dBc is the same as before, see below).
+
+Before the bias change: **Every row passes at typ, ff and ss** (`ubrio ref lab5`: 14/14 points). The tightest figure is f_high at
 ss, 5.075 GHz (+75 MHz, 1.5 %; typ +145 MHz, ff +208 MHz); start-up <= 6.3 ns, swing >= 744 mV, tuning range
 >= 11.9 %, oxide <= 1.38 V, H2 <= -43 dBc. With C1 11 x 11 um (first measurement) f_high at ss was 4.958 GHz
 (-42 MHz) and `ubrio ref lab5` scored 12/14; the C1 change is the one proposed in the last section.
 
 ## Extracted C per net, before and after (lumped, `python -m ubrio.layout.pex`)
 
-| net | sensitivity of f_high (typ) | one-row plan (before) | compact plan (after) |
-| --- | --- | --- | --- |
-| gp / gn (tank, core gates) | -8.2 MHz/fF | 109.8 / 119.5 fF | 21.0 / 21.4 fF |
-| vgp / vgn (varactor gates) | -7.5 MHz/fF | 87.3 / 90.2 fF | 20.1 / 20.1 fF |
-| sp / sn (core sources) | -1.2 MHz/fF | 115.5 / 141.6 fF | 49.9 / 46.9 fF |
-| tp / tn (tail drains) | -1.0 MHz/fF | 58.2 / 60.9 fF | 20.4 / 20.0 fF |
-| OUTP / OUTN (drains) | +0.3 MHz/fF | 61.9 / 73.4 fF | 31.3 / 29.9 fF |
-| gp-gn coupling (counts twice) | | 3.4 fF | 0.7 fF |
+| net | sensitivity of f_high (typ) | one-row plan (before) | compact plan (after) | compact, after the bias change |
+| --- | --- | --- | --- | --- |
+| gp / gn (tank, core gates) | -8.2 MHz/fF | 109.8 / 119.5 fF | 21.0 / 21.4 fF | 21.1 / 21.6 fF |
+| vgp / vgn (varactor gates) | -7.5 MHz/fF | 87.3 / 90.2 fF | 20.1 / 20.1 fF | 20.1 / 20.1 fF |
+| sp / sn (core sources) | -1.2 MHz/fF | 115.5 / 141.6 fF | 49.9 / 46.9 fF | 56.6 / 53.1 fF |
+| tp / tn (tail drains) | -1.0 MHz/fF | 58.2 / 60.9 fF | 20.4 / 20.0 fF | 23.1 / 22.6 fF |
+| OUTP / OUTN (drains) | +0.3 MHz/fF | 61.9 / 73.4 fF | 31.3 / 29.9 fF | 36.2 / 34.7 fF |
+| gp-gn coupling (counts twice) | | 3.4 fF | 0.7 fF | not re-read |
+
+After the bias change the tank nets are unchanged; the ring is 19 um taller (MCB's two stacked blocks at
+each end), so the channel and every vertical from the MOS row to it are ~19 um longer: sp/sn +6.5 fF,
+tp/tn +2.6 fF, OUTP/OUTN +4.9 fF, about -9 MHz of f_high by the sensitivities (the new schematic's
+pre-layout f_high is +17 MHz, the post-layout one +6 MHz at ss). Measured alternatives (same day):
+MCB in three blocks per end, 0.172 mm², sp/sn 60.8/57.0 fF, f_high at ss 5.076 GHz; MCB under the MOS
+row (`mcap_place="under"`, every core vertical crossing its gate poly), 0.170 mm², sp/sn 61.5/58.1 fF,
+f_high at ss 5.077 GHz.
 
 Sensitivities: +20 fF on both halves of one net in the schematic netlist, typ, Vtune 1.2 V
 (5.348 GHz): gp -165 MHz, vgp -151, sp -23, tp -20, OUTP +6; gp-sp -71, sp-OUTP -26, vgp-VTUNE -151.
@@ -115,6 +136,7 @@ heads: tail drain 373-393 vs 411 mV).
 | **C1 10 x 10 um**: f_low / f_high (CI short tuning form, 4 points) | 4.540 / 5.117 GHz | 4.562 / 5.177 GHz | 4.509 / 5.048 GHz |
 | **C1 10 x 10 um**: tuning range | 11.96 % | 12.62 % | 11.29 % |
 | **C1 10 x 10 um**: start-up, Vtune 0.6 V | 6.61 ns (`ubrio ref lab5`) | | |
+| **(after)** start-up, Vtune 0.6 V | 7.59 ns (`ubrio ref lab5`, settled 377 mV) | not run | not run |
 
 ff and ss start-up and the f columns: the same deck text run by hand on `vco_pex.spice` (ngspice,
 load average 2-15, 8-14 min per run). The RC netlist starts at every corner (the old one did not),
@@ -155,3 +177,5 @@ at Vtune 0.6 V only, tuning on 4 Vtune points), the three faults. f_high at ss i
 **2 min 59 s** wall (3.6 min CPU; 18 passed, 1 xfailed) at load average 3-6; 10 min 37 s at load
 average 12-18 (DRC alone then took 383 s). Largest items at the lower load: short-form benches 63 s,
 DRC 55 s (+ 38 s for the spacing-cut fault's DRC), the shorted VCO's extraction and start-up 18 s.
+**(after)** the bias change: 18 passed in 2 min 26 s (`taskset -c 2,3,4`, load average 4-5); the strict
+xfail is gone since C1 10 x 10 um.

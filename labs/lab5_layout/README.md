@@ -53,9 +53,10 @@ devices, one M2 channel under the spiral) put 90-120 fF on each tank net and los
     [ inductor3, ports LA LC LB ]
     [    CCCp    ][C1p]  LC (TM2)  [C1n][    CCCn    ]     LA's TopMetal1 lead lands on CCCp's top plate
     RRGp ~~~~~~~~~~~~ gp bus (M5) / gn bus (M4) ~~~~~~~~~~~~ RRGn
-    ring[ MRa Tp | Vp | A B : B A | Vn | Tn MRb ]ring        core pair and varactors flipped: gates on top
-    ------- M2 channel: VSS VDD vb ... tp tn OUTP OUTN IREF sp VTUNE sn -------
-    [bias network][RLp RDp][  C2p  ][  C2n  ][RDn RLn]       C2 right under C1, bottom plates joined (M5)
+    ring[MCB 8f| MRa Tp | Vp | A B : B A | Vn | Tn MRb |MCB 8f]ring   core pair and varactors flipped: gates on top
+        [MCB 7f|                                         |MCB 7f]       MOS cap on vbf: 2 blocks at each end, inside the ring
+    ------- M2 channel: VSS VDD vb vbf ... tp tn OUTP OUTN IREF sp VTUNE sn -------
+    [RF][bias network][RLp RDp][  C2p  ][  C2n  ][RDn RLn]   C2 right under C1, bottom plates joined (M5)
 
 (`vco_core.png` above: caps, band, ring; the right half is the mirror image of the left.)
 
@@ -85,7 +86,8 @@ devices, one M2 channel under the spiral) put 90-120 fF on each tank net and los
    so the mirror reads its source voltage on the tail's own strap and the VSS return's wire R drops
    out of the mirror ratio. *Check:* RC netlist operating point (below).
 6. **Substrate guard ring.** One closed ptap ring (Activ + pSD + contacts + Metal1) around the one
-   MOS row; every N+ active within 20 um of it (kit LU.b). *Check:* `rules/guard_ring.py` and LU.b.
+   MOS row and the MOS capacitor MCB (item 10: a gate, so the rule wants it inside); every N+ active
+   within 20 um of it (kit LU.b). *Check:* `rules/guard_ring.py` and LU.b.
 7. **Channel for the rest.** One Metal2 track per non-tank net below the ring, Metal3 verticals:
    supplies 3 um, the core-current nets (source, drain, tail drain, 1.7 mA each) 2 um, others 1 um;
    the core sources at the top of the channel (shortest verticals) with VTUNE between the two halves.
@@ -93,8 +95,19 @@ devices, one M2 channel under the spiral) put 90-120 fF on each tank net and los
    *Check:* DRC, LVS, the router refuses touching verticals.
 8. **Passives and rppd heads.** rppd heads strapped with a via1 array along the head and a via2
    array on a landing pad beyond it (the load and source resistors carry the core current); the
-   varactor bias resistors (60 um) lie along x in the band, their tank end on CCC's plate.
+   varactor bias resistors (RGp/RGn, 30 um) lie along x in the band, their tank end on CCC's plate.
 9. **Pins.** Labels on the Metal2 text layer (10/25) with a pin shape (10/2). *Check:* LVS, strict ports.
+10. **Varactor-bias low-pass (vb -> RF 15.5k -> vbf, MCB ~30 pF; lab 4 README 4.4).** Any MOS with
+   S = D = bulk on VSS is read as a MOS capacitor (`roles`). MCB (30 fingers 10 x 10 um) is split into
+   two mirror-image halves at the two ends of the MOS row, each two blocks (8 + 7 fingers) stacked
+   down from the row's top, inside the ring (`Options.mcap_place="ends"`, `mcap_rows=2`). At the ends no
+   core vertical crosses its 3000 um² of gate poly: drawn under the row (`mcap_place="under"`, kept as
+   an option, 0.1698 mm²) every source/drain vertical crossed it. The S/D straps go sideways (Metal2,
+   via1 array) straight onto the ring's Metal1: VSS without a track. vbf: each RG's far end jogs on
+   Metal3 (above the ring) into the gate landing of the upper block at its end; each block's gate
+   landing drops to the vbf channel track, where RF (vertical, with the bias network) joins it; vbf
+   never comes near a tank net. *Check:* LVS (MCB W=300u L=10u after combination, RF, RG l=30u), ring
+   rule (162 gate areas inside), DRC incl. LU.b.
 
 ## What the checks are
 
@@ -130,41 +143,40 @@ devices, one M2 channel under the spiral) put 90-120 fF on each tank net and los
   fails), `no_guard_ring` (rule script fails). Build one with
   `vco.write_gds(netlist, out, vco.Options(fault="spacing_cut"))`.
 
-## Measured on the real `vco.sch` (reference run, shared 8-core machine, load average 2-15)
+## Measured on the real `vco.sch`: after the varactor-bias low-pass (16 Dec 2026, session 4)
 
-Schematic: `labs/lab3_vco/xschem/vco.sch` (CG Colpitts, AC-coupled varactors, vb bias divider, inductor3
-w=10u s=2.1u d=180u nr_r=4, C1 10 x 10 um since 16 Dec 2026). The flow reads every size from it.
+Schematic: `labs/lab3_vco/xschem/vco.sch` (CG Colpitts, AC-coupled varactors, vb bias divider, **RF +
+MCB low-pass to vbf, RGp/RGn 30 um from vbf**, inductor3 w=10u s=2.1u d=180u nr_r=4, C1 10 x 10 um).
+The flow reads every size from it. Shared machine, 3 cores (`taskset -c 2,3,4`), load average 4-6.
 
-| figure | value | limit |
-| --- | --- | --- |
-| DRC markers (full kit deck, `--no_density`: not a finished tile) | **0** | 0 |
-| LVS (deep, strict ports) | **match**: 23 devices (1 inductor3, 7 cap_cmim, 8 rppd, 7 sg13_lv_nmos after parallel fingers are combined; MR's two fingers sit at the two tails) | match |
-| guard ring rule | **pass**: 1 closed ring, 132 gate areas inside, 0 outside, closed Metal1 loop, 1.7 um clearance | pass |
-| area (bounding box, inductor included) | 332.7 x 483.0 um = **0.161 mm²** (the spiral's width sets the x size) | 0.25 mm² |
-| extraction | RC: 147 devices, 1808 R, 480 C; lumped: 127 C, fingers folded | - |
-| extracted C per tank net (lumped) | gp 21.0, gn 21.4, vgp 20.1, vgn 20.1 fF (one-row plan: 110, 120, 87, 90 fF) | - |
-| run times (idle machine) | GDS 1 s, DRC 33 s, LVS 8 s, ring < 1 s, Magic 2 s per variant | - |
+| figure | after the bias change | before it (C1 10x10, RG from vb) | limit |
+| --- | --- | --- | --- |
+| DRC markers (full kit deck, `--no_density`: not a finished tile) | **0** | 0 | 0 |
+| LVS (deep, strict ports) | **match**: 25 devices (1 inductor3, 7 cap_cmim, 9 rppd, 8 sg13_lv_nmos after parallel fingers are combined; MCB as W=300u L=10u) | match, 23 devices | match |
+| guard ring rule | **pass**: 1 closed ring, 162 gate areas inside (MCB's 30 included), 0 outside, closed Metal1 loop, 1.5 um clearance | pass, 132 gates | pass |
+| area (bounding box, inductor included) | 332.7 x 503.7 um = **0.168 mm²** (ring 28 um tall: the MCB stacks) | 332.7 x 483.0 um = 0.161 mm² | 0.25 mm² |
+| extraction | RC: 178 devices, 3264 R, 498 C; lumped: 135 C | RC 147 devices, 1808 R | - |
+| extracted C per tank net (lumped) | gp 21.1, gn 21.6, vgp 20.1, vgn 20.1 fF | 21.0 / 21.4 / 20.1 / 20.1 fF | test 25 fF |
+| run times | GDS 1 s, DRC 38-40 s, LVS 10 s, ring < 1 s, Magic 5 s (RC) / 1.3 s (lumped) | DRC 33 s, LVS 8 s (idle) | - |
 
-`ubrio ref lab5` (same snapshot): **PASS, 14/14 points** (drc_errors, lvs_match, ring_ok, area_mm2,
-post_current, post_startup, post_startup_rc, post_tuning, post_swing, post_h2, post_mc); tightest: f_high
-at ss 5.075 GHz (+75 MHz); layout checks 52 s, post-layout benches 396 s (2 jobs, idle machine). With
-C1 11 x 11 um it scored 12/14 (f_high at ss 4.958 GHz).
+`ubrio ref lab5` (after the bias change): **PASS, 14/14 points**; tightest f_high at ss **5.081 GHz
+(+81 MHz)** (typ 5.152, ff 5.215 GHz; f_low 4.534 / 4.554 / 4.508 GHz); RC start-up (typ, Vtune 0.6 V)
+7.59 ns; 7 min 58 s wall with 2 jobs (before: 5.075 GHz at ss, RC start-up 6.61 ns).
 `ubrio faults lab5`: all 3 caught (short_outp_outn: LVS mismatch and no oscillation of the faulty
-extraction; spacing_cut: DRC M1.b 2; no_guard_ring: the rule script finds 0 rings), 78 s.
-`pytest tests/test_layout_flow.py tests/test_layout_netlist.py` on 2 cores (`taskset -c 2,3`):
-18 passed, 1 xfailed (f_high at ss, strict, with C1 11 x 11 um), 3.0 min at load average 3-6 (10.6 min at
-12-18). The xfail is gone with C1 10 x 10 um: every post-layout figure is now asserted.
+extraction; spacing_cut: DRC M1.b 2; no_guard_ring: the rule script finds 0 rings), 54 s.
+`pytest tests/test_layout_flow.py tests/test_layout_netlist.py` (`taskset -c 2,3,4`): 18 passed in
+2 min 26 s at load average 4-5.
 
 ## Post-layout: lab-3 benches on the extracted VCO
 
 Pre- vs post-layout figures per corner, with margins, the C per net before/after and the RC-netlist
 figures: [docs/lab5_postlayout.md](../../docs/lab5_postlayout.md). In short: the compact plan lowers
-the band by 4.5-6 % (typ: pre 4.745-5.474 GHz, post lumped 4.532-5.145 GHz; the one-row plan lost
-18-22 %). **Every lab-3 row passes at typ, ff and ss** (f_high 5.145 / 5.208 / 5.075 GHz; RC netlist
-5.117 / 5.177 / 5.048 GHz). What is left on the tank nets is mostly the devices themselves (CCC's plates, the
+the band by 4.5-6 % (after the bias change, typ: pre 4.755-5.491 GHz, post lumped 4.534-5.152 GHz; the
+one-row plan lost 18-22 %). **Every lab-3 row passes at typ, ff and ss** (after the bias change: f_high
+5.152 / 5.215 / 5.081 GHz lumped; before it, RC netlist 5.117 / 5.177 / 5.048 GHz, not re-run). What is left on the tank nets is mostly the devices themselves (CCC's plates, the
 gate bars: 12.6 of gp's 21 fF, 16.0 of vgp's 20.1 fF), not wires: the schematic's tank, sized with 5 %
 of f_high margin at ss, had no room for a layout (f_high at ss 4.958 GHz); lab 3's C1 went from 11x11 to
-10x10 um for it (labs 1 and 2 followed). The full RC netlist starts (6.3 ns at typ; the Kelvin strap keeps the mirror's
+10x10 um for it (labs 1 and 2 followed). The full RC netlist starts (7.6 ns at typ after the bias change, 6.3 ns before; the Kelvin strap keeps the mirror's
 source within 0.8 mV of its tail's), its band 25-30 MHz below the lumped one.
 
 Not supported (the flow stops with a message): rppd with bends (`b>0`: the kit PCell with l=10u b=1
