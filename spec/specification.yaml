@@ -55,7 +55,7 @@ rows:
     brief: "<= -102 dBc/Hz at 1 MHz"
     unit: dBc/Hz
     maximum: -102.0
-    reason: "Confirmed; Leeson with the noise factor F from .noise at the static bias point (lab 4)."
+    reason: "Confirmed. Judged in lab 4 on the VCO's whole phase noise at 1 MHz: Leeson (F from .noise at the static bias point) plus the measured varactor-bias FM (K_VTUNE and the .noise of the varactor gates), summed as powers (labs/lab4_noise/README.md section 4.4); Leeson alone stays judged too."
   startup_s:
     display: Start-up time
     brief: "<= 20 ns"

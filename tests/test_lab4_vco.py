@@ -102,9 +102,15 @@ def test_trnoise_crosscheck_typ(tmp_path, record_table):
     assert v["tank_check_error_db"].worst_max <= 0.0, v["tank_minus_leeson_db"].worst_max
     assert v["tran_check_error_db"].worst_max <= 0.0, v["tran_minus_leeson_db"].worst_max
     assert v["tran_check_error_db"].passed and v["tank_check_error_db"].passed
-    # the varactor-bias FM figure is reported (not judged): Kvco must be that of a tuned VCO
+    # Kvco must be that of a tuned VCO; the varactor-bias FM adds to Leeson as powers and the sum is what the
+    # spec row judges (README 4.4): it must lie above Leeson alone and meet the limit
     assert 1e8 < v["k_vtune_hz_v"].worst_min < 3e9
     assert v["l_bias_fm_dbc_hz"].worst_max < -80.0
+    limit = spec.load()["phase_noise_dbc_hz"]
+    l_sum = v["l_total_dbc_hz"].worst_max
+    assert l_sum <= limit.maximum, f"L(1 MHz), Leeson + bias FM, {l_sum:.1f} dBc/Hz above {limit.maximum}"
+    assert l_sum > v["l_bias_fm_dbc_hz"].worst_max
+    assert v["l_total_dbc_hz"].passed
 
 
 @pytest.mark.parametrize("case, ok", [("lab4_good", True), ("lab4_bad", False)])
@@ -138,6 +144,23 @@ def test_difference_method_removes_drift():
     h_true = sig1 ** 2 * f0 ** 3  # sigma_t^2 = sig1^2 N = h tau / f0^2
     assert np.mean(h_diff) == pytest.approx(h_true, rel=0.1)
     assert np.mean(h_plain) > 2 * h_true  # the old estimator read the drift as jitter
+
+
+def test_difference_pairs_crossings_at_the_settling_cut():
+    """A crossing within a jitter of the settling cut falls before it in one run and after it in the other:
+    the noisy list may start one crossing later than the twin's, or earlier. Both pairings must give the
+    same h (seen at ff, tank seed 19: the first pairing rule raised 'a period gained or lost')."""
+    import numpy as np
+    tp = _module("vco_trnoise_post")
+    rng = np.random.default_rng(7)
+    f0, m = 5e9, 720
+    twin = 10e-9 + np.arange(m) / f0
+    noisy = twin + np.concatenate([[0], np.cumsum(rng.normal(0, 30e-15, m - 1))])
+    h = tp.jitter_difference(noisy, twin)["h_hz"]
+    assert tp.jitter_difference(noisy[1:], twin)["h_hz"] == pytest.approx(h, rel=0.05)  # noisy lost the first
+    assert tp.jitter_difference(noisy, twin[1:])["h_hz"] == pytest.approx(h, rel=0.05)  # twin lost the first
+    with pytest.raises(ValueError, match="pair up"):  # a real slip in the middle is still caught
+        tp.jitter_difference(np.concatenate([noisy[:300], noisy[300:] + 0.5 / f0]), twin)
 
 
 def test_sources_tank_resistors_own_source():

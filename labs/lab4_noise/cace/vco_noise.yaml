@@ -103,12 +103,13 @@ parameters:
       Stage 1 (bench vco_tb-trnoise): .noise across the tank at the static bias, dec 100 kHz-20 GHz, and f0.
       Stage 2 (vco_trnoise_post.py): one noise source per noisy two-terminal instance (varactor feeds and bias
       divider included), the rest of the tank lumped at the tank port, sized from .noise and .ac on the same
-      grids; waveforms from numpy with explicit seeds (11, 12; tank alone 13) through one filesource, noise
+      grids; waveforms from numpy with explicit seeds (11, 12; tank alone 13, 14, 15, pooled) through one filesource, noise
       power +20 dB, 150 ns; accumulated jitter of the noisy run MINUS a noiseless twin (removes the bias
       network's settling drift), fit a + c tau + b tau^2 -> white-FM L(1 MHz). Rules (README section 4.5,
-      restated from the measured decomposition): tank alone within 1.9 +- (1.0 dB + 3 sigma) of Leeson(F=1)
+      restated from the measured decomposition and a 24-run scatter): tank alone within 1.9 +- (1.0 dB + 3 x 0.7 dB/sqrt(3)) of Leeson(F=1)
       (its large-signal ISF, measured), whole VCO within [0, +8] dB of Leeson widened by 3 sigma. Reported:
-      the varactor-bias FM at 1 MHz (bias_fm.py), which neither Leeson nor a 150 ns transient contains.
+      the varactor-bias FM at 1 MHz (bias_fm.py), which neither Leeson nor a 150 ns transient contains. Judged
+      against the spec row: Leeson + varactor-bias FM, summed as powers (README 4.4).
     points: 2
     spec:
       l_tran_dbc_hz:
@@ -139,6 +140,15 @@ parameters:
         display: Kvco at this Vtune (oscillating, +-20 mV)
         unit: Hz/V
         typical: {value: any}
+      l_total_dbc_hz:
+        display: "Phase noise at 1 MHz, Leeson + varactor-bias FM (powers summed): the spec row"
+        unit: dBc/Hz
+        spec_row: phase_noise_dbc_hz
+        maximum: {value: -102.0}
+      l_total_tran_dbc_hz:
+        display: "Phase noise at 1 MHz, transient white-FM + varactor-bias FM (pessimistic reading)"
+        unit: dBc/Hz
+        typical: {value: any}
     tool:
       ngspice:
         template: vco_tb-trnoise.sch
@@ -146,7 +156,7 @@ parameters:
         suffix: .data
         variables: [f0_hz, v_amp_v]
         script: vco_trnoise_post.py
-        script_variables: [l_tran_dbc_hz, tran_minus_leeson_db, tran_check_error_db, tank_minus_leeson_db, tank_check_error_db, l_bias_fm_dbc_hz, k_vtune_hz_v]
+        script_variables: [l_tran_dbc_hz, tran_minus_leeson_db, tran_check_error_db, tank_minus_leeson_db, tank_check_error_db, l_bias_fm_dbc_hz, k_vtune_hz_v, l_total_dbc_hz, l_total_tran_dbc_hz]
   hand_in:
     display: Team hand-in (results.yaml in the block folder) scored against our measurement of their VCO
     description: >

@@ -1,8 +1,8 @@
 """Varactor-bias FM: low-frequency noise on the varactor gates frequency-modulates the VCO (README section 4).
 
-Leeson's F counts noise near f0 only; the varactor feeds (RGp/RGn) and the bias divider put THERMAL noise on
-the varactor gates at low offsets (below the feed corner 1/(2 pi RG (CC + Cvar)) ~ 7 MHz), which moves the
-tank capacitance: narrow-band FM, L(fm) = S_f(fm) / (2 fm^2) with S_f = (K_VTUNE / n)^2 S(sum of the n gate
+Leeson's F counts noise near f0 only; the varactor feeds (RGp/RGn) and the bias network (divider RB1/RB2, low-pass
+RF + MOS cap MCB at ~0.34 MHz) put THERMAL noise on the varactor gates at low offsets (below the feed corner
+1/(2 pi RG (CC + Cvar)), ~14 MHz with RG 7.78 kohm), which moves the tank capacitance: narrow-band FM, L(fm) = S_f(fm) / (2 fm^2) with S_f = (K_VTUNE / n)^2 S(sum of the n gate
 voltages) (each gate moves its varactor's Vgs as VTUNE moves all n; d/s on VTUNE are AC ground).
 - K_VTUNE: two noiseless transients at Vtune +- DV_TUNE (frequency over 12-25 ns, the oscillating circuit).
 - S(sum of gates): .noise at the static bias with a B source summing the gate voltages (LTI at low offsets).

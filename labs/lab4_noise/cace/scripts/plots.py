@@ -73,6 +73,9 @@ def _phase_noise(records: list[dict], tran: dict[str, dict], out_dir: Path) -> l
             if t.get("bias_fm"):
                 lb = t["bias_fm"]["l_bias_fm_dbc_hz"]
                 ax.plot([1e6], [lb], c + "^", ms=8, label=f"{corner} varactor-bias FM (not in Leeson): {lb:.1f} dBc/Hz")
+            if t.get("l_total_dbc_hz") is not None:
+                ax.plot([1e6], [t["l_total_dbc_hz"]], c + "*", ms=10,
+                        label=f"{corner} Leeson + bias FM (judged): {t['l_total_dbc_hz']:.1f} dBc/Hz")
     ax.axhline(-102, color="k", ls="--", label="limit -102 dBc/Hz at 1 MHz")
     ax.set_xlabel("offset [Hz]")
     ax.set_ylabel("L [dBc/Hz]")

@@ -25,7 +25,8 @@ import vco_trnoise_post as tp  # noqa: E402
 GROUPS = [
     ("tank", set()),                        # inductor + varactors + coupling MIMs, lumped at the port
     ("feeds", {"xrgp", "xrgn"}),            # varactor gate feeds (tank resistors at f0)
-    ("divider", {"xrb1", "xrb2"}),          # varactor bias divider vb
+    ("divider", {"xrb1", "xrb2", "xrf", "xmcb"}),  # varactor bias: divider vb, low-pass RF -> vbf, MOS cap MCB
+    #                                         (MCB has d = s = b = VSS: no drain-source source, listed for completeness)
     ("loads", {"xrlp", "xrln", "xrdp", "xrdn"}),
     ("core", {"xmp", "xmn"}),
     ("tails", {"xmtp", "xmtn", "xmr"}),

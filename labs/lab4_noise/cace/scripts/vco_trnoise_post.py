@@ -72,11 +72,13 @@ JOBS = int(os.environ.get("UBRIO_TRNOISE_JOBS", "2"))  # ngspice runs side by si
 #    for the large-signal VCO (its spec margin is 10.8 dB).
 TANK_EXPECTED_DB = 1.9
 TANK_TOL_DB = 1.0
-SIGMA_TANK_DB = 0.45   # 1-sigma of one tank-only run: 3 seeds at typ (README section 4)
+SIGMA_TANK_DB = 0.7    # 1-sigma of one tank-only run: 0.65 dB measured, 8 seeds (13-20) x typ/ff/ss, 21 dof, on
+#                        the VCO with the varactor-bias low-pass (README 4.5); the first 0.45 came from 3 seeds at typ
 LOW_DB = 0.0
 HIGH_DB = 8.0
-SIGMA_RUN_DB = 0.9     # 1-sigma of one whole-VCO run: 4 seeds at ff, the widest corner (README section 4)
-TANK_SEEDS = (13,)
+SIGMA_RUN_DB = 0.9     # 1-sigma of one whole-VCO run: 4 seeds at ff, the widest corner (README section 4); re-measured
+#                        on the low-pass VCO: 0.59 dB pooled (6 seeds 11-16 x typ/ff/ss, 15 dof; ff 0.52): 0.9 kept
+TANK_SEEDS = (13, 14, 15)  # pooled (mean of h): one seed let a 2.4-sigma run decide the rule (ss, seed 13, README 4.5)
 
 
 def _sources(netlist_text: str, totals: dict, tank: set[str], tank_nets: set[str]):
@@ -273,7 +275,12 @@ def jitter_difference(tc_noisy: np.ndarray, tc_twin: np.ndarray) -> dict:
     of L that Leeson describes), b = frequency noise correlated over >> 6 ns (the varactor-bias FM below its
     ~7 MHz corner, flicker): its level at 1 MHz is not measurable in 150 ns (bias_fm.py computes it).
     h = c f0^2 (f0 from the twin)."""
+    # pair the first crossings: either list may start one crossing later, because a crossing within a jitter
+    # of T_SETTLE_S falls on one side of the cut in one run and on the other in the other (seen: ff, tank seed 19)
     i0 = int(np.argmin(np.abs(tc_noisy - tc_twin[0])))
+    j0 = int(np.argmin(np.abs(tc_twin - tc_noisy[0])))
+    if abs(tc_twin[j0] - tc_noisy[0]) < abs(tc_noisy[i0] - tc_twin[0]):
+        tc_twin, i0 = tc_twin[j0:], 0
     m = min(len(tc_twin), len(tc_noisy) - i0)
     d = tc_noisy[i0:i0 + m] - tc_twin[:m]
     period = (tc_twin[m - 1] - tc_twin[0]) / (m - 1)
@@ -377,6 +384,11 @@ def measure(prep: dict, seeds=SEEDS, keys=None, flicker: bool = INCLUDE_FLICKER,
                                 "tag": tag}], t_stop, jobs)[0]
 
 
+def power_sum_db(*l_db: float) -> float:
+    """Sum of independent phase-noise terms given in dBc/Hz (powers add)."""
+    return float(10 * np.log10(np.sum(10 ** (np.asarray(l_db, dtype=float) / 10))))
+
+
 def rule(diff_db: float, n_seeds: int) -> tuple[float, float]:
     """Whole VCO: (3 sigma widening, error); error = distance outside [LOW_DB, HIGH_DB] minus the widening."""
     widen = 3 * SIGMA_RUN_DB / np.sqrt(n_seeds)
@@ -418,7 +430,13 @@ def postprocess(values, conditions):
               "per_seed": m["per_seed"], "pn_f_hz": pf.tolist(), "pn_l_dbc_hz": pl.tolist(),
               "n_cross": first["n_cross"], "f_mean_hz": first["f_mean_hz"],
               "bias_fm": {k: v for k, v in bfm.items() if k not in ("f_hz", "s_v2_hz")}}
+    # the VCO's phase noise at 1 MHz as the spec row judges it (README 4.4): Leeson (white noise near f0) and the
+    # varactor-bias FM (low-frequency noise on the varactor gates) are independent: powers add
+    l_total = power_sum_db(lee["l_1mhz_dbc_hz"], bfm["l_bias_fm_dbc_hz"])
+    l_total_tran = power_sum_db(m["l_tran_dbc_hz"], bfm["l_bias_fm_dbc_hz"])
+    record.update(l_total_dbc_hz=l_total, l_total_tran_dbc_hz=l_total_tran)
     (prep["folder"] / "trnoise.json").write_text(json.dumps(record, indent=1))
     return {"l_tran_dbc_hz": [m["l_tran_dbc_hz"]], "tran_minus_leeson_db": [diff], "tran_check_error_db": [err],
             "tank_minus_leeson_db": [d_tank], "tank_check_error_db": [err_tank],
-            "l_bias_fm_dbc_hz": [bfm["l_bias_fm_dbc_hz"]], "k_vtune_hz_v": [bfm["k_vtune_hz_v"]]}
+            "l_bias_fm_dbc_hz": [bfm["l_bias_fm_dbc_hz"]], "k_vtune_hz_v": [bfm["k_vtune_hz_v"]],
+            "l_total_dbc_hz": [l_total], "l_total_tran_dbc_hz": [l_total_tran]}

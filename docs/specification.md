@@ -21,7 +21,7 @@ to an NMOS tail mirror, rppd drain loads, outputs at the drains.
 | kvco_peak_hz_per_v | (none) | <= 3 GHz/V | added | abrupt inversion-mode C-V; PLL loop gain scales with Kvco |
 | swing_diff_vpp | >= 400 mVpp | >= 0.4 Vpp, OUTP-OUTN | confirmed | ~1.6-2 mA fundamental drain current x 115 ohm x 2 sides ~ 0.8 Vpp |
 | peak_oxide_v | (none) | <= 1.65 V across any thin oxide | added | kit process spec: NMOS VGS <= 1.65 V at 125 degC; worst device is the varactor at Vtune = 0 |
-| phase_noise_dbc_hz | <= -102 dBc/Hz at 1 MHz | <= -102 dBc/Hz | confirmed | Leeson: -119.5 dBc/Hz + F (hand); F from .noise in lab 4 |
+| phase_noise_dbc_hz | <= -102 dBc/Hz at 1 MHz | <= -102 dBc/Hz | confirmed; judged on Leeson + varactor-bias FM (powers summed) since 2026-12-16 | Leeson: -119.5 dBc/Hz + F (hand); F from .noise in lab 4; the varactor-bias FM measured in lab 4 (README 4.4) is added as a power |
 | startup_s | <= 20 ns | <= 20 ns | confirmed, defined | kick and definition below; hand: tau = 2Q/(w0 (G-1)) ~ 1-2 ns per e-fold |
 | h2_diff_dbc | <= -30 dBc, 40-run MC | <= -30 dBc, worst of 40 seeds | confirmed | H2 is common-mode: differential H2 is set by mismatch only |
 | area_mm2 | <= 0.25 mm2 with inductor | <= 0.25 mm2 | confirmed | inductor ~0.10 mm2 with keep-out; total ~0.11 mm2 |

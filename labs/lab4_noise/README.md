@@ -6,8 +6,12 @@ the varactor-bias FM (`phase_noise_tran`, section 4) and the hand-in scoring row
 the lab-3 VCO: `xschem/vco.sch` and `vco.sym` here are symbolic links to `labs/lab3_vco/xschem/` (git mode
 120000: one block, one source; the datasheet's `paths.schematic` points there too; the runner netlists it on
 its own and the benches place it through `vco.sym`, so a revision of the VCO is picked up as is).
-**Read section 4.4 first**: the varactor bias network frequency-modulates the VCO at about -102.5 dBc/Hz at
-1 MHz, 10 dB above Leeson and at the limit by itself; the spec row is still judged on Leeson (section 3).
+**Read section 4.4 first**: the varactor bias network frequency-modulates the VCO. Before the lab-3 fix of
+2026-12-16 (RG halved, RF + MOS-cap low-pass on the divider) it read -101.8/-101.7/-102.1 dBc/Hz at 1 MHz
+(typ/ff/ss), above Leeson by 10 dB and at the limit by itself; now -106.3/-106.1/-106.8. The spec row
+L(1 MHz) <= -102 dBc/Hz is now judged on the VCO's whole phase noise, Leeson + varactor-bias FM summed as powers:
+**-105.3/-105.2/-105.6 dBc/Hz, 3.2 dB margin at the worst corner (ff)** (row `phase_noise_tran`,
+`l_total_dbc_hz`); Leeson alone (-112.2/-112.5/-111.9) stays judged in `phase_noise`. `ubrio ref lab4`: 12/12.
 
 ## 1. Conventions
 - L(df) [dBc/Hz]: single-sideband phase noise, defined in
@@ -106,29 +110,37 @@ split: F/(P_sig Q²) = 2 S_tot/(kT |Z|² A² w0² (dB/dw)²), i.e. only the tota
 the amplitude and the susceptance slope matter; the split only apportions it between F and Q.
 Loops: first order fL = 5 MHz (eq. (9), line 119) and type 2 zeta 0.707, fn = 5 MHz (eq. (11), line 129).
 
-Measured (`ubrio ref lab4`, Vtune 0.6 V, IREF 200 uA; the VCO as in the working tree on 2026-12-16 04:00,
-i.e. with the lab-3 engineer's AC-coupled varactors being introduced: tank = L1, MVp/MVn, CCp/CCn, RGp/RGn):
+Measured (`ubrio ref lab4`, 2026-12-16 11:40, Vtune 0.6 V, IREF 200 uA; the lab-3 VCO of commit 2ba01e7:
+C1 10x10 um, AC-coupled varactors, feeds RGp/RGn 7.78 kohm from vbf, RF 15.5 kohm + MCB ~30 pF low-pass;
+tank = L1, MVp/MVn, CCp/CCn, RGp/RGn):
 
-| figure | limit | typ | ff | ss |
+| figure | limit (brief) | typ | ff | ss |
 | --- | --- | --- | --- | --- |
-| L(1 MHz), Leeson | <= -102 dBc/Hz | -113.0 | -113.2 | -112.8 |
-| F (linear) | report | 4.27 | 4.63 | 3.94 |
-| Q (static bias, dB/dw) | report | 16.5 | 16.2 | 16.7 |
-| Rp differential | report | 3.01 kohm | 2.98 kohm | 3.02 kohm |
-| A (peak differential, tank) | report | 1.012 V | 0.974 V | 1.017 V |
-| P_sig | report | 170 uW | 159 uW | 171 uW |
-| f0 | report | 5.134 GHz | 5.166 GHz | 5.093 GHz |
-| P_dc (oscillating) | report | 4.17 mW | 4.66 mW | 3.72 mW |
-| FoM | report | -181.0 dB | -180.8 dB | -181.2 dB |
-| jitter, 1st order fL 5 MHz | report | 55.2 fs | 53.4 fs | 56.9 fs |
-| jitter, type 2, zeta 0.707, fn 5 MHz | report | 46.4 fs | 44.9 fs | 47.9 fs |
+| L(1 MHz), Leeson | <= -102 dBc/Hz (<= -102 dBc/Hz at 1 MHz) | -112.2 | -112.5 | -111.9 |
+| L(1 MHz), Leeson + varactor-bias FM (4.4) | <= -102 dBc/Hz (<= -102 dBc/Hz at 1 MHz) | -105.3 | -105.2 | -105.6 |
+| F (linear) | report | 3.67 | 3.96 | 3.41 |
+| Q (static bias, dB/dw) | report | 15.1 | 14.7 | 15.4 |
+| Rp differential | report | 2.81 kohm | 2.76 kohm | 2.85 kohm |
+| A (peak differential, tank) | report | 0.928 V | 0.900 V | 0.930 V |
+| P_sig | report | 153 uW | 147 uW | 152 uW |
+| f0 | report | 5.268 GHz | 5.285 GHz | 5.242 GHz |
+| P_dc (oscillating) | report | 4.20 mW | 4.59 mW | 3.76 mW |
+| FoM (Leeson) | report | -180.4 dB | -180.3 dB | -180.5 dB |
+| jitter, 1st order fL 5 MHz (Leeson) | report | 59.0 fs | 56.7 fs | 61.2 fs |
+| jitter, type 2, zeta 0.707, fn 5 MHz (Leeson) | report | 49.7 fs | 47.7 fs | 51.4 fs |
 
-Margin to the limit: 10.8 dB at the worst corner (ss). Largest "rest" contributions at f0 (typ): the two
-tail transistors 21 % each, the two core devices 13 % each; the tank is 23 % of the total (F = 4.3).
+Leeson's margin to the limit: 9.9 dB at the worst corner (ss); the whole phase noise's (the judged sum): 3.2 dB
+(ff). Before the bias fix (same day, RG 15.5 kohm from vb, no low-pass): Leeson -112.6/-113.0/-112.4, Rp 3.05 kohm
+(typ); the lower RG loads the tank a little more (Rp 2.81 kohm, -0.4..-0.5 dB on Leeson). FoM and jitter above
+are Leeson's (white 1/f² noise); the varactor-bias FM is low-pass (section 4.4) and is not folded into them.
+The earlier table of this section (working tree of 04:00, C1 11x11 um) read -113.0/-113.2/-112.8.
+Largest "rest" contributions at f0 (typ): the two tail transistors 20 % each, the two core devices 12 % each;
+the tank is 23 % of the total.
 The committed lab-3 VCO (commit 109d59c, copied as tests/cases/lab4_good) reads at typ: L -113.7 dBc/Hz,
 F 3.57, Q 15.0, Rp 2.48 kohm, A 0.936 V, f0 4.821 GHz, FoM -181.2 dB, jitter 54.2 / 45.6 fs.
 Run time: the whole `phase_noise` row, 3 corners, 10 s wall with 3 jobs on a quiet machine (3.3 s for one
-corner); 1.5-2.5 min per corner at load ~30.
+corner); 1.5-2.5 min per corner at load ~30. Whole `ubrio ref lab4` (all rows, 3 corners, `--jobs 3`, pinned to
+3 cores, machine load ~5): 5 min 5 s wall, 850 CPU s (2026-12-16).
 Caveat to teach: Leeson with F from a static bias point ignores the large-signal (time-variant) transfer of
 every noise source over the period (the core conducts a fraction of the cycle), the large-signal tank and
 amplitude-to-phase conversion, and any low-frequency noise that modulates the tank (the varactor bias): the
@@ -147,12 +159,14 @@ and f0/A from a 10 ns kicked transient. Stage 2 (`vco_trnoise_post.py`):
 3. S_k = v_k²/|Z_k|² with `.ac` on the **same grids** as the `.noise` runs; white level = S_k(f0) from the
    lin grid minus the 1/f part; K from a white + 1/f fit over 100 kHz-1 GHz.
 4. Waveforms from numpy (`ubrio.psd.noise_samples`) with **explicit seeds** (11 and 12 for the whole VCO,
-   13 for the tank alone; recorded in `trnoise.json`), 20 ps samples pre-emphasised for the sinc⁴ droop of
+   13, 14, 15 for the tank alone, pooled; recorded in `trnoise.json`), 20 ps samples pre-emphasised for the sinc⁴ droop of
    linear interpolation (flat to 20 GHz: DC, f0, 2 f0, 3 f0), first sample 0 (the operating point sees no
    noise), noise power +20 dB, all played by one XSPICE `filesource`. Rerunning a deck gives a
    bit-identical waveform (checked: `cmp` of two runs of `tr_s11.cir`).
 5. A **noiseless twin** (same deck, no source) runs beside them. d_k = t_k(noisy) - t_k(twin) of the rising
-   zero crossings of v(gp)-v(gn) after 10 ns; sigma²(N) = var(d_{k+N} - d_k), N = 1..32 (the absolute
+   zero crossings of v(gp)-v(gn) after 10 ns (paired from whichever list starts later: a crossing within a
+   jitter of the 10 ns cut may fall on either side of it; the first pairing raised a false "period lost" at ff,
+   tank seed 19); sigma²(N) = var(d_{k+N} - d_k), N = 1..32 (the absolute
    jitter of eq. (8), `winkler_ihp_sige_lna_low_jitter_osc.txt` line 115, of the noise alone), fitted as
    a + c tau + b tau²: a = white timing noise and solver error, **c = white frequency noise = the 1/f² part
    of L that Leeson describes**, b = frequency noise correlated over more than the 6 ns window (varactor-bias
@@ -173,6 +187,9 @@ Measured one by one at typ on the same stage-1 data:
 | run time | ngspice-45 starts 2 OpenMP threads; on a loaded machine the idle one spins: a 150 ns run took 6 min 40 s, 53 s with `OMP_WAIT_POLICY=passive` / `set num_threads=1` (now in every lab-4 deck) | CI time |
 
 ### 4.3 Decisive experiments (typ, Vtune 0.6 V; seeds 1, 2, 3; `trnoise_decompose.py`)
+Measured on the VCO of 04:00 (before the bias low-pass: divider RB1/RB2 straight to RGp/RGn 15.5 kohm). On the
+current VCO the script's "divider" group holds RB1/RB2 and the low-pass RF and MCB (MCB, drain = source = bulk
+on VSS, has no drain-source source: listed so the group names the whole bias network); not re-run.
 Sources switched on group by group (cumulative); Leeson for the same subset = L_tank(F = 1) + 10 log F_subset
 (F_subset from `.noise` at f0). Added power per group in 1e-12/Hz (linear L at 1 MHz):
 
@@ -187,7 +204,7 @@ Sources switched on group by group (cumulative); Leeson for the same subset = L_
 
 (The tank row's transient carries the tank without RG's 9 % at f0, which comes with the feeds row.)
 - **Tank alone, the passive stationary check**: +1.8 dB over Leeson(F = 1), outside the estimator's spread
-  (0.45 dB per run). Not a defect: `isf_measure.py` measures the tank port's large-signal impulse sensitivity
+  (0.45 dB per run as first measured; 0.65 dB on 24 runs, section 4.5: still outside). Not a defect: `isf_measure.py` measures the tank port's large-signal impulse sensitivity
   (5 fC, 16 phases, phase read 2-5 and 30-40 periods later against a twin): Gamma/q peaks at 7.6e12 rad/C
   where Leeson's q_max = (dB/dw / 2) A = 1.71e-13 C implies 5.8e12, and L_tank(ISF) = S_i <(dphi/dq)²> /
   (8 pi² df²) = **-117.4 dBc/Hz** (early) / -116.6 (late: the amplitude disturbance keeps moving the phase
@@ -205,56 +222,107 @@ Sources switched on group by group (cumulative); Leeson for the same subset = L_
   spread): no measurable flicker up-conversion in the white-FM part of this 150 ns method.
 - Spread: the per-run scatter is 0.1-0.5 dB at typ, **0.9 dB at ff** (4 seeds; the bias FM's slow part is
   larger there); the a + c tau + b tau² fit halves it against the earlier a + c tau fit (1.3 dB at ff).
+  Re-measured on the current VCO with more seeds (section 4.5): whole VCO 0.59 dB per run, tank alone 0.65 dB.
 
 ### 4.4 Varactor-bias FM: the largest term, outside Leeson and outside a 150 ns transient
-The feeds (15.5 kohm) and the divider (5.2 kohm behind CB) put thermal noise on the varactor gates below
-the feed corner 1/(2 pi RG (CC + Cvar)) ≈ 7 MHz; the gate voltage moves the tank capacitance: narrow-band FM,
+The feeds RGp/RGn and the bias network behind them put thermal noise on the varactor gates below the feed corner
+1/(2 pi RG (CC + Cvar)); the gate voltage moves the tank capacitance: narrow-band FM,
 L(df) = (K_VTUNE/2)² S(vgp + vgn) / (2 df²) (each gate moves its varactor's Vgs as VTUNE moves both).
-`bias_fm.py`, reported by the row as `l_bias_fm_dbc_hz`:
+`bias_fm.py`, reported by the row as `l_bias_fm_dbc_hz`.
 
-| corner | K_VTUNE (oscillating, 0.6 V) | S(vgp+vgn) at 1 MHz | L_bias(1 MHz) | Leeson |
-| --- | --- | --- | --- | --- |
-| typ | 737 MHz/V | 8.1e-16 V²/Hz | **-102.6 dBc/Hz** | -113.0 |
-| ff | 894 MHz/V | 5.7e-16 V²/Hz | **-102.4 dBc/Hz** | -113.2 |
-| ss | 620 MHz/V | 1.05e-15 V²/Hz | **-103.0 dBc/Hz** | -112.8 |
+**The fix (lab 3, 2026-12-16, from the lead).** Before it, RGp/RGn were 15.5 kohm straight from the divider node
+vb (5.2 kohm behind CB); at 1 MHz the gates saw both the feeds' and the divider's thermal noise,
+S(vgp + vgn) = 8.1e-16 V²/Hz (typ). Now RGp/RGn are rppd l = 30 um (7.78 kohm, halved) from a new node vbf, and vbf
+is vb low-passed by RF (rppd l = 60 um, 15.5 kohm) into MCB (sg13_lv_nmos 10/10 um x 30, gate on vbf, d/s/b on
+VSS: a ~30 pF MOS capacitor): corner 1/(2 pi 15.5 kohm 30 pF) = 0.34 MHz. At 1 MHz the divider's and RF's noise
+is divided by ~(1 MHz / 0.34 MHz)² ≈ 9, and halving RG halves the feeds' own 4kT R: S(vgp + vgn) = 2.75e-16 V²/Hz
+at typ, 10 log(8.1/2.75) = 4.7 dB less, which is the whole change in L_bias (K_VTUNE 808 -> 825 MHz/V at typ, a
++0.2 dB change). `bias_fm.varactor_gates` now skips a MOS with drain = source = bulk (MCB is a fixed capacitor,
+not a varactor). The cost: RG loads the tank more (Rp 3.05 -> 2.81 kohm, Leeson -112.6 -> -112.2 dBc/Hz, typ).
 
-Checked by a 1 us transient with the four bias-network sources only (seed 5, +20 dB): the frequency noise
-of the crossings reads -0.8 / +0.3 dB against the formula in the 1-3 / 3-8 MHz bins (1 and 2 Welch bins,
-±3 dB each), -2..-3 dB at 8-50 MHz. A 150 ns run cannot show it at 1 MHz (its lowest frequency is 6.7 MHz
-and this FM is low-pass): in the fit it lands in b tau². **This term is about 10 dB above Leeson and within
-0.4-1.0 dB of the -102 dBc/Hz limit on its own.** The specification row is judged on Leeson as before
-(section 3); this figure is reported so that the lab-3 design can act on it (lower K_VTUNE at the operating
-point, or gate bias with far less low-frequency noise: e.g. corner well below 1 MHz with a large CB and
-large RG, or a low-impedance clean gate bias).
+| corner | K_VTUNE (oscillating, 0.6 V) | S(vgp+vgn) at 1 MHz | L_bias(1 MHz) | before the fix | Leeson | Leeson + L_bias (judged) |
+| --- | --- | --- | --- | --- | --- | --- |
+| typ | 825 MHz/V | 2.75e-16 V²/Hz | **-106.3 dBc/Hz** | -101.8 | -112.2 | **-105.3** |
+| ff | 980 MHz/V | 2.03e-16 V²/Hz | **-106.1 dBc/Hz** | -101.7 | -112.5 | **-105.2** |
+| ss | 695 MHz/V | 3.48e-16 V²/Hz | **-106.8 dBc/Hz** | -102.1 | -111.9 | **-105.6** |
+
+(The "before" column is the colleague's run of the same day on the pre-fix VCO; the table that stood here first,
+-102.6/-102.4/-103.0, belonged to the 04:00 VCO.) The formula was checked, on the 04:00 VCO, by a 1 us transient
+with the four bias-network sources only (seed 5, +20 dB): the frequency noise of the crossings read -0.8 / +0.3 dB
+against it in the 1-3 / 3-8 MHz bins (1 and 2 Welch bins, ±3 dB each), -2..-3 dB at 8-50 MHz; not re-run on the
+low-pass VCO. A 150 ns run cannot show it at 1 MHz (its lowest frequency is 6.7 MHz and this FM is low-pass): in
+the fit it lands in b tau².
+
+**How the spec row is judged now.** The brief's row is the VCO's phase noise at 1 MHz, not Leeson's model of it.
+A designer holds the whole phase noise against -102 dBc/Hz, and with the bias FM measured there is no reason to
+leave out a term that is 6 dB larger than Leeson's (and was at the limit by itself before the fix). The two terms
+come from independent sources in different bands (white noise near f0 through the tank; low-frequency thermal
+noise on the varactor gates), so they add as powers. The datasheet therefore judges `l_total_dbc_hz` =
+Leeson ⊕ L_bias against the same spec row (`spec_row: phase_noise_dbc_hz`, limit -102 dBc/Hz unchanged, the
+brief's "<= -102 dBc/Hz at 1 MHz" printed beside it); Leeson alone stays judged in `phase_noise` (a weaker
+check; the hand-in scoring keeps using our Leeson number). Measured: -105.3/-105.2/-105.6 dBc/Hz, 3.2 dB margin
+(ff). The pre-fix VCO would have read -101.5/-101.4/-101.7 and failed the row: the fix was needed.
+Reported beside it, not judged: `l_total_tran_dbc_hz` = transient white-FM ⊕ L_bias, -104.5/-103.3/-105.0
+(1.3 dB margin at ff). It is the pessimistic reading: the transient keeps every source at its static level all
+cycle (the core devices' noise is an upper bound, 4.3) and its scatter is ~0.6 dB per run; if a later VCO brings
+this figure to the limit, the lab-3 designer should know before the judged sum does.
 
 ### 4.5 Pass rules of `phase_noise_tran` (restated after the measurements above; not tuned per run)
 The first rule (|tran - (Leeson - 3 dB)| <= 3 dB + 3 sigma) was set before measuring; two of its premises
-were wrong (the -3 dB, and that Leeson's static F would describe the large-signal circuit), so it is
-replaced once, with the reasons, by two rules that can fail:
+were wrong (the -3 dB, and that Leeson's static F would describe the large-signal circuit), so it was
+replaced, with the reasons, by two rules that can fail. These are **method rules** (is the estimator right?),
+not specification limits; the spec row is section 4.4's.
+
+**Rule 1 restated again (2026-12-16, after the bias fix), with the reason.** Its first form used one seed (13) and
+a per-run sigma of 0.45 dB from 3 seeds at typ. On the low-pass VCO `ubrio ref lab4` then failed it at ss by
+0.12 dB: seed 13 read -0.57 dB where the other seeds read 0.6-2.0. Re-measured with 8 seeds per corner
+(13-20, tank alone, transient minus Leeson(F=1), dB; `trnoise.json` seeds recorded, numpy generator per seed):
+
+| corner | per seed 13, 14, ..., 20 | mean | sd |
+| --- | --- | --- | --- |
+| typ | 1.45, 2.08, 2.38, 1.86, 0.58, 0.56, 1.98, 1.70 | 1.57 | 0.68 |
+| ff | 1.51, 2.14, 2.07, 1.14, 0.85, 1.23, 1.96, 1.76 | 1.58 | 0.48 |
+| ss | -0.57, 1.98, 1.52, 1.28, 0.64, 0.61, 1.26, 1.26 | 1.00 | 0.77 |
+
+Pooled per-run sigma 0.65 dB (21 degrees of freedom; the 95 % upper bound is 0.93 dB), not 0.45: the first
+sigma came from too few runs, so a single seed decided the rule by luck either way (seed 13 at ss is 2.4 sigma
+low). Scatter of an n-seed pooled estimate (mean of h), from disjoint groups of these runs: 0.50 dB (n = 2),
+0.32 dB (n = 4), i.e. sigma/sqrt(n) as assumed. Restated:
 1. **Tank alone** (passive, thermal, stationary: the one source without cyclostationary ambiguity) must
-   reproduce the tank's measured large-signal ISF: |L_tank - Leeson(F=1) - 1.9 dB| <= 1.0 dB + 3 x 0.45 dB
-   / sqrt(seeds) (one seed, 13: 2.35 dB). Catches an estimator error (the old drift alone is ~10x the tank's
-   variance at 32 periods), a wrong tank sizing or a port error of more than ~2.5 dB.
+   reproduce the tank's measured large-signal ISF: |L_tank - Leeson(F=1) - 1.9 dB| <= 1.0 dB + 3 x 0.7 dB /
+   sqrt(n), with L_tank **pooled over seeds 13, 14, 15** (n = 3: tolerance 2.21 dB; sigma 0.7 = the measured
+   0.65 rounded up). Catches an estimator error (the old drift alone is ~10x the tank's variance at 32 periods),
+   a wrong tank sizing or a port error of more than ~2.2 dB. Noted, not acted on: the corner means (8 seeds,
+   standard error 0.23 dB) sit 0.3 (typ, ff) and 0.9 dB (ss) below the 1.9 dB of the ISF measurement, which was
+   made at typ on the 04:00 VCO; the 1.0 dB systematic allowance covers it, but an ISF re-measurement at ss on
+   the current VCO (`isf_measure.py`) is the way to know whether the offset itself moved.
 2. **Whole VCO, white-FM part** within [Leeson, Leeson + 8 dB], each bound widened by 3 x 0.9 dB /
-   sqrt(seeds) (two seeds: 1.9 dB). Low bound: every group's large-signal transfer measured >= its static
+   sqrt(seeds) (two seeds 11, 12: 1.9 dB). Low bound: every group's large-signal transfer measured >= its static
    one, so a reading below Leeson means under-driven sources (sizing, bandwidth, sign). High bound: the
-   measured worst corner (+6.8 dB, ff) and 1.2 dB; beyond that Leeson, on which the spec row is judged with a
-   10.8 dB margin, no longer stands for the white-noise behaviour of the block.
+   measured worst corner (+6.8 dB, ff, 04:00 VCO) and 1.2 dB; beyond that Leeson no longer stands for the
+   white-noise behaviour of the block. Its sigma re-checked on the current VCO, seeds 11-16 (dB over Leeson):
+   typ 2.24, 3.68, 3.64, 3.79, 3.93, 3.74 (sd 0.63); ff 6.67, 5.40, 5.71, 5.31, 6.18, 5.61 (sd 0.52);
+   ss 2.84, 1.38, 2.39, 3.25, 2.38, 2.40 (sd 0.62); pooled 0.59 dB (15 dof; 95 % upper bound 0.91). The 0.9 dB
+   assumption holds (it is at the upper bound, conservative); kept. Seeds 11, 12 pooled read 0.5 dB below the
+   6-seed mean at typ (seed 11 is the low one), inside the widening.
 
-Measured (`ubrio ref lab4`, 2026-12-16, seeds 11/12 and 13, stage-2 ngspice runs in 2 parallel jobs):
-| corner | Leeson | L_tran (seeds 11, 12) | tran - Leeson | rule 2 error | tank alone - Leeson(F=1) (seed 13) | rule 1 error | L_bias FM | K_VTUNE |
+Measured (`ubrio ref lab4`, 2026-12-16 11:40, seeds 11/12 and 13/14/15, stage-2 ngspice runs in 2 parallel jobs):
+| corner | Leeson | L_tran (seeds 11, 12) | tran - Leeson | rule 2 error | tank alone - Leeson(F=1) (13, 14, 15 pooled) | rule 1 error | L_bias FM | K_VTUNE |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| typ | -113.0 | -108.7 (-108.4, -109.1) | +4.2 dB | -5.7 dB: pass | +2.3 dB | -1.9 dB: pass | -102.6 | 737 MHz/V |
-| ff | -113.2 | -106.4 (-105.7, -107.2) | +6.8 dB | -3.1 dB: pass | +2.7 dB | -1.5 dB: pass | -102.4 | 894 MHz/V |
-| ss | -112.8 | -110.4 (-109.5, -111.5) | +2.4 dB | -4.3 dB: pass | +1.5 dB | -1.9 dB: pass | -103.0 | 620 MHz/V |
+| typ | -112.2 | -109.1 | +3.0 dB | -4.9 dB: pass | +1.99 dB | -2.13 dB: pass | -106.3 | 825 MHz/V |
+| ff | -112.5 | -106.4 | +6.1 dB | -3.8 dB: pass | +1.92 dB | -2.20 dB: pass | -106.1 | 980 MHz/V |
+| ss | -111.9 | -109.7 | +2.2 dB | -4.1 dB: pass | +1.11 dB | -1.42 dB: pass | -106.8 | 695 MHz/V |
 
-`ubrio ref lab4` (all rows, 3 corners, `--jobs 3`): 12/12 points, PASS. The spread over corners of the white
-part (+2.4..+6.8 dB) is the large-signal physics of 4.3 changing with the devices (ff: stronger core,
-larger Kvco); each corner sits inside its band with 3.1 dB or more to spare. CI runs typ only
-(`tests/test_lab4_vco.py::test_trnoise_crosscheck_typ`, no xfail): stage 2 is 4 transients of 150 ns
-(twin, seeds 11, 12, tank seed 13) on 2 parallel jobs, ~45 s CPU each, plus the two 25 ns Kvco runs.
-The three lab-4 test files (`tests/test_phasenoise.py tests/test_psd.py tests/test_lab4_vco.py`, 32 tests)
-under `taskset -c 2,3` on the shared machine (load ~13): 3 min 43 s wall, 255 CPU s (2-core floor 2.1 min).
+`ubrio ref lab4` (all rows, 3 corners, `--jobs 3`): 12/12 points, PASS; 5 min 5 s wall (850 CPU s). The spread
+over corners of the white part (+2.2..+6.1 dB) is the large-signal physics of 4.3 changing with the devices (ff:
+stronger core, larger Kvco). CI runs typ only (`tests/test_lab4_vco.py::test_trnoise_crosscheck_typ`, no xfail):
+stage 2 is now 6 transients of 150 ns (twin, seeds 11, 12, tank seeds 13, 14, 15) on 2 parallel jobs, ~45 s CPU
+each, plus the two 25 ns Kvco runs. **Cost of the two extra tank seeds: 2 x ~45 s CPU, one more round of the
+2-job pool, ~45-60 s wall in CI** (4 -> 6 transients fill 3 rounds on 2 cores with no idle slot).
+Measured with `taskset -c 5,6` (machine load ~4): `test_trnoise_crosscheck_typ` alone 82 s wall / 145 CPU s with
+one tank seed, 128 s / 238 CPU s with three (+46 s wall, +93 CPU s); the three lab-4 test files (`tests/test_lab4_vco.py
+tests/test_phasenoise.py tests/test_psd.py`, 33 tests): **2 min 35 s wall, 266 CPU s (2-core floor 2.2 min)**. The
+earlier 3 min 43 s / 255 CPU s (one tank seed) was taken at load ~13.
 
 ## 5. What a team hands in and how it is scored
 A team folder holds their VCO (`vco.sch`, `vco.sym`, pins as ours) and `results.yaml` with their own f0,
@@ -281,6 +349,8 @@ Q too high, jitter not from their L: loses Q, F, L, FoM and jitter), run by `tes
     R=build/ref/lab4_noise/vco/phase_noise_tran/0                     # 0 typ, 1 ff, 2 ss
     .venv/bin/python labs/lab4_noise/cace/scripts/trnoise_decompose.py $R --seeds 1,2,3 --jobs 4   # table 4.3
     .venv/bin/python labs/lab4_noise/cace/scripts/trnoise_decompose.py $R --seeds 21,22,23,24 --groups tails --white
+    .venv/bin/python labs/lab4_noise/cace/scripts/trnoise_decompose.py $R --seeds 13,14,15,16,17,18,19,20 --groups tank --out tank_seeds.json  # 4.5 rule-1 sigma
+    .venv/bin/python labs/lab4_noise/cace/scripts/trnoise_decompose.py $R --seeds 11,12,13,14,15,16 --groups tails --out vco_seeds.json       # 4.5 rule-2 sigma (all sources)
     .venv/bin/python labs/lab4_noise/cace/scripts/isf_measure.py $R --phases 16                     # tank ISF
     .venv/bin/python labs/lab4_noise/cace/scripts/bias_fm.py $R                                      # table 4.4
     PYTHONPATH=src .venv/bin/python -m pytest -q tests/test_phasenoise.py tests/test_psd.py tests/test_lab4_vco.py
