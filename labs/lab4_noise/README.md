@@ -294,8 +294,13 @@ low). Scatter of an n-seed pooled estimate (mean of h), from disjoint groups of 
    0.65 rounded up). Catches an estimator error (the old drift alone is ~10x the tank's variance at 32 periods),
    a wrong tank sizing or a port error of more than ~2.2 dB. Noted, not acted on: the corner means (8 seeds,
    standard error 0.23 dB) sit 0.3 (typ, ff) and 0.9 dB (ss) below the 1.9 dB of the ISF measurement, which was
-   made at typ on the 04:00 VCO; the 1.0 dB systematic allowance covers it, but an ISF re-measurement at ss on
-   the current VCO (`isf_measure.py`) is the way to know whether the offset itself moved.
+   made at typ on the 04:00 VCO; the 1.0 dB systematic allowance covers it. Re-measured on the current VCO
+   (`isf_measure.py`, 16 phases, 5 fC): ISF early minus Leeson(F=1) **+1.71 dB at typ** (-116.10 vs -117.81),
+   **+1.36 dB at ss** (-115.87 vs -117.23); late +2.63 / +2.15. The transient's 8-seed means (1.57, 1.00) follow
+   the early ISF within 0.15 / 0.36 dB (1.5 standard errors): the offset itself moved down at ss with the new
+   tank, and the estimator agrees with the independent measurement. 1.9 dB is kept as the rule's centre (a
+   per-corner centre would be tuning the rule to this VCO); the ss reading sits 0.8 dB inside the 1.0 dB
+   allowance before the 3-sigma term.
 2. **Whole VCO, white-FM part** within [Leeson, Leeson + 8 dB], each bound widened by 3 x 0.9 dB /
    sqrt(seeds) (two seeds 11, 12: 1.9 dB). Low bound: every group's large-signal transfer measured >= its static
    one, so a reading below Leeson means under-driven sources (sizing, bandwidth, sign). High bound: the
