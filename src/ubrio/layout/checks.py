@@ -45,18 +45,26 @@ def run_drc(gds: Path, top: str, run_dir: Path) -> DrcResult:
     """Full kit deck. --no_density: the density/fill rules (AFil.g, GFil.g, Mx.j, TM1.c, TM2.c)
     apply only to a finished, filled tile, not to a block; every other rule runs."""
     env.tool("klayout")
-    _clean(run_dir)
     t0 = time.monotonic()
+    # --density_thr is the runner's thread count for every table (default: all CPUs, not our share)
     cmd = [_python(), str(kit.drc_dir() / "run_drc.py"), f"--path={gds}", f"--topcell={top}",
-           f"--run_dir={run_dir}", "--no_density"]
-    proc = subprocess.run(cmd, cwd=run_dir, env=env.tool_env(), capture_output=True, text=True)
-    (run_dir / "run.log").write_text(proc.stdout + proc.stderr)
+           f"--run_dir={run_dir}", "--no_density", f"--density_thr={env.cores()}"]
     # the runner merges its tables' reports into *_full.lyrdb (exit 1 = violations found). A crashed
-    # table (seen: klayout signal 11 in the maximal deck) leaves only the main table's report: reading
-    # that would count a partial deck as clean
-    reports = glob.glob(str(run_dir / "*_full.lyrdb"))
-    if not reports or proc.returncode not in (0, 1):
-        raise RuntimeError(f"DRC gave no full report (exit {proc.returncode}); see {run_dir / 'run.log'}")
+    # table (klayout 0.30.8 dies with signal 11 now and then in the maximal deck's threaded deep mode,
+    # seen twice on this layout) leaves only the main table's report: reading that would count a partial
+    # deck as clean. A crash is the tool's, not the layout's: run the whole deck once more, then give up.
+    crashes = []
+    for _attempt in range(2):
+        _clean(run_dir)
+        proc = subprocess.run(cmd, cwd=run_dir, env=env.tool_env(), capture_output=True, text=True)
+        (run_dir / "run.log").write_text("".join(crashes) + proc.stdout + proc.stderr)
+        reports = glob.glob(str(run_dir / "*_full.lyrdb"))
+        if reports and proc.returncode in (0, 1):
+            break
+        crashes.append(f"=== kit DRC run crashed (exit {proc.returncode}); tail:\n{proc.stderr[-2000:]}\n"
+                       "=== run again\n")
+    else:
+        raise RuntimeError(f"DRC gave no full report twice (exit {proc.returncode}); see {run_dir / 'run.log'}")
     by_rule = dict(rdb.violations(Path(reports[0])))
     return DrcResult(sum(by_rule.values()), by_rule, time.monotonic() - t0, Path(reports[0]))
 

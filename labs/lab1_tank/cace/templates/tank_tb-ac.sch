@@ -100,8 +100,6 @@ let blm = ac3.blm
 let gl = ac4.gl
 let bl = ac4.bl
 let bl_top = ac4.bl_top
-* check that switching off by name worked: what is left must be the inductor (omega*B nearly constant
-* up to 1.25 f_res); a capacitor left on (names outside the contract) bends it: then no element Qs
 let l_check = 1.25*bl_top/bl
 let gvar = gfull - glm
 let bvar = bfull - blm
@@ -109,20 +107,24 @@ let gmim = glm - gl
 let bmim = blm - bl
 let gcap = gfull - gl
 let bcap = bfull - bl
-set elem_ok = 0
-if bvar > 0.02*bcap
-  if l_check > 0.9
-    set elem_ok = 1
-  end
-end
-if $elem_ok = 0
-  echo ELEMENT-Q FAILED: varactors must be instances M1..M4 and MIMs C1..C4 of the tank (check = $&l_check, bvar/bcap = $&bvar / $&bcap)
-end
 * the spiral's own (substrate, inter-turn) capacitance stores electric energy that belongs to the capacitive
 * side at resonance: split Y_L = G_L + j(w Cs - 1/(w L)) from B at f_res and 1.25 f_res (two-point fit);
 * QL = (1/(w L))/G_L, and Cs joins the capacitive branch (|Im Y_L|/Re Y_L alone under-reads the tank Q)
 let wr = 2*pi*f_res_hz
 let cself = (bl_top*1.25 - bl)/(0.5625*wr)
+* check that switching off by name worked: what is left must be the inductor with its own small Cs; a tank
+* capacitor left on (names outside the contract) shows up in Cs at its full size. Judged against the switched
+* capacitance (not by the bend of B alone, which the spiral's ~20 fF reaches by itself near 5.7 GHz)
+let c_switched = bcap/wr
+set elem_ok = 0
+if bvar > 0.02*bcap
+  if cself < 0.5*c_switched
+    set elem_ok = 1
+  end
+end
+if $elem_ok = 0
+  echo ELEMENT-Q FAILED: varactors must be instances M1..M4 and MIMs C1..C4 of the tank (left-on C $&cself F vs switched $&c_switched F, bvar/bcap = $&bvar / $&bcap)
+end
 let bl_int = wr*cself - bl
 let ql = bl_int/gl
 let ql_raw = -bl/gl
@@ -160,7 +162,7 @@ let ctank_f = bcap/(2*pi*f_res_hz)
 let ltank_h = 1/(2*pi*f_res_hz*bcap)
 echo RESULT vtune=CACE\{vtune\} f_res=$&f_res_hz Rp=$&rp_ohm Qbw=$&q_bw Qphase=$&q_phase agree%=$&q_agree_pct
 echo RESULT QL=$&ql (|ImY|/ReY $&ql_raw, spiral self-C $&cself F) Qvar=$&qvar Qmim=$&qmim Qcap=$&qcap Qpred=$&q_pred err%=$&q_pred_err_pct
-echo RESULT inductor-only check 1.25*B(1.25f)/B(f)=$&l_check must exceed 0.9
+echo RESULT inductor-only check: Cs $&cself F must stay under half the switched $&c_switched F (1.25*B(1.25f)/B(f)=$&l_check)
 echo RESULT loss shares L=$&share_l_pct var=$&share_var_pct mim=$&share_mim_pct limiter(1=L,2=var,3=mim)=$&limiter
 set elem = ( $&ql $&qvar $&qmim $&qcap $&q_pred $&q_pred_err_pct $&share_l_pct $&share_var_pct $&share_mim_pct $&limiter )
 if $elem_ok = 0

@@ -28,14 +28,17 @@ WINDOW_S = (12e-9, 25e-9)
 
 
 def varactor_gates(netlist_text: str) -> list[str]:
-    """Gate nets of the MOS varactors (drain = source) that are not the tank nodes themselves."""
+    """Gate nets of the MOS varactors (drain = source, not tied to the bulk) that are not the tank nodes themselves.
+
+    A MOS with drain = source = bulk is a fixed MOS capacitor (e.g. bias decoupling), not a varactor."""
     gates = []
     for line in netlist_text.splitlines():
         tok = line.split()
         if not tok or not tok[0].lower().startswith("x"):
             continue
         pos = [t.lower() for t in tok[1:] if "=" not in t]
-        if len(pos) >= 5 and "mos" in pos[-1] and pos[0] == pos[2] and pos[1] not in gates:
+        if len(pos) >= 5 and "mos" in pos[-1] and pos[0] == pos[2] and pos[0] != pos[3] \
+                and pos[1] not in gates:
             gates.append(pos[1])
     return gates
 

@@ -81,10 +81,10 @@ C {sg13g2_pr/cap_cmim.sym} 150 -250 0 0 {name=CCn model=cap_cmim w=30e-6 l=30e-6
 C {devices/lab_pin.sym} 150 -280 0 0 {name=l51 lab=gn}
 C {devices/lab_pin.sym} 150 -220 0 0 {name=l52 lab=vgn}
 C {sg13g2_pr/rppd.sym} -600 -100 0 0 {name=RGp w=1e-6 l=60e-6 model=rppd body=sub! spiceprefix=X b=0 m=1 value=15.5k}
-C {devices/lab_pin.sym} -600 -130 0 0 {name=l53 lab=vb}
+C {devices/lab_pin.sym} -600 -130 0 0 {name=l53 lab=vbf}
 C {devices/lab_pin.sym} -600 -70 0 0 {name=l54 lab=vgp}
 C {sg13g2_pr/rppd.sym} 600 -100 0 0 {name=RGn w=1e-6 l=60e-6 model=rppd body=sub! spiceprefix=X b=0 m=1 value=15.5k}
-C {devices/lab_pin.sym} 600 -130 0 0 {name=l55 lab=vb}
+C {devices/lab_pin.sym} 600 -130 0 0 {name=l55 lab=vbf}
 C {devices/lab_pin.sym} 600 -70 0 0 {name=l56 lab=vgn}
 C {sg13g2_pr/rppd.sym} 200 -450 0 0 {name=RB1 w=1e-6 l=30e-6 model=rppd body=sub! spiceprefix=X b=0 m=1 value=7.78k}
 C {devices/lab_pin.sym} 200 -480 0 0 {name=l57 lab=VDD}
@@ -95,4 +95,12 @@ C {devices/lab_pin.sym} 300 -420 0 0 {name=l60 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 400 -450 0 0 {name=CB model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 400 -480 0 0 {name=l61 lab=vb}
 C {devices/lab_pin.sym} 400 -420 0 0 {name=l62 lab=VSS}
-T {Differential common-gate Colpitts VCO (reference, lab 3). Tank at the gates (inductor3, CT at VDD), varactors AC-coupled (CCp/CCn) with their gates biased at vb = 2/3 VDD (RB1/RB2 divider, CB decoupling, RGp/RGn feeds) so the varactor oxide sees at most vb + swing, C1 g-s / C2 s-gnd divider, rppd degeneration to per-side mirror tails, rppd drain loads; OUTP/OUTN at the drains.} -600 -520 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} 500 -450 0 0 {name=RF w=1e-6 l=60e-6 model=rppd body=sub! spiceprefix=X b=0 m=1 value=15.5k}
+C {devices/lab_pin.sym} 500 -480 0 0 {name=l63 lab=vb}
+C {devices/lab_pin.sym} 500 -420 0 0 {name=l64 lab=vbf}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 -450 0 0 {name=MCB l=10e-6 w=10e-6 ng=1 m=30 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 620 -480 0 0 {name=l65 lab=VSS}
+C {devices/lab_pin.sym} 580 -450 0 0 {name=l66 lab=vbf}
+C {devices/lab_pin.sym} 620 -420 0 0 {name=l67 lab=VSS}
+C {devices/lab_pin.sym} 620 -450 0 0 {name=l68 lab=VSS}
+T {Differential common-gate Colpitts VCO (reference, lab 3). Tank at the gates (inductor3, CT at VDD), varactors AC-coupled (CCp/CCn) with their gates biased at vb = 2/3 VDD (RB1/RB2 divider, CB decoupling, RF + MOS cap MCB low-pass at vbf against the divider's thermal noise, RGp/RGn feeds) so the varactor oxide sees at most vb + swing, C1 g-s / C2 s-gnd divider, rppd degeneration to per-side mirror tails, rppd drain loads; OUTP/OUTN at the drains.} -600 -520 0 0 0.3 0.3 {}

@@ -27,7 +27,8 @@ divider.
 | common-gate NMOS | Mp, Mn | sg13_lv_nmos w=2u l=0.13u ng=1 m=30 (60 um), rfmode=1 |
 | varactor | MVp, MVn | sg13_lv_nmos w=2u l=0.3u ng=1 m=17, rfmode=1, S=D=VTUNE, gate on vgp/vgn |
 | varactor coupling | CCp, CCn | cap_cmim 30 x 30 um (1.36 pF), tank gp/gn to vgp/vgn |
-| varactor gate feed | RGp, RGn | rppd w=1u l=60u (15.5 kohm, simulated), vb to vgp/vgn |
+| varactor gate feed | RGp, RGn | rppd w=1u l=60u (15.5 kohm, simulated), vbf to vgp/vgn |
+| bias low-pass (against the divider's thermal noise) | RF, MCB | RF rppd w=1u l=60u (15.5 kohm) vb to vbf; MCB sg13_lv_nmos w=10u l=10u m=30 as a MOS capacitor (gate vbf, d/s/b VSS; ~30 pF, 12 fF/um2): corner 0.34 MHz |
 | varactor bias divider | RB1 (VDD-vb), RB2 (vb-VSS) | rppd w=1u l=30u (7.78 kohm) / w=1u l=60u (15.5 kohm): vb = 0.666 VDD, 51 uA at typ (counted in the core current) |
 | vb decoupling | CB | cap_cmim 20 x 20 um |
 | C1 (gate-source) | C1p, C1n | cap_cmim 10 x 10 um (11 x 11 until 2026-12-16: no room for layout C, below) |
@@ -167,6 +168,9 @@ lumped) with every row passing (docs/lab5_postlayout.md). Pre-layout margins: f_
 A 9 x 9 um C1 was measured too and centres the laid-out band better (ss 4.588-5.197 GHz) but fails lab 2's
 start-up current row (524 uA > 500 uA at ss: a smaller C1 raises |Zin| and with it the tank's series loss) and
 raises Kvco, hence the varactor-bias FM of lab 4 section 4.4, by another 0.6 dB.
+C1 11 x 11 / C2 16 x 16 um (the same C1eff C2eff/(C1eff + C2eff) at the gate in lab 2, 192 fF, and a better
+lab-2 start-up current, 481 vs 529 uA with 7.78 kohm feeds) was measured too: the VCO's band came out 55 MHz
+lower at ss (f_high 5.334 GHz), too little for the layout's ~6 %; not kept.
 
 ## Benches (all in `cace/templates`, one `.data` line per run, no line when there is no oscillation)
 | bench | analysis | kick | step / stop |
@@ -191,7 +195,14 @@ takes ~1.8 s, so each bench is well under 30 s per corner on an idle 2-core runn
 - The varactor gate feed (15.5 kohm) is the varactor branch's main loss at high Vtune (branch Q ~19); a longer
   rppd would raise it at the cost of area and a slower vb settling (tau = RG x (CC + Cvar) ~ 25 ns, start-up
   unaffected since the bias is DC).
-- Varactor-bias FM (lab 4 README section 4.4): the feeds' and divider's thermal noise on the varactor gates,
-  times Kvco, is the largest phase-noise term at 1 MHz, near the -102 dBc/Hz limit on its own.
+- Varactor-bias FM (lab 4 README section 4.4): the feeds' and the divider's thermal noise on the varactor
+  gates, times K_VTUNE, is the largest phase-noise term at 1 MHz. With C1 10 x 10 um it read -101.8/-101.7/
+  -102.1 dBc/Hz (typ/ff/ss), over the -102 limit on its own. The RF/MCB low-pass (0.34 MHz) takes the divider's
+  share (5.2 kohm Thevenin, ~40 % of S(vgp+vgn) at 1 MHz) out: -104.0/-103.9/-104.4 dBc/Hz, 1.9 dB inside.
+  What is left is the two feeds (2 x 4kT x 15.5 kohm): halving them (7.78 kohm, measured: -106.3 dBc/Hz at
+  typ) costs 6 % of the tank's Rp (lab 1: lowest Rp 2170 -> 2035 ohm), and lab 2's start-up current row then
+  fails at ss (529 uA > 500 uA); moving the feeds above 1/(w C) ~ 100 kohm (the other side of the noise
+  peak) needs ~1 Mohm, not a straight rppd. A lower K_VTUNE at the operating point or a clean low-impedance
+  common-mode gate bias (buffer) is the next step if the margin must grow.
 - Loop gain depends on the inductor model's Q (see above).
 - Single-ended H2 is -18..-24 dBc: take the output differentially (as the brief's H2 row does).

@@ -1,11 +1,11 @@
 # Lab 5: pre- vs post-layout figures of the lab-3 VCO
 
-**Session 4 (16 Dec 2026): after the varactor-bias low-pass.** vco.sch now feeds the varactor gates
-through RGp/RGn (rppd 1u x 30u, 7.78k) from vbf, with RF (1u x 60u, 15.5k) from vb to vbf and the MOS
+**After the varactor-bias low-pass (16 Dec 2026).** vco.sch now feeds the varactor gates
+through RGp/RGn (rppd 1u x 60u, 15.5k) from vbf, with RF (1u x 60u, 15.5k) from vb to vbf and the MOS
 capacitor MCB (sg13_lv_nmos 10u x 10u, m=30, ~30 pF) on vbf. The layout places MCB inside the ring at the
 two ends of the MOS row (labs/lab5_layout/README.md, choice 10). Figures marked **(after)** in this file
 are from that layout (332.7 x 503.7 um = 0.168 mm²); the rest are from the session-3 layout before it
-(0.161 mm², RG from vb) and say so. Pre-layout = the new schematic: f_high +17 MHz at typ and ss.
+(0.161 mm², RG from vb) and say so. The low-pass carries no RF: pre-layout figures are those before it.
 
 Measured 16 Dec 2026 (session 3) on `labs/lab3_vco/xschem/vco.sch` with C1p/C1n 10 x 10 um (inductor3
 w=10u s=2.1u d=180u nr_r=4; the first measurement, with C1 11 x 11 um, is kept where marked) and its layout by `src/ubrio/layout/` (compact floor plan,
@@ -41,35 +41,35 @@ Commands, **(after)**: 3 cores (`taskset -c 2,3,4`), load average 4-6 (before: i
 | current.idd_op_a | <= 4 mA | typ | 3.465 mA | 3.465 mA | 534.8 uA |
 | current.idd_op_a | <= 4 mA | ff | 3.639 mA | 3.639 mA | 361.3 uA |
 | current.idd_op_a | <= 4 mA | ss | 3.278 mA | 3.278 mA | 721.7 uA |
-| current.idd_osc_a | <= 4 mA | typ | 3.51 mA | 3.523 mA | 476.9 uA |
-| current.idd_osc_a | <= 4 mA | ff | 3.704 mA | 3.674 mA | 325.6 uA |
-| current.idd_osc_a | <= 4 mA | ss | 3.254 mA | 3.316 mA | 684.1 uA |
-| startup.startup_s | <= 20 ns | typ | 4.93 ns | 5.83 ns | 14.17 ns |
-| startup.startup_s | <= 20 ns | ff | 4.468 ns | 5.128 ns | 14.87 ns |
-| startup.startup_s | <= 20 ns | ss | 5.823 ns | 6.779 ns | 13.22 ns |
-| tuning.f_low_hz | <= 5 GHz | typ | 4.755 GHz | 4.534 GHz | 466.1 MHz |
-| tuning.f_low_hz | <= 5 GHz | ff | 4.777 GHz | 4.554 GHz | 445.6 MHz |
-| tuning.f_low_hz | <= 5 GHz | ss | 4.726 GHz | 4.508 GHz | 492.1 MHz |
-| tuning.f_high_hz | >= 5 GHz | typ | 5.491 GHz | 5.152 GHz | 151.7 MHz |
-| tuning.f_high_hz | >= 5 GHz | ff | 5.57 GHz | 5.215 GHz | 214.6 MHz |
-| tuning.f_high_hz | >= 5 GHz | ss | 5.406 GHz | 5.081 GHz | 81.01 MHz |
-| tuning.tuning_pct | >= 10 % | typ | 14.37 % | 12.76 % | 2.756 % |
-| tuning.tuning_pct | >= 10 % | ff | 15.32 % | 13.52 % | 3.516 % |
-| tuning.tuning_pct | >= 10 % | ss | 13.41 % | 11.95 % | 1.954 % |
-| tuning.kvco_hz_per_v | <= 3 GHz/V | typ | 1.262 GHz/V | 1.073 GHz/V | 1.927 GHz/V |
-| tuning.kvco_hz_per_v | <= 3 GHz/V | ff | 1.427 GHz/V | 1.175 GHz/V | 1.825 GHz/V |
-| tuning.kvco_hz_per_v | <= 3 GHz/V | ss | 1.298 GHz/V | 1.129 GHz/V | 1.871 GHz/V |
-| swing.swing_diff_vpp | >= 400 mV | typ | 778.7 mV | 774.6 mV | 374.6 mV |
-| swing.swing_diff_vpp | >= 400 mV | ff | 731.1 mV | 738.1 mV | 338.1 mV |
-| swing.swing_diff_vpp | >= 400 mV | ss | 823.7 mV | 811.8 mV | 411.8 mV |
-| swing.peak_oxide_v | <= 1.65 V | typ | 1.337 V | 1.299 V | 351.1 mV |
-| swing.peak_oxide_v | <= 1.65 V | ff | 1.387 V | 1.352 V | 298.5 mV |
-| swing.peak_oxide_v | <= 1.65 V | ss | 1.266 V | 1.228 V | 421.8 mV |
-| h2.h2_diff_dbc | <= -30 dBc | typ | -78.62 dBc | -59.7 dBc | 29.7 dBc |
-| h2.h2_diff_dbc | <= -30 dBc | ff | -71.41 dBc | -56.66 dBc | 26.66 dBc |
-| h2.h2_diff_dbc | <= -30 dBc | ss | -83.51 dBc | -61.51 dBc | 31.51 dBc |
-| mc.h2_diff_dbc (5 seeds) | <= -30 dBc | mc | -73.57 .. -45.83 dBc | -58.72 .. -45.65 dBc | 15.65 dB |
-| mc.swing_diff_vpp (5 seeds) | >= 400 mV | mc | 817.8 .. 826.8 mV | 791.8 .. 803.4 mV | 391.8 mV |
+| current.idd_osc_a | <= 4 mA | typ | 3.435 mA | 3.527 mA | 473.4 uA |
+| current.idd_osc_a | <= 4 mA | ff | 3.69 mA | 3.717 mA | 283.1 uA |
+| current.idd_osc_a | <= 4 mA | ss | 3.314 mA | 3.265 mA | 735.1 uA |
+| startup.startup_s | <= 20 ns | typ | 4.731 ns | 5.622 ns | 14.38 ns |
+| startup.startup_s | <= 20 ns | ff | 4.273 ns | 4.921 ns | 15.08 ns |
+| startup.startup_s | <= 20 ns | ss | 5.425 ns | 6.566 ns | 13.43 ns |
+| tuning.f_low_hz | <= 5 GHz | typ | 4.746 GHz | 4.526 GHz | 474.4 MHz |
+| tuning.f_low_hz | <= 5 GHz | ff | 4.768 GHz | 4.546 GHz | 454.1 MHz |
+| tuning.f_low_hz | <= 5 GHz | ss | 4.717 GHz | 4.5 GHz | 500.2 MHz |
+| tuning.f_high_hz | >= 5 GHz | typ | 5.474 GHz | 5.138 GHz | 137.8 MHz |
+| tuning.f_high_hz | >= 5 GHz | ff | 5.552 GHz | 5.2 GHz | 200.1 MHz |
+| tuning.f_high_hz | >= 5 GHz | ss | 5.389 GHz | 5.068 GHz | 67.98 MHz |
+| tuning.tuning_pct | >= 10 % | typ | 14.25 % | 12.67 % | 2.669 % |
+| tuning.tuning_pct | >= 10 % | ff | 15.19 % | 13.42 % | 3.424 % |
+| tuning.tuning_pct | >= 10 % | ss | 13.3 % | 11.88 % | 1.877 % |
+| tuning.kvco_hz_per_v | <= 3 GHz/V | typ | 1.21 GHz/V | 1.031 GHz/V | 1.969 GHz/V |
+| tuning.kvco_hz_per_v | <= 3 GHz/V | ff | 1.349 GHz/V | 1.117 GHz/V | 1.883 GHz/V |
+| tuning.kvco_hz_per_v | <= 3 GHz/V | ss | 1.239 GHz/V | 1.078 GHz/V | 1.922 GHz/V |
+| swing.swing_diff_vpp | >= 400 mV | typ | 777 mV | 780.1 mV | 380.1 mV |
+| swing.swing_diff_vpp | >= 400 mV | ff | 732.6 mV | 745.4 mV | 345.4 mV |
+| swing.swing_diff_vpp | >= 400 mV | ss | 822.6 mV | 815 mV | 415 mV |
+| swing.peak_oxide_v | <= 1.65 V | typ | 1.359 V | 1.32 V | 330.2 mV |
+| swing.peak_oxide_v | <= 1.65 V | ff | 1.411 V | 1.374 V | 276.5 mV |
+| swing.peak_oxide_v | <= 1.65 V | ss | 1.286 V | 1.248 V | 402.4 mV |
+| h2.h2_diff_dbc | <= -30 dBc | typ | -80.78 dBc | -59.89 dBc | 29.89 dBc |
+| h2.h2_diff_dbc | <= -30 dBc | ff | -76.2 dBc | -58.01 dBc | 28.01 dBc |
+| h2.h2_diff_dbc | <= -30 dBc | ss | -85.06 dBc | -61.29 dBc | 31.29 dBc |
+| mc.h2_diff_dbc (5 seeds) | <= -30 dBc | mc | -79.23 .. -45.60 dBc | -62.16 .. -43.99 dBc | 13.99 dB |
+| mc.swing_diff_vpp (5 seeds) | >= 400 mV | mc | 816.9 .. 825.9 mV | 791.4 .. 800.5 mV | 391.4 mV |
 
 (`compare` prints the mc rows as "no figure": it reads the 40-seed condition list; the 5-seed short
 form's figures above are from `ubrio ref lab5` and the pre_mc run.) Post-layout H2 rises from -80 to
@@ -77,8 +77,8 @@ form's figures above are from `ubrio ref lab5` and the pre_mc run.) Post-layout 
 of each other in C: 0.4-3 fF), 27 dB inside the limit.
 
 **(after)** Every row passes at typ, ff and ss (`ubrio ref lab5`: 14/14 points); the tightest figure is
-f_high at ss, **5.081 GHz (+81 MHz)**; start-up <= 6.8 ns, swing >= 738 mV, range >= 11.95 %, oxide <=
-1.35 V, H2 <= -56.7 dBc (the H2 rise from -80 dBc is the same as before, see below).
+f_high at ss, **5.068 GHz (+68 MHz, 1.4 %)**; start-up <= 6.6 ns, swing >= 745 mV, range >= 11.88 %, oxide <=
+1.37 V, H2 <= -58 dBc (5-seed MC: H2 <= -44 dBc, swing >= 791 mV) (the H2 rise from -80 dBc is the same as before, see below).
 
 Before the bias change: **Every row passes at typ, ff and ss** (`ubrio ref lab5`: 14/14 points). The tightest figure is f_high at
 ss, 5.075 GHz (+75 MHz, 1.5 %; typ +145 MHz, ff +208 MHz); start-up <= 6.3 ns, swing >= 744 mV, tuning range
@@ -136,7 +136,9 @@ heads: tail drain 373-393 vs 411 mV).
 | **C1 10 x 10 um**: f_low / f_high (CI short tuning form, 4 points) | 4.540 / 5.117 GHz | 4.562 / 5.177 GHz | 4.509 / 5.048 GHz |
 | **C1 10 x 10 um**: tuning range | 11.96 % | 12.62 % | 11.29 % |
 | **C1 10 x 10 um**: start-up, Vtune 0.6 V | 6.61 ns (`ubrio ref lab5`) | | |
-| **(after)** start-up, Vtune 0.6 V | 7.59 ns (`ubrio ref lab5`, settled 377 mV) | not run | not run |
+| **(after)** start-up, Vtune 0.6 V | 7.02 ns (`ubrio ref lab5`) | not run | not run |
+| **(after)** f_low / f_high (CI short tuning form, 4 points) | 4.533 / 5.107 GHz | 4.557 / 5.166 GHz | 4.501 / 5.039 GHz |
+| **(after)** tuning range | 11.91 % | 12.53 % | 11.28 % |
 
 ff and ss start-up and the f columns: the same deck text run by hand on `vco_pex.spice` (ngspice,
 load average 2-15, 8-14 min per run). The RC netlist starts at every corner (the old one did not),

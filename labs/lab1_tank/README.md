@@ -100,8 +100,11 @@ uses one length, and so does this tank.)
    at resonance. **QL** = (1/(ωL))/G_L (18.2–18.3 here; |Im Y_L|/Re Y_L reads 15.7–16.5, the figure quoted in
    `docs/design_vco.md`), **Qvar** (both varactor pairs), **Qmim**, **Qcap** (varactors + MIM + Cs);
    without the split the prediction below read 10–15 % under the measured Q on this larger spiral;
-   a check that what is left in step 4 is an inductor (ω·B constant within 10 % up to 1.25 f_res; the
-   reference reads 0.97) guards against capacitors that escaped the naming contract;
+   a check that what is left in step 4 is an inductor guards against capacitors that escaped the naming
+   contract: the fitted Cs must stay under half the switched capacitance (reference: Cs 19-20 fF, at most
+   0.18 of it; a stand-in C1 renamed out of the contract reads 1.16). It replaced "ω·B constant within 10 %
+   up to 1.25 f_res", which the spiral's own 20 fF breaks by itself once f_res passes ~5.7 GHz (0.899 at ff,
+   Vtune 1.2 V, measured with 7.78 kΩ feeds) — the two-point fit above already books that Cs;
 5. the prediction **1/Q_pred = 1/QL + 1/Qcap** (losses add in parallel at resonance) against Q_bw, and the
    **loss shares** G_i/ΣG naming the **limiting element** (1 inductor, 2 varactors, 3 MIM), printed in the log
    (`RESULT` lines) and written to the data line.

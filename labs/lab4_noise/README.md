@@ -7,11 +7,11 @@ the lab-3 VCO: `xschem/vco.sch` and `vco.sym` here are symbolic links to `labs/l
 120000: one block, one source; the datasheet's `paths.schematic` points there too; the runner netlists it on
 its own and the benches place it through `vco.sym`, so a revision of the VCO is picked up as is).
 **Read section 4.4 first**: the varactor bias network frequency-modulates the VCO. Before the lab-3 fix of
-2026-12-16 (RG halved, RF + MOS-cap low-pass on the divider) it read -101.8/-101.7/-102.1 dBc/Hz at 1 MHz
-(typ/ff/ss), above Leeson by 10 dB and at the limit by itself; now -106.3/-106.1/-106.8. The spec row
-L(1 MHz) <= -102 dBc/Hz is now judged on the VCO's whole phase noise, Leeson + varactor-bias FM summed as powers:
-**-105.3/-105.2/-105.6 dBc/Hz, 3.2 dB margin at the worst corner (ff)** (row `phase_noise_tran`,
-`l_total_dbc_hz`); Leeson alone (-112.2/-112.5/-111.9) stays judged in `phase_noise`. `ubrio ref lab4`: 12/12.
+2026-12-16 (RF + MOS-cap low-pass on the divider's noise, feeds kept at 15.5 kohm) it read -101.8/-101.7/-102.1
+dBc/Hz at 1 MHz (typ/ff/ss), above Leeson by 10 dB and at the limit by itself; now -104.0/-103.9/-104.4. The spec
+row L(1 MHz) <= -102 dBc/Hz is now judged on the VCO's whole phase noise, Leeson + varactor-bias FM summed as
+powers: **-103.5/-103.4/-103.8 dBc/Hz, 1.4 dB margin at the worst corner (ff)** (row `phase_noise_tran`,
+`l_total_dbc_hz`); Leeson alone (-112.7/-113.0/-112.4) stays judged in `phase_noise`. `ubrio ref lab4`: 12/12.
 
 ## 1. Conventions
 - L(df) [dBc/Hz]: single-sideband phase noise, defined in
@@ -110,28 +110,29 @@ split: F/(P_sig Q²) = 2 S_tot/(kT |Z|² A² w0² (dB/dw)²), i.e. only the tota
 the amplitude and the susceptance slope matter; the split only apportions it between F and Q.
 Loops: first order fL = 5 MHz (eq. (9), line 119) and type 2 zeta 0.707, fn = 5 MHz (eq. (11), line 129).
 
-Measured (`ubrio ref lab4`, 2026-12-16 11:40, Vtune 0.6 V, IREF 200 uA; the lab-3 VCO of commit 2ba01e7:
-C1 10x10 um, AC-coupled varactors, feeds RGp/RGn 7.78 kohm from vbf, RF 15.5 kohm + MCB ~30 pF low-pass;
+Measured (`ubrio ref lab4 --jobs 4`, 2026-12-16 12:10, 3.5 min, Vtune 0.6 V, IREF 200 uA; the lab-3 VCO as
+landed: C1 10x10 um, AC-coupled varactors, feeds RGp/RGn 15.5 kohm from vbf, RF 15.5 kohm + MCB ~30 pF low-pass;
 tank = L1, MVp/MVn, CCp/CCn, RGp/RGn):
 
 | figure | limit (brief) | typ | ff | ss |
 | --- | --- | --- | --- | --- |
-| L(1 MHz), Leeson | <= -102 dBc/Hz (<= -102 dBc/Hz at 1 MHz) | -112.2 | -112.5 | -111.9 |
-| L(1 MHz), Leeson + varactor-bias FM (4.4) | <= -102 dBc/Hz (<= -102 dBc/Hz at 1 MHz) | -105.3 | -105.2 | -105.6 |
-| F (linear) | report | 3.67 | 3.96 | 3.41 |
-| Q (static bias, dB/dw) | report | 15.1 | 14.7 | 15.4 |
-| Rp differential | report | 2.81 kohm | 2.76 kohm | 2.85 kohm |
-| A (peak differential, tank) | report | 0.928 V | 0.900 V | 0.930 V |
-| P_sig | report | 153 uW | 147 uW | 152 uW |
-| f0 | report | 5.268 GHz | 5.285 GHz | 5.242 GHz |
-| P_dc (oscillating) | report | 4.20 mW | 4.59 mW | 3.76 mW |
-| FoM (Leeson) | report | -180.4 dB | -180.3 dB | -180.5 dB |
-| jitter, 1st order fL 5 MHz (Leeson) | report | 59.0 fs | 56.7 fs | 61.2 fs |
-| jitter, type 2, zeta 0.707, fn 5 MHz (Leeson) | report | 49.7 fs | 47.7 fs | 51.4 fs |
+| L(1 MHz), Leeson | <= -102 dBc/Hz (<= -102 dBc/Hz at 1 MHz) | -112.7 | -113.0 | -112.4 |
+| L(1 MHz), Leeson + varactor-bias FM (4.4) | <= -102 dBc/Hz (<= -102 dBc/Hz at 1 MHz) | -103.5 | -103.4 | -103.8 |
+| F (linear) | report | 3.89 | 4.23 | 3.59 |
+| Q (static bias, dB/dw) | report | 16.4 | 16.1 | 16.6 |
+| Rp differential | report | 3.05 kohm | 3.02 kohm | 3.07 kohm |
+| A (peak differential, tank) | report | 0.965 V | 0.939 V | 0.964 V |
+| P_sig | report | 153 uW | 146 uW | 151 uW |
+| f0 | report | 5.244 GHz | 5.261 GHz | 5.219 GHz |
+| P_dc (oscillating) | report | 4.19 mW | 4.63 mW | 3.76 mW |
+| FoM (Leeson) | report | -180.8 dB | -180.8 dB | -181.0 dB |
+| jitter, 1st order fL 5 MHz (Leeson) | report | 56.0 fs | 53.5 fs | 58.1 fs |
+| jitter, type 2, zeta 0.707, fn 5 MHz (Leeson) | report | 47.1 fs | 45.0 fs | 48.9 fs |
 
-Leeson's margin to the limit: 9.9 dB at the worst corner (ss); the whole phase noise's (the judged sum): 3.2 dB
-(ff). Before the bias fix (same day, RG 15.5 kohm from vb, no low-pass): Leeson -112.6/-113.0/-112.4, Rp 3.05 kohm
-(typ); the lower RG loads the tank a little more (Rp 2.81 kohm, -0.4..-0.5 dB on Leeson). FoM and jitter above
+Leeson's margin to the limit: 10.4 dB at the worst corner (ss); the whole phase noise's (the judged sum): 1.4 dB
+(ff). The low-pass carries no RF, so Leeson's inputs are those of the VCO before it (-112.6/-113.0/-112.4). A
+variant with the feeds halved as well (7.78 kohm, measured: judged sum -105.3/-105.2/-105.6) loads the tank (Rp
+2.81 kohm, -0.5 dB on Leeson) and costs lab 2's start-up current row at ss (section 4.4); not kept. FoM and jitter above
 are Leeson's (white 1/f² noise); the varactor-bias FM is low-pass (section 4.4) and is not folded into them.
 The earlier table of this section (working tree of 04:00, C1 11x11 um) read -113.0/-113.2/-112.8.
 Largest "rest" contributions at f0 (typ): the two tail transistors 20 % each, the two core devices 12 % each;
@@ -222,7 +223,7 @@ Sources switched on group by group (cumulative); Leeson for the same subset = L_
   spread): no measurable flicker up-conversion in the white-FM part of this 150 ns method.
 - Spread: the per-run scatter is 0.1-0.5 dB at typ, **0.9 dB at ff** (4 seeds; the bias FM's slow part is
   larger there); the a + c tau + b tau² fit halves it against the earlier a + c tau fit (1.3 dB at ff).
-  Re-measured on the current VCO with more seeds (section 4.5): whole VCO 0.59 dB per run, tank alone 0.65 dB.
+  Re-measured with more seeds (section 4.5, 7.78 kohm variant): whole VCO 0.59 dB per run, tank alone 0.65 dB.
 
 ### 4.4 Varactor-bias FM: the largest term, outside Leeson and outside a 150 ns transient
 The feeds RGp/RGn and the bias network behind them put thermal noise on the varactor gates below the feed corner
@@ -230,21 +231,24 @@ The feeds RGp/RGn and the bias network behind them put thermal noise on the vara
 L(df) = (K_VTUNE/2)² S(vgp + vgn) / (2 df²) (each gate moves its varactor's Vgs as VTUNE moves both).
 `bias_fm.py`, reported by the row as `l_bias_fm_dbc_hz`.
 
-**The fix (lab 3, 2026-12-16, from the lead).** Before it, RGp/RGn were 15.5 kohm straight from the divider node
-vb (5.2 kohm behind CB); at 1 MHz the gates saw both the feeds' and the divider's thermal noise,
-S(vgp + vgn) = 8.1e-16 V²/Hz (typ). Now RGp/RGn are rppd l = 30 um (7.78 kohm, halved) from a new node vbf, and vbf
-is vb low-passed by RF (rppd l = 60 um, 15.5 kohm) into MCB (sg13_lv_nmos 10/10 um x 30, gate on vbf, d/s/b on
-VSS: a ~30 pF MOS capacitor): corner 1/(2 pi 15.5 kohm 30 pF) = 0.34 MHz. At 1 MHz the divider's and RF's noise
-is divided by ~(1 MHz / 0.34 MHz)² ≈ 9, and halving RG halves the feeds' own 4kT R: S(vgp + vgn) = 2.75e-16 V²/Hz
-at typ, 10 log(8.1/2.75) = 4.7 dB less, which is the whole change in L_bias (K_VTUNE 808 -> 825 MHz/V at typ, a
-+0.2 dB change). `bias_fm.varactor_gates` now skips a MOS with drain = source = bulk (MCB is a fixed capacitor,
-not a varactor). The cost: RG loads the tank more (Rp 3.05 -> 2.81 kohm, Leeson -112.6 -> -112.2 dBc/Hz, typ).
+**The fix (lab 3, 2026-12-16).** Before it, RGp/RGn (15.5 kohm) hung straight from the divider node vb (5.2 kohm
+behind CB, 0.6 pF); at 1 MHz the gates saw both the feeds' and the divider's thermal noise, S(vgp + vgn) =
+8.1e-16 V²/Hz (typ): 2 x 4kT x 15.5 kohm = 5.1e-16 from the two feeds (independent) and 4 x 4kT x 5.2 kohm =
+3.4e-16 from the divider (common to both gates). Now the feeds hang from a new node vbf, vb low-passed by RF (rppd
+l = 60 um, 15.5 kohm) into MCB (sg13_lv_nmos 10/10 um x 30, gate on vbf, d/s/b on VSS: a ~30 pF MOS capacitor,
+12 fF/um²): corner 1/(2 pi 15.5 kohm 30 pF) = 0.34 MHz. At 1 MHz the divider's and RF's noise is divided by
+~(1 MHz / 0.34 MHz)² ≈ 9: S(vgp + vgn) = 4.9e-16 V²/Hz at typ, 2.2 dB less, which is the whole change in L_bias
+(K_VTUNE 808 -> 806 MHz/V). What is left is the feeds' own noise. Halving them (7.78 kohm; measured by a
+colleague: -106.3/-106.1/-106.8 dBc/Hz) loads the tank (lab 1's lowest Rp 2170 -> 2035 ohm) and lab 2's start-up
+current then fails at ss (529 uA > 500 uA): not kept. Raising them instead helps only far above 1/(w C) ~ 100 kohm
+(~1 Mohm, not a straight rppd). `bias_fm.varactor_gates` skips a MOS with drain = source = bulk (MCB is a fixed
+capacitor, not a varactor).
 
-| corner | K_VTUNE (oscillating, 0.6 V) | S(vgp+vgn) at 1 MHz | L_bias(1 MHz) | before the fix | Leeson | Leeson + L_bias (judged) |
+| corner | K_VTUNE (oscillating, 0.6 V) | S(vgp+vgn) at 1 MHz (from L_bias) | L_bias(1 MHz) | before the fix | Leeson | Leeson + L_bias (judged) |
 | --- | --- | --- | --- | --- | --- | --- |
-| typ | 825 MHz/V | 2.75e-16 V²/Hz | **-106.3 dBc/Hz** | -101.8 | -112.2 | **-105.3** |
-| ff | 980 MHz/V | 2.03e-16 V²/Hz | **-106.1 dBc/Hz** | -101.7 | -112.5 | **-105.2** |
-| ss | 695 MHz/V | 3.48e-16 V²/Hz | **-106.8 dBc/Hz** | -102.1 | -111.9 | **-105.6** |
+| typ | 806 MHz/V | 4.9e-16 V²/Hz | **-104.0 dBc/Hz** | -101.8 | -112.7 | **-103.5** |
+| ff | 954 MHz/V | 3.6e-16 V²/Hz | **-103.9 dBc/Hz** | -101.7 | -113.0 | **-103.4** |
+| ss | 683 MHz/V | 6.2e-16 V²/Hz | **-104.4 dBc/Hz** | -102.1 | -112.4 | **-103.8** |
 
 (The "before" column is the colleague's run of the same day on the pre-fix VCO; the table that stood here first,
 -102.6/-102.4/-103.0, belonged to the 04:00 VCO.) The formula was checked, on the 04:00 VCO, by a 1 us transient
@@ -260,10 +264,10 @@ come from independent sources in different bands (white noise near f0 through th
 noise on the varactor gates), so they add as powers. The datasheet therefore judges `l_total_dbc_hz` =
 Leeson ⊕ L_bias against the same spec row (`spec_row: phase_noise_dbc_hz`, limit -102 dBc/Hz unchanged, the
 brief's "<= -102 dBc/Hz at 1 MHz" printed beside it); Leeson alone stays judged in `phase_noise` (a weaker
-check; the hand-in scoring keeps using our Leeson number). Measured: -105.3/-105.2/-105.6 dBc/Hz, 3.2 dB margin
+check; the hand-in scoring keeps using our Leeson number). Measured: -103.5/-103.4/-103.8 dBc/Hz, 1.4 dB margin
 (ff). The pre-fix VCO would have read -101.5/-101.4/-101.7 and failed the row: the fix was needed.
-Reported beside it, not judged: `l_total_tran_dbc_hz` = transient white-FM ⊕ L_bias, -104.5/-103.3/-105.0
-(1.3 dB margin at ff). It is the pessimistic reading: the transient keeps every source at its static level all
+Reported beside it, not judged: `l_total_tran_dbc_hz` = transient white-FM ⊕ L_bias, -102.7/-102.3/-103.6
+(**0.3 dB margin at ff**). It is the pessimistic reading: the transient keeps every source at its static level all
 cycle (the core devices' noise is an upper bound, 4.3) and its scatter is ~0.6 dB per run; if a later VCO brings
 this figure to the limit, the lab-3 designer should know before the judged sum does.
 
@@ -274,9 +278,10 @@ replaced, with the reasons, by two rules that can fail. These are **method rules
 not specification limits; the spec row is section 4.4's.
 
 **Rule 1 restated again (2026-12-16, after the bias fix), with the reason.** Its first form used one seed (13) and
-a per-run sigma of 0.45 dB from 3 seeds at typ. On the low-pass VCO `ubrio ref lab4` then failed it at ss by
-0.12 dB: seed 13 read -0.57 dB where the other seeds read 0.6-2.0. Re-measured with 8 seeds per corner
-(13-20, tank alone, transient minus Leeson(F=1), dB; `trnoise.json` seeds recorded, numpy generator per seed):
+a per-run sigma of 0.45 dB from 3 seeds at typ. On the first low-pass variant (feeds halved, 7.78 kohm)
+`ubrio ref lab4` then failed it at ss by 0.12 dB: seed 13 read -0.57 dB where the other seeds read 0.6-2.0.
+Re-measured on that variant with 8 seeds per corner (13-20, tank alone, transient minus Leeson(F=1), dB;
+`trnoise.json` seeds recorded, numpy generator per seed; the per-run sigma is the estimator's, not the variant's):
 
 | corner | per seed 13, 14, ..., 20 | mean | sd |
 | --- | --- | --- | --- |
@@ -294,7 +299,7 @@ low). Scatter of an n-seed pooled estimate (mean of h), from disjoint groups of 
    0.65 rounded up). Catches an estimator error (the old drift alone is ~10x the tank's variance at 32 periods),
    a wrong tank sizing or a port error of more than ~2.2 dB. Noted, not acted on: the corner means (8 seeds,
    standard error 0.23 dB) sit 0.3 (typ, ff) and 0.9 dB (ss) below the 1.9 dB of the ISF measurement, which was
-   made at typ on the 04:00 VCO; the 1.0 dB systematic allowance covers it. Re-measured on the current VCO
+   made at typ on the 04:00 VCO; the 1.0 dB systematic allowance covers it. Re-measured on the 7.78 kohm variant
    (`isf_measure.py`, 16 phases, 5 fC): ISF early minus Leeson(F=1) **+1.71 dB at typ** (-116.10 vs -117.81),
    **+1.36 dB at ss** (-115.87 vs -117.23); late +2.63 / +2.15. The transient's 8-seed means (1.57, 1.00) follow
    the early ISF within 0.15 / 0.36 dB (1.5 standard errors): the offset itself moved down at ss with the new
@@ -305,21 +310,21 @@ low). Scatter of an n-seed pooled estimate (mean of h), from disjoint groups of 
    sqrt(seeds) (two seeds 11, 12: 1.9 dB). Low bound: every group's large-signal transfer measured >= its static
    one, so a reading below Leeson means under-driven sources (sizing, bandwidth, sign). High bound: the
    measured worst corner (+6.8 dB, ff, 04:00 VCO) and 1.2 dB; beyond that Leeson no longer stands for the
-   white-noise behaviour of the block. Its sigma re-checked on the current VCO, seeds 11-16 (dB over Leeson):
+   white-noise behaviour of the block. Its sigma re-checked on the 7.78 kohm variant, seeds 11-16 (dB over Leeson):
    typ 2.24, 3.68, 3.64, 3.79, 3.93, 3.74 (sd 0.63); ff 6.67, 5.40, 5.71, 5.31, 6.18, 5.61 (sd 0.52);
    ss 2.84, 1.38, 2.39, 3.25, 2.38, 2.40 (sd 0.62); pooled 0.59 dB (15 dof; 95 % upper bound 0.91). The 0.9 dB
    assumption holds (it is at the upper bound, conservative); kept. Seeds 11, 12 pooled read 0.5 dB below the
    6-seed mean at typ (seed 11 is the low one), inside the widening.
 
-Measured (`ubrio ref lab4`, 2026-12-16 11:40, seeds 11/12 and 13/14/15, stage-2 ngspice runs in 2 parallel jobs):
+Measured (`ubrio ref lab4 --jobs 4`, 2026-12-16 12:10, the VCO as landed, seeds 11/12 and 13/14/15):
 | corner | Leeson | L_tran (seeds 11, 12) | tran - Leeson | rule 2 error | tank alone - Leeson(F=1) (13, 14, 15 pooled) | rule 1 error | L_bias FM | K_VTUNE |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| typ | -112.2 | -109.1 | +3.0 dB | -4.9 dB: pass | +1.99 dB | -2.13 dB: pass | -106.3 | 825 MHz/V |
-| ff | -112.5 | -106.4 | +6.1 dB | -3.8 dB: pass | +1.92 dB | -2.20 dB: pass | -106.1 | 980 MHz/V |
-| ss | -111.9 | -109.7 | +2.2 dB | -4.1 dB: pass | +1.11 dB | -1.42 dB: pass | -106.8 | 695 MHz/V |
+| typ | -112.7 | -108.4 | +4.2 dB | -5.7 dB: pass | +1.65 dB | -1.97 dB: pass | -104.0 | 806 MHz/V |
+| ff | -113.0 | -107.3 | +5.7 dB | -4.2 dB: pass | +2.09 dB | -2.03 dB: pass | -103.9 | 954 MHz/V |
+| ss | -112.4 | -111.0 | +1.4 dB | -3.3 dB: pass | +1.25 dB | -1.57 dB: pass | -104.4 | 683 MHz/V |
 
 `ubrio ref lab4` (all rows, 3 corners, `--jobs 3`): 12/12 points, PASS; 5 min 5 s wall (850 CPU s). The spread
-over corners of the white part (+2.2..+6.1 dB) is the large-signal physics of 4.3 changing with the devices (ff:
+over corners of the white part (+1.4..+5.7 dB) is the large-signal physics of 4.3 changing with the devices (ff:
 stronger core, larger Kvco). CI runs typ only (`tests/test_lab4_vco.py::test_trnoise_crosscheck_typ`, no xfail):
 stage 2 is now 6 transients of 150 ns (twin, seeds 11, 12, tank seeds 13, 14, 15) on 2 parallel jobs, ~45 s CPU
 each, plus the two 25 ns Kvco runs. **Cost of the two extra tank seeds: 2 x ~45 s CPU, one more round of the

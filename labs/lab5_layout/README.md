@@ -95,7 +95,7 @@ devices, one M2 channel under the spiral) put 90-120 fF on each tank net and los
    *Check:* DRC, LVS, the router refuses touching verticals.
 8. **Passives and rppd heads.** rppd heads strapped with a via1 array along the head and a via2
    array on a landing pad beyond it (the load and source resistors carry the core current); the
-   varactor bias resistors (RGp/RGn, 30 um) lie along x in the band, their tank end on CCC's plate.
+   varactor bias resistors (RGp/RGn, 60 um) lie along x in the band, their tank end on CCC's plate.
 9. **Pins.** Labels on the Metal2 text layer (10/25) with a pin shape (10/2). *Check:* LVS, strict ports.
 10. **Varactor-bias low-pass (vb -> RF 15.5k -> vbf, MCB ~30 pF; lab 4 README 4.4).** Any MOS with
    S = D = bulk on VSS is read as a MOS capacitor (`roles`). MCB (30 fingers 10 x 10 um) is split into
@@ -106,7 +106,7 @@ devices, one M2 channel under the spiral) put 90-120 fF on each tank net and los
    via1 array) straight onto the ring's Metal1: VSS without a track. vbf: each RG's far end jogs on
    Metal3 (above the ring) into the gate landing of the upper block at its end; each block's gate
    landing drops to the vbf channel track, where RF (vertical, with the bias network) joins it; vbf
-   never comes near a tank net. *Check:* LVS (MCB W=300u L=10u after combination, RF, RG l=30u), ring
+   never comes near a tank net. *Check:* LVS (MCB W=300u L=10u after combination, RF, RG l=60u), ring
    rule (162 gate areas inside), DRC incl. LU.b.
 
 ## What the checks are
@@ -143,10 +143,10 @@ devices, one M2 channel under the spiral) put 90-120 fF on each tank net and los
   fails), `no_guard_ring` (rule script fails). Build one with
   `vco.write_gds(netlist, out, vco.Options(fault="spacing_cut"))`.
 
-## Measured on the real `vco.sch`: after the varactor-bias low-pass (16 Dec 2026, session 4)
+## Measured on the real `vco.sch`: after the varactor-bias low-pass (16 Dec 2026)
 
 Schematic: `labs/lab3_vco/xschem/vco.sch` (CG Colpitts, AC-coupled varactors, vb bias divider, **RF +
-MCB low-pass to vbf, RGp/RGn 30 um from vbf**, inductor3 w=10u s=2.1u d=180u nr_r=4, C1 10 x 10 um).
+MCB low-pass to vbf, RGp/RGn 60 um (15.5 kohm) from vbf**, inductor3 w=10u s=2.1u d=180u nr_r=4, C1 10 x 10 um).
 The flow reads every size from it. Shared machine, 3 cores (`taskset -c 2,3,4`), load average 4-6.
 
 | figure | after the bias change | before it (C1 10x10, RG from vb) | limit |
@@ -159,9 +159,11 @@ The flow reads every size from it. Shared machine, 3 cores (`taskset -c 2,3,4`),
 | extracted C per tank net (lumped) | gp 21.1, gn 21.6, vgp 20.1, vgn 20.1 fF | 21.0 / 21.4 / 20.1 / 20.1 fF | test 25 fF |
 | run times | GDS 1 s, DRC 38-40 s, LVS 10 s, ring < 1 s, Magic 5 s (RC) / 1.3 s (lumped) | DRC 33 s, LVS 8 s (idle) | - |
 
-`ubrio ref lab5` (after the bias change): **PASS, 14/14 points**; tightest f_high at ss **5.081 GHz
-(+81 MHz)** (typ 5.152, ff 5.215 GHz; f_low 4.534 / 4.554 / 4.508 GHz); RC start-up (typ, Vtune 0.6 V)
-7.59 ns; 7 min 58 s wall with 2 jobs (before: 5.075 GHz at ss, RC start-up 6.61 ns).
+`ubrio ref lab5` (after the bias change): **PASS, 14/14 points**; tightest f_high at ss **5.068 GHz
+(+68 MHz, 1.4 %)** (typ 5.138, ff 5.200 GHz; f_low 4.526 / 4.546 / 4.500 GHz); RC start-up (typ, Vtune 0.6 V)
+7.02 ns; 8 min 9 s wall with 3 jobs at load ~8 (before: 5.075 GHz at ss, RC start-up 6.61 ns). The layout
+was first drawn (by the layout engineer) for a variant with RGp/RGn halved to 30 um; with the landed 60 um
+feeds the same plan gives the same area and C per net (checked with `python -m ubrio.layout.pex`).
 `ubrio faults lab5`: all 3 caught (short_outp_outn: LVS mismatch and no oscillation of the faulty
 extraction; spacing_cut: DRC M1.b 2; no_guard_ring: the rule script finds 0 rings), 54 s.
 `pytest tests/test_layout_flow.py tests/test_layout_netlist.py` (`taskset -c 2,3,4`): 18 passed in
@@ -171,12 +173,12 @@ extraction; spacing_cut: DRC M1.b 2; no_guard_ring: the rule script finds 0 ring
 
 Pre- vs post-layout figures per corner, with margins, the C per net before/after and the RC-netlist
 figures: [docs/lab5_postlayout.md](../../docs/lab5_postlayout.md). In short: the compact plan lowers
-the band by 4.5-6 % (after the bias change, typ: pre 4.755-5.491 GHz, post lumped 4.534-5.152 GHz; the
+the band by 4.5-6 % (after the bias change, typ: pre 4.746-5.474 GHz, post lumped 4.526-5.138 GHz; the
 one-row plan lost 18-22 %). **Every lab-3 row passes at typ, ff and ss** (after the bias change: f_high
-5.152 / 5.215 / 5.081 GHz lumped; before it, RC netlist 5.117 / 5.177 / 5.048 GHz, not re-run). What is left on the tank nets is mostly the devices themselves (CCC's plates, the
+5.138 / 5.200 / 5.068 GHz lumped; RC netlist: see docs/lab5_postlayout.md). What is left on the tank nets is mostly the devices themselves (CCC's plates, the
 gate bars: 12.6 of gp's 21 fF, 16.0 of vgp's 20.1 fF), not wires: the schematic's tank, sized with 5 %
 of f_high margin at ss, had no room for a layout (f_high at ss 4.958 GHz); lab 3's C1 went from 11x11 to
-10x10 um for it (labs 1 and 2 followed). The full RC netlist starts (7.6 ns at typ after the bias change, 6.3 ns before; the Kelvin strap keeps the mirror's
+10x10 um for it (labs 1 and 2 followed). The full RC netlist starts (7.0 ns at typ after the bias change, 6.3 ns before; the Kelvin strap keeps the mirror's
 source within 0.8 mV of its tail's), its band 25-30 MHz below the lumped one.
 
 Not supported (the flow stops with a message): rppd with bends (`b>0`: the kit PCell with l=10u b=1
