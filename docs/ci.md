@@ -55,6 +55,26 @@ Stage times of later changes are printed by every run (`stage times:` and `CPU t
 | the rest | 61 | 105 |
 | **total (pytest)** | **1388** | **1786** |
 
+### Run of 16 Dec 2026, 12:11 (commit efac2b3: C1 10 x 10 um, varactor-bias low-pass, no xfail left)
+
+`taskset -c 0,1 .ci/run` on a clean clone with `../shared` beside it, the other cores lightly loaded
+(load 2-6): **212 passed, 0 xfailed, 829 s wall (13.8 min, incl. venv ~35 s), exit 0**. Every post-layout
+lab-3 figure at typ/ff/ss is now asserted (the strict xfail on f_high at ss is gone).
+
+| test file | CPU s | wall s |
+| --- | ---: | ---: |
+| test_labs (labs 1-3 whole, lab 3 with 40 MC seeds) | 430 | 219 |
+| test_lab4_vco (Leeson, cross-check with 3 tank seeds, judged Leeson + bias FM) | 204 | 115 |
+| test_layout_flow (gds, DRC, LVS, ring, extraction, post-layout rows typ/ff/ss, 3 faults) | 190 | 155 |
+| test_grade (incl. lab-3 class, faults) | 165 | 102 |
+| test_lab_faults (labs 1, 2 at typ/ff/ss) | 146 | 86 |
+| test_measure_tank | 75 | 47 |
+| the rest | 100 | 69 |
+| **total (pytest)** | **1310** | **793** |
+
+The 2-core floor (CPU s / 2) is 10.9 min: even on two fully busy cores the run stays well inside 60 min.
+An earlier run of the same day (commit a49902a, C1 change only): 211 passed, 13.6 min.
+
 ## Two traps that made the first CI runs time out (fixed)
 
 - **ngspice threads.** ngspice-45 starts 2 OpenMP threads per process and ignores `OMP_NUM_THREADS`.
