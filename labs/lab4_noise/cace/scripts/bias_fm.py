@@ -22,6 +22,7 @@ import numpy as np
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
 import vco_trnoise_post as tp  # noqa: E402
+from vco_noise_post import is_varactor  # noqa: E402
 
 DV_TUNE = 0.02
 WINDOW_S = (12e-9, 25e-9)
@@ -37,8 +38,7 @@ def varactor_gates(netlist_text: str) -> list[str]:
         if not tok or not tok[0].lower().startswith("x"):
             continue
         pos = [t.lower() for t in tok[1:] if "=" not in t]
-        if len(pos) >= 5 and "mos" in pos[-1] and pos[0] == pos[2] and pos[0] != pos[3] \
-                and pos[1] not in gates:
+        if is_varactor(pos[:-1], pos[-1]) and pos[1] not in gates:
             gates.append(pos[1])
     return gates
 

@@ -72,6 +72,12 @@ def device_totals(noise: dict) -> dict[str, np.ndarray]:
 RESISTORS = ("rppd", "rsil", "rhigh")
 
 
+def is_varactor(pins: list[str], model: str) -> bool:
+    """A MOS varactor: drain = source, not on the bulk (drain = source = bulk is a fixed MOS capacitor,
+    e.g. the bias decoupling MCB)."""
+    return "mos" in model and len(pins) >= 4 and pins[0] == pins[2] and pins[0] != pins[3]
+
+
 def tank_instances(netlist_text: str) -> tuple[set[str], set[str]]:
     """(tank nets, tank-loss instance names), lower case, from a block netlist's X lines.
 
@@ -99,7 +105,7 @@ def tank_instances(netlist_text: str) -> tuple[set[str], set[str]]:
             tank.add(name)
     if not nets:
         raise ValueError("no kit inductor/inductor3 in the block netlist: tank not found")
-    varactor_gates = {pins[1] for _, pins, model in insts if "mos" in model and pins[0] == pins[2]}
+    varactor_gates = {pins[1] for _, pins, model in insts if is_varactor(pins, model)}
     grown = True
     while grown:
         grown = False
@@ -110,7 +116,7 @@ def tank_instances(netlist_text: str) -> tuple[set[str], set[str]]:
                     nets.add(other)
                     grown = True
     for name, pins, model in insts:
-        if "mos" in model and pins[0] == pins[2] and (pins[1] in nets or pins[0] in nets):
+        if is_varactor(pins, model) and (pins[1] in nets or pins[0] in nets):
             tank.add(name)
         elif model == "cap_cmim" and pins[0] in nets and pins[1] in nets:
             tank.add(name)
